@@ -1,0 +1,5 @@
+chain bench
+.control
+echo "placeholder = 0"
+.endc
+.end

@@ -1,0 +1,5 @@
+sparam bench
+.control
+echo "placeholder = 0"
+.endc
+.end

@@ -1,0 +1,5 @@
+stability bench
+.control
+echo "placeholder = 0"
+.endc
+.end

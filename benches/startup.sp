@@ -1,0 +1,5 @@
+startup bench
+.control
+echo "placeholder = 0"
+.endc
+.end

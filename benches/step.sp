@@ -1,0 +1,5 @@
+step bench
+.control
+echo "placeholder = 0"
+.endc
+.end

@@ -1,0 +1,2 @@
+.subckt balun in outp outn cm vss
+.ends balun

@@ -1,0 +1,2 @@
+.subckt if_amp inp inn outp outn range vdd vss ib
+.ends if_amp

@@ -1,0 +1,2 @@
+.subckt lna rfin rfout vdd vss ib
+.ends lna

@@ -1,0 +1,2 @@
+.subckt lo_buffer lop lon lobp lobn vdd vss ib
+.ends lo_buffer

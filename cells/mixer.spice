@@ -1,0 +1,2 @@
+.subckt mixer rfp rfn lobp lobn ifp ifn rfcm vdd vss ib
+.ends mixer
