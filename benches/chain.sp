@@ -1,5 +1,52 @@
-chain bench
+BERMIX whole chain, long-range conversion gain and short-range headroom
+.include cells/bermix.spice
+
+* -40 dBm and -28 dBm available from 50 ohm
+.param rf_emf=6.325e-3 range_level={vdd}
+
+* SUPPLY AND REFERENCE
+Vsupply vdd 0 {vdd}
+Iref vdd iref 50u
+
+* RF 77.1 GHz FROM 50 OHM
+Vrf rfsrc 0 dc 0 sin(0 {rf_emf} 77.1g)
+Rrf rfsrc rfin 50
+
+* LO 77 GHZ, 0 DBM FROM 100 OHM DIFFERENTIAL
+Vlop lop_source 0 dc 0 sin(0 0.4472 77g)
+Rlop lop_source lop 50
+Vlon lon_source 0 dc 0 sin(0 -0.4472 77g)
+Rlon lon_source lon 50
+
+* RANGE PIN
+Vrange range_source 0 {range_level}
+Rrange range_source range 1k
+
+* IF LOAD
+Rload ifp ifn 10k
+Cloadp ifp 0 2p
+Cloadn ifn 0 2p
+
+Xchip rfin lop lon ifp ifn range iref vdd 0 bermix
+
+* SAVED NODES, written by python3 -m bermix.chain --update-deck
+.save v(ifp) v(ifn) v(rfsrc) i(vsupply) v(xchip.ib_lna) v(xchip.xlna.c1)
+.save v(xchip.xlna.e1) v(xchip.xlna.c2) v(xchip.mixp) v(xchip.xmixer.quadp) v(xchip.mixn) v(xchip.xmixer.quadn)
+.save v(xchip.xmixer.emitterp) v(xchip.xmixer.emittern) v(vdd) v(xchip.xmixer.shiftquad) v(xchip.xmixer.quadbias) v(xchip.xmixer.quadlevel)
+.save v(xchip.xmixer.shiftrf) v(xchip.rfcm) v(xchip.xmixer.rflevel) v(xchip.xlo.collectorn) v(xchip.xlo.tail) v(xchip.xlo.collectorp)
+.save v(xchip.xlo.rail) v(xchip.xlo.emitterp) v(xchip.xlo.emittern)
+* END OF SAVED NODES
+
 .control
-echo "placeholder = 0"
+set filetype=binary
+op
+write op.raw
+tran 0.5p 15n 0 0.5p
+write long.raw
+alterparam rf_emf=2.518e-2
+alterparam range_level=0
+reset
+tran 0.5p 5n 0 0.5p
+write short.raw
 .endc
 .end

@@ -1,0 +1,28 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: setup chain check tables signoff sim clean
+
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# whole chain at one corner, conversion gain in the last lines
+chain: setup
+	signoff sim signoff/bermix.toml chain --corner $(CORNER)
+
+check: setup
+	$(PYTHON) -m pytest -q tests
+
+tables: setup
+	$(PYTHON) -m bermix.sweep
+
+# one bench at one corner: make sim BENCH=step CORNER=ss_hot
+sim:
+	signoff sim signoff/bermix.toml $(BENCH) --corner $(CORNER)
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

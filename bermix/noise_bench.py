@@ -1,0 +1,113 @@
+import math
+import os
+import pathlib
+
+from bermix import noise
+
+RF_HZ = 77e9
+IF_HZ = 10e6
+SOURCE_OHM = 50.0
+
+COMMON = """.include {header}
+.include {netlist}
+.options sparse
+Vsupply vdd 0 {{vdd}}
+Iref vdd iref 50u
+Xbias iref ib_lna ib_lo ib_mix ib_if vdd 0 bias
+"""
+
+# LNA and balun: noise, open-circuit gain, output impedance
+FRONT = """BERMIX LNA and balun noise at 77 GHz
+{common}
+Vs source 0 dc 0 ac 1
+Rs source rfin {source_ohm} noisy=0
+Xlna rfin rf_lna vdd 0 ib_lna lna
+Xbalun rf_lna outp outn cm 0 balun
+Vcm cm 0 dc 0
+Rprobe outp outn 1e9 noisy=0
+Iprobe outn outp dc 0 ac 0
+.control
+set wr_vecnames
+set wr_singlescale
+noise v(outp,outn) vs lin 1 {rf_hz} {rf_hz}
+setplot noise1
+wrdata front_noise.txt inoise_spectrum
+ac lin 1 {rf_hz} {rf_hz}
+let open_gain = mag(v(outp,outn))
+wrdata front_gain.txt open_gain
+alter vs acmag=0
+alter iprobe acmag=1
+ac lin 1 {rf_hz} {rf_hz}
+let output_ohm = real(v(outp,outn))
+wrdata front_output.txt output_ohm
+.endc
+.end
+"""
+
+# MIXER AND IF AMPLIFIER, QUAD HELD, LONG RANGE
+BACK = """BERMIX mixer and IF amplifier noise with the quad held
+{common}
+Vs source_p source_n dc 0 ac 1
+Rsp source_p rfp {half_ohm} noisy=0
+Rsn source_n rfn {half_ohm} noisy=0
+Vcm source_n rfcm dc 0
+Xmixer rfp rfn lobp lobn mixp mixn rfcm vdd 0 ib_mix mixer
+Vhold hold_p hold_n dc 0.6
+Rholdp hold_p lobp 50
+Rholdn hold_n lobn 50
+Xif mixp mixn outp outn outp outn range vdd 0 ib_if if_amp
+Vrange range 0 {{vdd}}
+Rload outp outn 10k
+Cloadp outp 0 2p
+Cloadn outn 0 2p
+.control
+set wr_vecnames
+set wr_singlescale
+noise v(outp,outn) vs lin 1 {if_hz} {if_hz}
+setplot noise1
+wrdata back_noise.txt inoise_spectrum
+ac lin 1 {if_hz} {if_hz}
+let held_gain = mag(v(outp,outn))
+wrdata back_gain.txt held_gain
+.endc
+.end
+"""
+
+
+def single(table, name):
+    values = table[name]
+    if len(values) != 1:
+        raise ValueError(f"{name}: {len(values)} values, expected one")
+    return values[0]
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    common = COMMON.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"])
+
+    # FRONT END
+    noise.run_deck(FRONT.format(common=common, source_ohm=SOURCE_OHM, rf_hz=RF_HZ), folder, "front")
+    front_noise = single(noise.read_table(folder / "front_noise.txt"), "inoise_spectrum")
+    open_gain = single(noise.read_table(folder / "front_gain.txt"), "open_gain")
+    output_ohm = single(noise.read_table(folder / "front_output.txt"), "output_ohm")
+    factor_front = noise.noise_factor(front_noise, SOURCE_OHM)
+    gain_front = noise.available_gain(open_gain, SOURCE_OHM, output_ohm)
+
+    # BACK END FROM THE BALUN'S OUTPUT RESISTANCE
+    noise.run_deck(BACK.format(common=common, half_ohm=output_ohm / 2, if_hz=IF_HZ), folder, "back")
+    back_noise = single(noise.read_table(folder / "back_noise.txt"), "inoise_spectrum")
+    held_gain = single(noise.read_table(folder / "back_gain.txt"), "held_gain")
+    factor_held = noise.noise_factor(back_noise, output_ohm)
+    factor_back = noise.dsb_factor(factor_held)
+
+    total = noise.friis(factor_front, factor_back, gain_front)
+    print(f"balun output resistance {output_ohm:.1f} ohm, back end held noise figure {noise.db(factor_held):.2f} dB")
+    print(f"nf_lna_db = {noise.db(factor_front):.3f}")
+    print(f"gav_lna_db = {noise.db(gain_front):.3f}")
+    print(f"held_gain_db = {20 * math.log10(held_gain):.3f}")
+    print(f"nf_back_dsb_db = {noise.db(factor_back):.3f}")
+    print(f"nf_dsb_db = {noise.db(total):.3f}")
+
+
+if __name__ == "__main__":
+    main()
