@@ -7,6 +7,7 @@ import numpy as np
 from bermix import measure, netlist, raw
 
 RF_HZ = 77.1e9
+LO_HZ = 77e9
 IF_HZ = 100e6
 FIT_START = 5e-9
 FIT_STOP = 15e-9
@@ -16,7 +17,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 SAVE_BEGIN = "* SAVED NODES, written by python3 -m bermix.chain --update-deck"
 SAVE_END = "* END OF SAVED NODES"
-FIXED_NODES = ["v(ifp)", "v(ifn)", "v(rfsrc)", "i(vsupply)"]
+FIXED_NODES = ["v(ifp)", "v(ifn)", "v(rfsrc)", "i(vsupply)", "v(xchip.lobp)", "v(xchip.lobn)"]
 
 
 def deck_hbts(deck, cell_texts):
@@ -97,6 +98,8 @@ def main(folder):
     gain = measure.conversion_gain_db(time, long_run["ifp"], long_run["ifn"], long_run["rfsrc"],
                                       IF_HZ, RF_HZ, FIT_START, FIT_STOP)
     print(f"cg_long_db = {gain:.3f}")
+    quad = long_run["xchip.lobp"] - long_run["xchip.lobn"]
+    print(f"lo_swing_v = {measure.amplitude(time, quad, LO_HZ, FIT_START, FIT_STOP):.4f}")
     window = (time >= FIT_START) & (time <= FIT_STOP)
     current = np.trapezoid(-long_run[SUPPLY][window], time[window]) / (time[window][-1] - time[window][0])
     print(f"pdc_mw = {1e3 * vdd * current:.2f}")

@@ -23,8 +23,8 @@ design carries and the test or run that covers it.
        rppd from a replica that tracks VBE. The RF pair base follows vdd and an sg13_hv sink
        takes the supply's spread.
      - chain bench: vce_max_v at every corner, and the DC VCE of every HBT printed from the
-       operating point (vce_dc_min_v, vce_dc_max_v), recorded at ss_cold and ff_cold in the
-       headroom note.
+       operating point (vce_dc_min_v, vce_dc_max_v), recorded at ss_cold and ff_cold in
+       doc/notes/headroom.md.
    * - R2
      - The worst-corner Friis sum used the typical LNA gain, and referring the back end to the
        held gain instead of the DSB conversion gain read 0.9 dB low.
@@ -71,14 +71,15 @@ design carries and the test or run that covers it.
      - CI time was under-counted.
      - minor
      - Faults aim at short benches. The chain bench is held to 5 CPU minutes a corner.
-     - bench CPU times recorded in the run-time note.
+     - bench CPU times at tt recorded in doc/notes/run_times.md.
    * - R9
      - The LO reaches the pair at 0.35 V, not 0.45 V, because the pair's input impedance sits
        across the termination.
      - minor
      - The LO budget starts from 0.35 V differential.
-     - LO swing at the quad bases, measured in the mixer block runs at 76 and 81 GHz. The
-       chain bench does not print it yet (listed in signoff/pending).
+     - the chain bench prints the LO swing at the quad bases at 77 GHz (lo_swing_v). The
+       swing at 76 and 81 GHz was 0.51 and 0.48 V at tt in the mixer's block runs, and is
+       not yet printed by a bench (listed in signoff/pending).
    * - R10
      - npn13G2 ignores le, and the emitter coil had lost its 2 pi.
      - minor

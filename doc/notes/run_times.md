@@ -1,0 +1,18 @@
+# Bench run times
+
+CPU time of each bench at tt, from single `signoff sim signoff/bermix.toml BENCH --corner tt`
+runs on this project's 8-core machine (one ngspice thread a run), timed with `time`.
+
+| Bench | CPU time at tt | Plan's budget |
+|---|---|---|
+| chain (15 ns long range and 5 ns short range) | 3 min 58 s | 5 min |
+| step | 3.2 s | 10 s |
+| sparam | 2.7 s | 30 s |
+| noise | 4.1 s | 30 s |
+| stability | 9.9 s | 30 s |
+| startup | 16.5 s | none set |
+
+A whole `signoff run signoff/bermix.toml` at the four corners took 7 min of wall time and
+24 CPU minutes. The chain bench sets the wall time, because signoff runs the corners side by
+side. The offset and model benches are not built yet, so the plan's estimate of about
+170 CPU minutes for the finished project has not been checked.
