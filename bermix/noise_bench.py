@@ -16,6 +16,14 @@ Iref vdd iref 50u
 Xbias iref ib_lna ib_lo ib_mix ib_if vdd 0 bias
 """
 
+# input-referred noise of vs into NAME_noise.txt, then the AC point
+NOISE_RUN = """set wr_vecnames
+set wr_singlescale
+noise v(outp,outn) vs lin 1 {hz} {hz}
+setplot noise1
+wrdata {name}_noise.txt inoise_spectrum
+ac lin 1 {hz} {hz}"""
+
 # LNA and balun: noise, open-circuit gain, output impedance
 FRONT = """BERMIX LNA and balun noise at 77 GHz
 {common}
@@ -27,12 +35,7 @@ Vcm cm 0 dc 0
 Rprobe outp outn 1e9 noisy=0
 Iprobe outn outp dc 0 ac 0
 .control
-set wr_vecnames
-set wr_singlescale
-noise v(outp,outn) vs lin 1 {rf_hz} {rf_hz}
-setplot noise1
-wrdata front_noise.txt inoise_spectrum
-ac lin 1 {rf_hz} {rf_hz}
+{noise_run}
 let open_gain = mag(v(outp,outn))
 wrdata front_gain.txt open_gain
 alter vs acmag=0
@@ -61,12 +64,7 @@ Rload outp outn 10k
 Cloadp outp 0 2p
 Cloadn outn 0 2p
 .control
-set wr_vecnames
-set wr_singlescale
-noise v(outp,outn) vs lin 1 {if_hz} {if_hz}
-setplot noise1
-wrdata back_noise.txt inoise_spectrum
-ac lin 1 {if_hz} {if_hz}
+{noise_run}
 let held_gain = mag(v(outp,outn))
 wrdata back_gain.txt held_gain
 .endc
@@ -86,7 +84,8 @@ def main():
     common = COMMON.format(header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"])
 
     # FRONT END
-    noise.run_deck(FRONT.format(common=common, source_ohm=SOURCE_OHM, rf_hz=RF_HZ), folder, "front")
+    noise.run_deck(FRONT.format(common=common, source_ohm=SOURCE_OHM, rf_hz=RF_HZ,
+                               noise_run=NOISE_RUN.format(hz=RF_HZ, name="front")), folder, "front")
     front_noise = single(noise.read_table(folder / "front_noise.txt"), "inoise_spectrum")
     open_gain = single(noise.read_table(folder / "front_gain.txt"), "open_gain")
     output_ohm = single(noise.read_table(folder / "front_output.txt"), "output_ohm")
@@ -94,7 +93,8 @@ def main():
     gain_front = noise.available_gain(open_gain, SOURCE_OHM, output_ohm)
 
     # BACK END FROM THE BALUN'S OUTPUT RESISTANCE
-    noise.run_deck(BACK.format(common=common, half_ohm=output_ohm / 2, if_hz=IF_HZ), folder, "back")
+    noise.run_deck(BACK.format(common=common, half_ohm=output_ohm / 2,
+                               noise_run=NOISE_RUN.format(hz=IF_HZ, name="back")), folder, "back")
     back_noise = single(noise.read_table(folder / "back_noise.txt"), "inoise_spectrum")
     held_gain = single(noise.read_table(folder / "back_gain.txt"), "held_gain")
     factor_held = noise.noise_factor(back_noise, output_ohm)

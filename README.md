@@ -29,7 +29,8 @@ impedance is 50 ohm (Nx=7, 51 ohm at 6.3 mA/um2 in the tt table). The emitter co
 ## Results
 
 All figures are schematic (no block is drawn yet), from `signoff run signoff/bermix.toml` at
-commit 341be8c on 2026-12-20. The noise figure is an estimate from .noise (Friis, with the
+commit 341be8c on 2026-12-20. The .ci/run of commit 733db20 on a clean clone gave the same
+figures, and the LO swing below. The noise figure is an estimate from .noise (Friis, with the
 quad held switched and referred to the DSB conversion gain), as ngspice has no periodic noise
 analysis.
 
@@ -69,6 +70,7 @@ on the second LNA cascode. Other figures of the same run:
 | LNA and balun gain at 77 GHz (dB) | 23.6 | 18.2 | 25.1 | 26.1 |
 | Held gain, long and short range (dB) | 23.6, 7.5 | 22.8, 6.7 | 23.8, 7.8 | 24.0, 8.0 |
 | IF loop crossover, long and short range (MHz) | 148, 203 | 107, 159 | 154, 215 | 191, 256 |
+| LO swing at the quad bases, 77 GHz, differential amplitude (V) | 0.519 | 0.384 | 0.497 | 0.590 |
 
 The blocks draw 126 mW at tt against the plan's 128 mW. The LO buffer takes 16.7 mA, above
 its 14 mA budget, because with 3 mA followers only 0.41 V of LO reached the quad, and the
