@@ -8,9 +8,9 @@ Lbase1 input base1_q 55p
 Rbase1 base1_q base1 1.809
 
 * STAGE 1
-* tt table, Nx=7, 1 device, 6.3 mA/um2 (minimum NM 2.14 dB, Re(Zsopt) 51 ohm), run at 2.7 mA
+* tt table, Nx=7, 1 device, 6.3 to 7.4 mA/um2 (minimum NM 2.14 dB, Re(Zsopt) 51 ohm), run at 3.0 mA
 Xgain1 middle1 base1 emitter1 vss npn13G2 Nx=7
-* 50 ohm / (2 pi fT), fT 221 GHz at 2.7 mA
+* 50 ohm / (2 pi fT), fT 221 GHz at 2.7 mA (52 ohm at the 3.0 mA bias)
 Lemitter1 emitter1 emitter1_q 36p
 Remitter1 emitter1_q vss 1.184
 Xcascode1 output1 cascodebase1 middle1 vss npn13G2 Nx=7
@@ -24,29 +24,32 @@ Xdamp1 rail output1 vss rppd w=2u l=3.42u
 Xcouple output1 base2 cap_cmim w=4.47u l=4.47u
 
 * STAGE 2
-* tt table, Nx=7, 1 device, 6.3 mA/um2, as stage 1
+* tt table, Nx=7, 1 device, 6.3 mA/um2, run at 2.75 mA
 Xgain2 middle2 base2 emitter2 vss npn13G2 Nx=7
 Lemitter2 emitter2 emitter2_q 36p
 Remitter2 emitter2_q vss 1.184
 Xcascode2 output2 cascodebase2 middle2 vss npn13G2 Nx=7
-Lload2 rail load2_q 190p
-Rload2 load2_q output2 6.248
+Lload2 rail load2_q 196p
+Rload2 load2_q output2 6.445
 * 2 pF DC block
 Xoutputblock output2 rfout cap_cmim w=36.5u l=36.5u
 
 * LOCAL RAIL
-* 180 ohm drops about 1.1 V, so each VCE stays between 0.9 V at ss_cold and 1.3 V at ff_cold
-Xdrop vdd rail vss rppd w=10u l=6.66u
+* 136 ohm. The divider below bleeds 3 mA from the rail and narrows its spread over supply,
+* which holds every DC VCE between 0.86 V (ss_cold) and 1.33 V (ff_cold).
+Xdrop vdd rail vss rppd w=10u l=4.98u
 Xraildecouple rail vss cap_cmim w=36.5u l=36.5u
 
 * CASCODE BASES
-* The bases sit one VBE above half the rail, so the two VCE of a stage split the rail evenly.
-Xupper rail half vss rppd w=0.5u l=3.62u
-Xlower half vss vss rppd w=0.5u l=3.62u
+* The bases sit one VBE above 52% of the rail. The gain devices get the larger share, because
+* the cascodes also carry the output swing.
+* 336 and 369 ohm
+Xupper rail half vss rppd w=3u l=3.62u
+Xlower half vss vss rppd w=3u l=4.0u
 Xhalfdecouple half vss cap_cmim w=11.55u l=11.55u
 Xlevel cascodebias cascodebias half vss npn13G2 Nx=1
-* 24 kohm, 50 uA
-Xlevelfeed vdd cascodebias vss rppd w=0.5u l=46.4u
+* 12 kohm, 100 uA, so that the cascode base currents at 125 C do not starve it
+Xlevelfeed vdd cascodebias vss rppd w=0.5u l=23u
 Xcascodefeed1 cascodebias cascodebase1 vss rppd w=2u l=0.5u
 Xcascodedecouple1 cascodebase1 vss cap_cmim w=20u l=20u
 Xcascodefeed2 cascodebias cascodebase2 vss rppd w=2u l=0.5u
@@ -58,14 +61,18 @@ Xdiode ib ib vss vss sg13_hv_nmos w=4u l=1u ng=2
 * 400 uA
 Xmultiply mirrorgate ib vss vss sg13_hv_nmos w=4u l=1u ng=2 m=4
 Xsource mirrorgate mirrorgate vdd vdd sg13_hv_pmos w=20u l=1u ng=4
-Xsourcecopy mirror mirrorgate vdd vdd sg13_hv_pmos w=20u l=1u ng=4
-* Nx=1 at the stages' density, so each stage carries seven times its current
+* 280 uA
+Xsourcecopy mirror mirrorgate vdd vdd sg13_hv_pmos w=14u l=1u ng=4
+* Nx=1, a seventh of a stage
 Xreference mirror referencebase vss vss npn13G2 Nx=1
-* 28 kohm is seven times a base feed, so the reference loses the same base-current drop as the stages.
-Xreferencefeed mirror referencebase vss rppd w=0.5u l=54.2u
+* 81 kohm, far above seven base feeds on purpose. Its larger base-current drop lifts the stages
+* above seven times the reference where beta is low, so stage 1 runs at 3.6 mA at ss_hot and
+* 2.5 mA at ff_cold. Both sit near their corner's noise-measure optimum, and less gain is lost hot.
+Xreferencefeed mirror referencebase vss rppd w=0.5u l=160u
 Xmirrordecouple mirror vss cap_cmim w=16.33u l=16.33u
-* 4 kohm each
-Xbasefeed1 mirror base1 vss rppd w=0.5u l=7.51u
+* 2.7 kohm, so stage 1 takes most of that lift
+Xbasefeed1 mirror base1 vss rppd w=0.5u l=5u
+* 4 kohm
 Xbasefeed2 mirror base2 vss rppd w=0.5u l=7.51u
 
 * WIRE ESTIMATES

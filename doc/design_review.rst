@@ -104,7 +104,9 @@ design carries and the test or run that covers it.
      - The IF amplifier could latch with both outputs low at power-up in short range at
        ss_cold, where the short-range tap sits near 0.95 V.
      - serious
-     - Transmission-gate switches and a CMFB that can turn the first-stage loads fully off.
+     - Transmission-gate switches, which conduct at a low tap. The first stage sets its load
+       bias from its own resistive common-mode sense, and the CMFB drives the output sinks.
+       No latch was seen from a 0 V start in either range at any corner.
      - startup bench: a supply ramp from discharged outputs in both ranges at every corner,
        row if_startup.
    * - S3
