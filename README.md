@@ -28,24 +28,23 @@ impedance is 50 ohm (Nx=7, 51 ohm at 6.3 mA/um2 in the tt table). The emitter co
 
 ## Results
 
-All figures are schematic (no block is drawn yet), from `signoff run signoff/bermix.toml` at
-commit 341be8c on 2026-12-20. The .ci/run of commit 733db20 on a clean clone gave the same
-figures, and the LO swing below. The noise figure is an estimate from .noise (Friis, with the
-quad held switched and referred to the DSB conversion gain), as ngspice has no periodic noise
-analysis.
+All figures are schematic (no block is drawn yet), from the `signoff run signoff/bermix.toml`
+that .ci/run made on a clean clone of commit d2ae7f4 on 2026-12-20. The noise figure is an
+estimate from .noise (Friis, with the quad held switched and referred to the DSB conversion
+gain), as ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| Conversion gain, long range (dB) | 28 min | 42.9 | 35.3 | 44.5 | 46.0 | chain |
+| Conversion gain, long range (dB) | 28 min | 43.6 | 37.1 | 45.2 | 45.4 | chain |
 | Range step at 50 MHz (dB) | 14 to 18 | 16.01 | 16.08 | 16.06 | 15.98 | step |
-| S11, worst over 76 to 81 GHz (dB) | -8 max (-10 stretch) | -13.7 | -14.5 | -13.8 | -11.7 | sparam |
-| DSB noise figure at 77 GHz, estimate (dB) | 10 max (8 stretch at tt) | 5.67 | **11.32** | 4.93 | 2.97 | noise |
+| S11, worst over 76 to 81 GHz (dB) | -8 max (-10 stretch) | -14.1 | -15.7 | -14.1 | -11.9 | sparam |
+| DSB noise figure at 77 GHz, estimate (dB) | 10 max (8 stretch at tt) | 5.45 | 9.85 | 4.71 | 3.16 | noise |
 | Input P1dB, short range (dBm) | -28 min | not built | | | | model |
 | Phase margin, long range (deg) | 55 min | 69.0 | 73.3 | 69.7 | 64.7 | stability |
 | Phase margin, short range (deg) | 55 min | 70.2 | 78.8 | 73.1 | 62.4 | stability |
 | Phase margin, common mode (deg) | 55 min | 67.0 | 68.0 | 69.0 | 65.7 | stability |
-| Supply power (mW) | 175 max at tt | 125.9 | 108.3 | 109.3 | 144.5 | chain |
-| Largest HBT VCE, both runs (V) | 1.5 max | 1.293 | 1.244 | 1.403 | **1.524** | chain |
+| Supply power (mW) | 175 max at tt | 134.9 | 118.0 | 116.2 | 153.1 | chain |
+| Largest HBT VCE, both runs (V) | 1.5 max | 1.302 | 1.274 | 1.425 | 1.443 | chain |
 | Model against transistors (dB) | 1 max | not built | | | | model |
 | IF offset, 20 samples (mV) | reported | not built | | | | offset |
 
@@ -53,29 +52,29 @@ Rows of the project's own:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| LNA and balun gain, 76 to 81 GHz against 77 GHz (dB) | -3 min | -0.52 | -0.84 | -0.47 | -0.49 | sparam |
-| Worst conversion gain plus worst band flatness (dB) | 28 min | 34.4 (goal over all corners) | | | | chain, sparam |
+| LNA and balun gain, 76 to 81 GHz against 77 GHz (dB) | -3 min | -0.53 | -1.38 | -0.44 | -0.50 | sparam |
+| Worst conversion gain plus worst band flatness (dB) | 28 min | 35.7 (goal over all corners) | | | | chain, sparam |
 | IF common mode after a supply ramp, against the operating point (mV) | 50 max | <0.001 | <0.001 | <0.001 | <0.001 | startup |
 
-Two rows are missed and stand in signoff/pending. The noise figure at ss_hot misses because
-the LNA keeps only 10.7 dB of available gain there (18.0 dB at tt) and the back end sees a
-balun output of 17 ohm. The largest VCE misses at ff_cold in the short-range run at -28 dBm,
-on the second LNA cascode. Other figures of the same run:
+Every row that has a bench is met at every corner. The margins are thin on the noise figure
+at ss_hot (0.15 dB) and on the largest VCE at ff_cold (57 mV). Other figures of the same run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| LNA NF at 77 GHz (dB) | 3.66 | 6.60 | 3.45 | 2.15 |
-| LNA and balun available gain (dB) | 18.0 | 10.7 | 17.0 | 23.2 |
-| Back end DSB NF, quad held (dB) | 19.4 | 20.2 | 16.6 | 18.6 |
-| LNA and balun gain at 77 GHz (dB) | 23.6 | 18.2 | 25.1 | 26.1 |
+| LNA NF at 77 GHz (dB) | 3.62 | 6.13 | 3.40 | 2.23 |
+| LNA and balun available gain (dB) | 18.3 | 12.2 | 17.4 | 22.5 |
+| Back end DSB NF, quad held (dB) | 19.2 | 19.7 | 16.3 | 18.5 |
+| LNA and balun gain at 77 GHz (dB) | 24.3 | 20.2 | 25.8 | 25.6 |
 | Held gain, long and short range (dB) | 23.6, 7.5 | 22.8, 6.7 | 23.8, 7.8 | 24.0, 8.0 |
 | IF loop crossover, long and short range (MHz) | 148, 203 | 107, 159 | 154, 215 | 191, 256 |
-| LO swing at the quad bases, 77 GHz, differential amplitude (V) | 0.519 | 0.384 | 0.497 | 0.590 |
+| LO swing at the quad bases, 77 GHz, differential amplitude (V) | 0.519 | 0.383 | 0.497 | 0.590 |
 
-The blocks draw 126 mW at tt against the plan's 128 mW. The LO buffer takes 16.7 mA, above
-its 14 mA budget, because with 3 mA followers only 0.41 V of LO reached the quad, and the
-LNA takes 6.9 mA of its 10 mA. Design failures met on the way, and what is still open in
-each block, are in doc/notes/.
+The blocks draw 135 mW at tt against the plan's 128 mW. The LO buffer takes 16.7 mA, above
+its 14 mA budget, because with 3 mA followers only 0.41 V of LO reached the quad. The LNA
+takes 9.5 mA of its 10 mA. The first whole run at the four corners, at commit 341be8c,
+missed the noise figure at ss_hot (11.32 dB) and the largest VCE at ff_cold (1.524 V). The
+LNA's second pass and the design failures met on the way, with what is still open in each
+block, are in doc/notes/.
 
 ## Getting started
 
