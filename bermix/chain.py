@@ -84,13 +84,13 @@ def main(folder):
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # OPERATING POINT
-    point = vce(raw.read_raw(folder / "op.raw"), hbts)
+    operating = vce(raw.read_raw(folder / "op.raw"), hbts)
+    point = {path: float(np.ravel(value)[0]) for path, value in operating.items()}
     print("DC collector-emitter voltage of every HBT:")
     for path, value in point.items():
-        print(f"  {path:40s} {float(np.ravel(value)[0]):7.3f} V")
-    dc = [float(np.ravel(value)[0]) for value in point.values()]
-    print(f"vce_dc_min_v = {min(dc):.4f}")
-    print(f"vce_dc_max_v = {max(dc):.4f}")
+        print(f"  {path:40s} {value:7.3f} V")
+    print(f"vce_dc_min_v = {min(point.values()):.4f}")
+    print(f"vce_dc_max_v = {max(point.values()):.4f}")
 
     # LONG RANGE
     long_run = raw.read_raw(folder / "long.raw")

@@ -4,7 +4,6 @@ import subprocess
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
-T0_CELSIUS = T0 - 273.15
 SWITCHING_GAIN = 2.0 * (2.0 / math.pi) ** 2
 
 

@@ -1,5 +1,9 @@
 # IF amplifier and bias, first cut
 
+The figures below are schematic, from scratch decks with the mixer stood in by 150 ohm at
+vdd - 0.5 V and from single `signoff sim` runs of the stability and startup benches, while
+if_amp and bias were sized.
+
 - **No operating point at ff_cold.** Four amplifier channels with their mixers and bias
   defeated gmin and source stepping. The benches now hold two channels, give starting values
   near the solution (`.nodeset`), and put 1 Gohm from every node to ground (`rshunt`). The

@@ -1,5 +1,8 @@
 # LNA, balun and device tables, first cut
 
+The figures below are schematic, from scratch decks and single `signoff sim` runs of the
+sparam and noise benches while the LNA and balun were sized, except where a run is named.
+
 - **Collector current read wrong.** The first sweep deck read the VCE source's current,
   which holds the base current too. The collector supply now follows the emitter through a
   controlled source, and the collector current is read from the collector's own feed.
@@ -21,9 +24,10 @@
 
 Open after the first cut:
 
-- The LNA and balun gain spans 18.2 dB at ss_hot to 26.1 dB at ff_cold (sparam bench).
+- The LNA and balun gain spanned 18.2 dB at ss_hot to 26.1 dB at ff_cold (sparam bench, first
+  whole run at commit 341be8c). The second pass below narrowed it to 20.2 to 25.8 dB.
   A bias current that rises with temperature would narrow this.
-- S11 at ff_cold (-11.65 dB) has the least margin, and it depends on the mixer's input
+- S11 at ff_cold (-11.65 dB at 341be8c, -11.89 dB after the second pass) has the least margin, and it depends on the mixer's input
   impedance, which extraction will move.
 
 ## Second pass at the corners

@@ -1,6 +1,6 @@
 # LO buffer and mixer, first cut
 
-The failures below were met while sizing lo_buffer and mixer at tt in scratch decks, with
+The failures below were met while sizing lo_buffer and mixer at tt in scratch decks (schematic), with
 the IF amplifier stood in by 5 kohm to vdd/2 from each output.
 
 - **Followers slew-limited.** About 70 fF of drain capacitance on each follower's sink let
