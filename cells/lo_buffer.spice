@@ -34,11 +34,12 @@ Xcouplen emittern lobn cap_cmim w=18u l=18u
 * SINKS
 * The kit's subcircuit computes as, ad, ps and pd from w and ng, so they are left at zero here and in the mixer.
 Xdiode ib ib vss vss sg13_hv_nmos w=10u l=1u ng=2
-* 8 mA
-Xtail tail ib vss vss sg13_hv_nmos w=800u l=1u ng=160
+* 8 mA. Few wide fingers keep the extraction small; they carry about 5% less current a micron than
+* the diode's 5 um fingers, hence the extra width.
+Xtail tail ib vss vss sg13_hv_nmos w=844u l=1u ng=16
 * 4 mA each
-Xsinkp sinkp ib vss vss sg13_hv_nmos w=400u l=1u ng=80
-Xsinkn sinkn ib vss vss sg13_hv_nmos w=400u l=1u ng=80
+Xsinkp sinkp ib vss vss sg13_hv_nmos w=422u l=1u ng=8
+Xsinkn sinkn ib vss vss sg13_hv_nmos w=422u l=1u ng=8
 * 200 uA
 Xsinktap tap ib vss vss sg13_hv_nmos w=20u l=1u ng=4
 

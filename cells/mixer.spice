@@ -28,8 +28,8 @@ Xdegenerationn emittern tail vss rppd w=10u l=0.5u
 
 * TAIL AND MIRROR
 Xdiode ib ib vss vss sg13_hv_nmos w=20u l=1u ng=2
-* 6 mA, long channel for output resistance
-Xtail tail ib vss vss sg13_hv_nmos w=1200u l=1u ng=120
+* 6 mA, long channel for output resistance, few wide fingers for a small extraction
+Xtail tail ib vss vss sg13_hv_nmos w=1248u l=1u ng=24
 * 200 uA each
 Xsinkquad quadlevel ib vss vss sg13_hv_nmos w=40u l=1u ng=4
 Xsinkrf rflevel ib vss vss sg13_hv_nmos w=40u l=1u ng=4
