@@ -43,14 +43,4 @@ Xsinkn sinkn ib vss vss sg13_hv_nmos w=422u l=1u ng=8
 * 200 uA
 Xsinktap tap ib vss vss sg13_hv_nmos w=20u l=1u ng=4
 
-* WIRE ESTIMATES
-Xwirebasep basep vss cparasitic c=4f
-Xwirebasen basen vss cparasitic c=4f
-Xwirecollectorp collectorp vss cparasitic c=4f
-Xwirecollectorn collectorn vss cparasitic c=4f
-Xwireemitterp emitterp vss cparasitic c=4f
-Xwireemittern emittern vss cparasitic c=4f
-Xwirelobp lobp vss cparasitic c=4f
-Xwirelobn lobn vss cparasitic c=4f
-
 .ends lo_buffer

@@ -52,12 +52,4 @@ Xreplicarf rfcm rfcm rflevel vss npn13G2 Nx=1
 Xdecouplequad quadbias vss cap_cmim w=25u l=25u
 Xdecouplerf rfcm vss cap_cmim w=25u l=25u
 
-* WIRE ESTIMATES
-Xwirelobp lobp vss cparasitic c=4f
-Xwirelobn lobn vss cparasitic c=4f
-Xwirequadp quadp vss cparasitic c=4f
-Xwirequadn quadn vss cparasitic c=4f
-Xwirerfp rfp vss cparasitic c=4f
-Xwirerfn rfn vss cparasitic c=4f
-
 .ends mixer
