@@ -32,10 +32,10 @@ Xchip rfin lop lon ifp ifn range iref vdd 0 bermix
 * SAVED NODES, written by python3 -m bermix.chain --update-deck
 .save v(ifp) v(ifn) v(rfsrc) i(vsupply) v(xchip.lobp) v(xchip.lobn)
 .save v(xchip.xlna.middle1) v(xchip.xlna.emitter1) v(xchip.xlna.output1) v(xchip.xlna.middle2) v(xchip.xlna.emitter2) v(xchip.xlna.output2)
-.save v(xchip.xlna.cascodebias) v(xchip.xlna.half) v(xchip.xlna.mirror) v(xchip.mixp) v(xchip.xmixer.quadp) v(xchip.mixn)
-.save v(xchip.xmixer.quadn) v(xchip.xmixer.emitterp) v(xchip.xmixer.emittern) v(vdd) v(xchip.xmixer.shiftquad) v(xchip.xmixer.quadbias)
-.save v(xchip.xmixer.quadlevel) v(xchip.xmixer.shiftrf) v(xchip.rfcm) v(xchip.xmixer.rflevel) v(xchip.xlo.collectorn) v(xchip.xlo.tail)
-.save v(xchip.xlo.collectorp) v(xchip.xlo.rail) v(xchip.xlo.emitterp) v(xchip.xlo.emittern)
+.save v(xchip.xlna.cascodebias) v(xchip.xlna.half) v(xchip.xlna.mirror) v(xchip.xcore.xlo.collectorn) v(xchip.xcore.xlo.tail) v(xchip.xcore.xlo.collectorp)
+.save v(xchip.xcore.xlo.rail) v(xchip.xcore.xlo.emitterp) v(xchip.xcore.xlo.emittern) v(xchip.mixp) v(xchip.xcore.xmixer.quadp) v(xchip.mixn)
+.save v(xchip.xcore.xmixer.quadn) v(xchip.xcore.xmixer.emitterp) v(xchip.xcore.xmixer.emittern) v(vdd) v(xchip.xcore.xmixer.shiftquad) v(xchip.xcore.xmixer.quadbias)
+.save v(xchip.xcore.xmixer.quadlevel) v(xchip.xcore.xmixer.shiftrf) v(xchip.rfcm) v(xchip.xcore.xmixer.rflevel)
 * END OF SAVED NODES
 
 .control

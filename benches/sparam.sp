@@ -13,7 +13,9 @@ Vspare spare 0 dc 0 ac 0 portnum 2 z0 50
 * RF PATH
 Xlna rfin rflna vdd 0 iblna lna
 Xbalun rflna rfp rfn rfcm 0 balun
-Xmixer rfp rfn lobp lobn ifp ifn rfcm vdd 0 ibmix mixer
+Xcore lop lon rfp rfn lobp lobn ifp ifn rfcm vdd 0 iblo ibmix mixer_lo
+Rlop lop 0 50
+Rlon lon 0 50
 
 * QUAD HELD
 Vhold holdp holdn dc 0.6

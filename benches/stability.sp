@@ -20,8 +20,9 @@ stability bench
 iref vdd iref 50u
 Xbias iref ib_lna ib_lo ib_mix ib_if vdd 0 bias
 Xlna_load ib_lna ib_lna 0 0 sg13_hv_nmos w=10u l=1u ng=2
-Xlo_load ib_lo ib_lo 0 0 sg13_hv_nmos w=10u l=1u ng=2
-Xmixer rf_common rf_common hold_p hold_n ifp ifn rf_common vdd 0 ib_mix mixer
+Xcore lo_p lo_n rf_common rf_common hold_p hold_n ifp ifn rf_common vdd 0 ib_lo ib_mix mixer_lo
+rlo_p lo_p 0 50
+rlo_n lo_n 0 50
 * The quad is held switched by a floating source, so its common mode stays the mixer's own.
 vhold hold_source_p hold_source_n dc 0.6
 rhold_p hold_source_p hold_p 50

@@ -1,5 +1,5 @@
 BERMIX range step at 50 MHz, quad held switched
-* One copy of bias, mixer and IF amplifier for each range. The quad bases get a floating
+* One copy of bias, core and IF amplifier for each range, with the LO inputs terminated. The quad bases get a floating
 * 0.6 V through 50 ohm, about the followers' output resistance, around their own bias.
 
 Vsupply vdd 0 {vdd}
@@ -11,7 +11,9 @@ Vs_l source_pl source_nl dc 0 ac 1
 Rsp_l source_pl rfp_l 50
 Rsn_l source_nl rfn_l 50
 Vcm_l source_nl rfcm_l dc 0
-Xmixer_l rfp_l rfn_l lobp_l lobn_l mixp_l mixn_l rfcm_l vdd 0 ib_mix_l mixer
+Xcore_l lop_l lon_l rfp_l rfn_l lobp_l lobn_l mixp_l mixn_l rfcm_l vdd 0 ib_lo_l ib_mix_l mixer_lo
+Rlop_l lop_l 0 50
+Rlon_l lon_l 0 50
 Vhold_l hold_pl hold_nl dc 0.6
 Rholdp_l hold_pl lobp_l 50
 Rholdn_l hold_nl lobn_l 50
@@ -29,7 +31,9 @@ Vs_s source_ps source_ns dc 0 ac 1
 Rsp_s source_ps rfp_s 50
 Rsn_s source_ns rfn_s 50
 Vcm_s source_ns rfcm_s dc 0
-Xmixer_s rfp_s rfn_s lobp_s lobn_s mixp_s mixn_s rfcm_s vdd 0 ib_mix_s mixer
+Xcore_s lop_s lon_s rfp_s rfn_s lobp_s lobn_s mixp_s mixn_s rfcm_s vdd 0 ib_lo_s ib_mix_s mixer_lo
+Rlop_s lop_s 0 50
+Rlon_s lon_s 0 50
 Vhold_s hold_ps hold_ns dc 0.6
 Rholdp_s hold_ps lobp_s 50
 Rholdn_s hold_ns lobn_s 50

@@ -54,7 +54,9 @@ Vs source_p source_n dc 0 ac 1
 Rsp source_p rfp {half_ohm} noisy=0
 Rsn source_n rfn {half_ohm} noisy=0
 Vcm source_n rfcm dc 0
-Xmixer rfp rfn lobp lobn mixp mixn rfcm vdd 0 ib_mix mixer
+Xcore lop lon rfp rfn lobp lobn mixp mixn rfcm vdd 0 ib_lo ib_mix mixer_lo
+Rlop lop 0 50
+Rlon lon 0 50
 Vhold hold_p hold_n dc 0.6
 Rholdp hold_p lobp 50
 Rholdn hold_n lobn 50

@@ -3,11 +3,10 @@
 * RF PATH
 Xlna rfin rf_lna vdd vss ib_lna lna
 Xbalun rf_lna rfp rfn rfcm vss balun
-Xmixer rfp rfn lobp lobn mixp mixn rfcm vdd vss ib_mix mixer
 Xif mixp mixn ifp ifn ifp ifn range vdd vss ib_if if_amp
 
-* LO PATH
-Xlo lop lon lobp lobn vdd vss ib_lo lo_buffer
+* DRAWN CORE
+Xcore lop lon rfp rfn lobp lobn mixp mixn rfcm vdd vss ib_lo ib_mix mixer_lo
 
 * BIAS
 Xbias iref ib_lna ib_lo ib_mix ib_if vdd vss bias
