@@ -1,23 +1,43 @@
 import os
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
 
 from bermix import measure, netlist, raw
 
-RF_HZ = 77.1e9
-LO_HZ = 77e9
-IF_HZ = 100e6
-FIT_START = 5e-9
-FIT_STOP = 15e-9
-SUPPLY = "i(vsupply)"
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "chain.sp"
+TOP = ROOT / "cells" / "bermix.spice"
 
-
-SAVE_BEGIN = "* SAVED NODES, written by python3 -m bermix.chain --update-deck"
-SAVE_END = "* END OF SAVED NODES"
+IF_HZ = 100e6
+LONG_NS = 15.0
+FIT_NS = 10.0
+STEP = "0.5p"
+SUPPLY = "i(vsupply)"
 FIXED_NODES = ["v(ifp)", "v(ifn)", "v(rfsrc)", "i(vsupply)", "v(xchip.lobp)", "v(xchip.lobn)"]
+
+# run parameters, overridden by signoff sim ... --at NAME=VALUE
+DEFAULTS = {"long": 1.0, "long_dbm": -40.0, "short_dbm": -28.0, "short_ns": 5.0, "lo_ghz": 77.0}
+
+
+def parameters(environment):
+    values = dict(DEFAULTS)
+    for name in DEFAULTS:
+        text = environment.get(f"SIGNOFF_{name.upper()}", environment.get(f"SIGNOFF_{name}"))
+        if text is not None:
+            values[name] = float(text)
+    if values["short_ns"] <= 0 or values["lo_ghz"] <= 0:
+        raise SystemExit(f"chain: bad parameters {values}")
+    return values
+
+
+def circuit():
+    """The deck's circuit lines, without its title and .end."""
+    lines = DECK.read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join(body) + "\n"
 
 
 def deck_hbts(deck, cell_texts):
@@ -39,18 +59,29 @@ def save_lines(hbts):
     return [".save " + " ".join(names[start:start + 6]) for start in range(0, len(names), 6)]
 
 
-def update_deck(path):
-    """Rewrite the deck's .save block from the cells, so that it holds every HBT terminal."""
-    deck = path.read_text()
-    cells = [cell.read_text() for cell in sorted((ROOT / "cells").glob("*.spice"))]
-    block = "\n".join([SAVE_BEGIN] + save_lines(deck_hbts(deck, cells)) + [SAVE_END])
-    head, begin, rest = deck.partition(SAVE_BEGIN)
-    if not begin:
-        raise SystemExit(f"{path}: no saved-node block")
-    _, end, tail = rest.partition(SAVE_END)
-    if not end:
-        raise SystemExit(f"{path}: saved-node block is not closed")
-    path.write_text(head + block + tail)
+def write_deck(folder, header, cells, values, vdd):
+    """The whole deck of one run, with its saved nodes taken from the netlist that is simulated."""
+    body = circuit()
+    hbts = deck_hbts(body, [cells.read_text(), TOP.read_text()])
+    lo_hz = values["lo_ghz"] * 1e9
+    long_emf = measure.dbm_to_emf(values["long_dbm"])
+    short_emf = measure.dbm_to_emf(values["short_dbm"])
+    control = ["set filetype=binary", "op", "write op.raw"]
+    if values["long"]:
+        control += [f"tran {STEP} {LONG_NS:g}n 0 {STEP}", "write long.raw"]
+    control += [f"alterparam rf_emf={short_emf:.6e}", "alterparam range_level=0", "reset",
+                f"tran {STEP} {values['short_ns']:g}n 0 {STEP}", "write short.raw"]
+    text = "\n".join([
+        DECK.read_text().splitlines()[0],
+        f".include {header}",
+        f".include {cells}",
+        f".include {TOP}",
+        f".param rf_emf={long_emf:.6e} lo_hz={lo_hz:.6e} rf_hz={lo_hz + IF_HZ:.6e} range_level={vdd}",
+        body.rstrip(),
+        *save_lines(hbts),
+        ".control", *control, ".endc", ".end", ""])
+    (folder / "chain.sp").write_text(text)
+    return hbts
 
 
 def vce(vectors, hbts):
@@ -78,10 +109,16 @@ def node(vectors, name):
     return vectors[name]
 
 
-def main(folder):
-    folder = pathlib.Path(folder)
-    hbts = deck_hbts((folder / "run.sp").read_text(), [(folder / "cells.spice").read_text()])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+def simulate(folder):
+    with open(folder / "chain.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "chain.log").read_text()
+    if result.returncode != 0 or "error" in text.lower().replace("errors: 0", ""):
+        raise SystemExit(f"chain: ngspice failed, see {folder / 'chain.log'}")
+
+
+def report(folder, hbts, values, vdd):
+    rf_hz = values["lo_ghz"] * 1e9 + IF_HZ
 
     # OPERATING POINT
     operating = vce(raw.read_raw(folder / "op.raw"), hbts)
@@ -93,32 +130,44 @@ def main(folder):
     print(f"vce_dc_max_v = {max(point.values()):.4f}")
 
     # LONG RANGE
-    long_run = raw.read_raw(folder / "long.raw")
-    time = long_run["time"]
-    gain = measure.conversion_gain_db(time, long_run["ifp"], long_run["ifn"], long_run["rfsrc"],
-                                      IF_HZ, RF_HZ, FIT_START, FIT_STOP)
-    print(f"cg_long_db = {gain:.3f}")
-    quad = long_run["xchip.lobp"] - long_run["xchip.lobn"]
-    print(f"lo_swing_v = {measure.amplitude(time, quad, LO_HZ, FIT_START, FIT_STOP):.4f}")
-    window = (time >= FIT_START) & (time <= FIT_STOP)
-    current = np.trapezoid(-long_run[SUPPLY][window], time[window]) / (time[window][-1] - time[window][0])
-    print(f"pdc_mw = {1e3 * vdd * current:.2f}")
-    path, peak = worst(vce(long_run, hbts))
-    print(f"largest VCE in long range: {path}")
-    print(f"vce_max_v = {peak:.4f}")
+    if values["long"]:
+        run = raw.read_raw(folder / "long.raw")
+        time = run["time"]
+        start, stop = (LONG_NS - FIT_NS) * 1e-9, LONG_NS * 1e-9
+        gain = measure.conversion_gain_db(time, run["ifp"], run["ifn"], run["rfsrc"], IF_HZ, rf_hz, start, stop)
+        print(f"cg_long_db = {gain:.3f}")
+        quad = run["xchip.lobp"] - run["xchip.lobn"]
+        print(f"lo_swing_v = {measure.amplitude(time, quad, rf_hz - IF_HZ, start, stop):.4f}")
+        window = (time >= start) & (time <= stop)
+        current = np.trapezoid(-run[SUPPLY][window], time[window]) / (time[window][-1] - time[window][0])
+        print(f"pdc_mw = {1e3 * vdd * current:.2f}")
+        path, peak = worst(vce(run, hbts))
+        print(f"largest VCE in long range: {path}")
+        print(f"vce_max_v = {peak:.4f}")
 
     # SHORT RANGE
-    short_run = raw.read_raw(folder / "short.raw")
-    path, peak = worst(vce(short_run, hbts))
-    print(f"largest VCE in short range at -28 dBm: {path}")
+    run = raw.read_raw(folder / "short.raw")
+    if values["short_ns"] >= FIT_NS + 5:
+        stop = values["short_ns"] * 1e-9
+        gain = measure.conversion_gain_db(run["time"], run["ifp"], run["ifn"], run["rfsrc"], IF_HZ, rf_hz,
+                                          stop - FIT_NS * 1e-9, stop)
+        print(f"cg_short_db = {gain:.3f}")
+    path, peak = worst(vce(run, hbts))
+    print(f"largest VCE in short range at {values['short_dbm']:g} dBm: {path}")
     print(f"vce_max_v = {peak:.4f}")
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    values = parameters(os.environ)
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    hbts = write_deck(folder, os.environ["SIGNOFF_HEADER"], cells, values, vdd)
+    simulate(folder)
+    report(folder, hbts, values, vdd)
 
 
 if __name__ == "__main__":
-    if sys.argv[1:] == ["--update-deck"]:
-        update_deck(ROOT / "benches" / "chain.sp")
-        sys.exit(0)
-    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
+    if not os.environ.get("SIGNOFF_DIR"):
         raise SystemExit("chain: no run folder (SIGNOFF_DIR)")
-    main(folder)
+    sys.exit(main())

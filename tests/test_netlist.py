@@ -75,10 +75,55 @@ def test_raw_without_data_fails(tmp_path):
 
 
 # CHAIN DECK
-def test_chain_deck_saves_every_hbt_terminal(tmp_path):
-    root = pathlib.Path(__file__).resolve().parent.parent
-    copy = tmp_path / "chain.sp"
-    copy.write_text((root / "benches" / "chain.sp").read_text())
-    chain.update_deck(copy)
-    assert copy.read_text() == (root / "benches" / "chain.sp").read_text(), \
-        "benches/chain.sp is stale: run python3 -m bermix.chain --update-deck"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def chain_saves(core_texts):
+    others = [(ROOT / "cells" / f"{name}.spice").read_text() for name in ("lna", "balun", "if_amp", "bias")]
+    hbts = chain.deck_hbts(chain.circuit(), others + core_texts + [chain.TOP.read_text()])
+    return hbts, " ".join(chain.save_lines(hbts))
+
+
+def test_chain_saves_schematic_names():
+    core = [(ROOT / "cells" / f"{name}.spice").read_text() for name in ("mixer_lo", "lo_buffer", "mixer")]
+    hbts, saves = chain_saves(core)
+    assert "v(xchip.xcore.xmixer.quadp)" in saves
+    assert "v(xchip.xcore.xlo.emitterp)" in saves
+    assert "xchip.xcore.xmixer.xquad4" in [path for path, *_ in hbts]
+
+
+def test_chain_saves_extracted_names():
+    hbts, saves = chain_saves([(CASES / "extracted_core.spice").read_text()])
+    assert "v(xchip.xcore.xmixer_quadp)" in saves
+    assert "v(xchip.xcore.xmixer_emitterp)" in saves
+    assert "v(xchip.xcore.xlo_tail)" in saves
+    assert "xmixer.quadp" not in saves
+    core = [entry for entry in hbts if entry[0].startswith("xchip.xcore.")]
+    assert [path for path, *_ in core] == ["xchip.xcore.x0", "xchip.xcore.x1", "xchip.xcore.x2", "xchip.xcore.x3"]
+    assert core[0][1:] == ("xchip.mixp", "xchip.lobp", "xchip.xcore.xmixer_quadp")
+
+
+def test_chain_saved_nodes_exist_in_a_run(tmp_path, monkeypatch):
+    from bermix import kit
+    kit.spiceinit(tmp_path)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    (tmp_path / "header.spice").write_text(kit.header("tt"))
+    cells = tmp_path / "cells.spice"
+    cells.write_text("\n".join((ROOT / "cells" / f"{name}.spice").read_text()
+                               for name in ("lna", "balun", "mixer_lo", "lo_buffer", "mixer", "if_amp", "bias")))
+    hbts = chain.write_deck(tmp_path, tmp_path / "header.spice", cells, dict(chain.DEFAULTS), 3.3)
+    deck = tmp_path / "chain.sp"
+    text = deck.read_text()
+    deck.write_text(text[:text.index(".control")] + ".control\nset filetype=binary\nop\nwrite op.raw\n.endc\n.end\n")
+    chain.simulate(tmp_path)
+    table = chain.vce(raw.read_raw(tmp_path / "op.raw"), hbts)
+    assert len(table) == len(hbts) >= 20
+
+
+def test_chain_parameters():
+    values = chain.parameters({"SIGNOFF_SHORT_DBM": "-24", "SIGNOFF_LONG": "0"})
+    assert values["short_dbm"] == -24 and values["long"] == 0 and values["lo_ghz"] == 77
+    with pytest.raises(SystemExit):
+        chain.parameters({"SIGNOFF_LO_GHZ": "0"})
+    with pytest.raises(ValueError):
+        chain.parameters({"SIGNOFF_SHORT_NS": "five"})
