@@ -1,8 +1,10 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup chain check tables signoff sim clean
+.PHONY: setup chain check tables signoff sim clean gds
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -21,7 +23,11 @@ tables: setup
 sim:
 	signoff sim signoff/bermix.toml $(BENCH) --corner $(CORNER)
 
-signoff:
+# drawn core, placed and routed from the cells' sizes
+gds:
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py
+
+signoff: gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
