@@ -36,24 +36,28 @@ PREFERRED = {"metal3": "x", "metal4": "y"}
 MARGIN = 4.0
 
 # FLOORPLAN
-# Rows from the top of the cell; a name that no row holds is placed in the last row. Devices
+# Rows from the top of the cell; a name that no row holds is placed in the last rows. Devices
 # right of the axis are mirrored, so each p-side device and its n-side twin are drawn alike.
 ROWS = [
-    ["xlo.xblockp", "xlo.xtermp", "xlo.xtapdrop", "xlo.xtapdecouple", "xlo.xsinktap", "xlo.xtermn", "xlo.xblockn"],
-    ["xlo.xloadp", "xlo.xpairp", "xlo.xpairn", "xlo.xloadn"],
-    ["xlo.xisolatep", "xlo.xfollowerp", "xlo.xrail", "xlo.xfollowern", "xlo.xisolaten"],
-    ["xlo.xraildecouple", "xlo.xcouplep", "xlo.xcouplen"],
+    ["xlo.xblockp", "xlo.xtermp", "xlo.xtapdecouple", "xlo.xraildecouple", "xlo.xtermn", "xlo.xblockn"],
+    ["xlo.xtail"],
+    ["xlo.xisolatep", "xlo.xfollowerp", "xlo.xloadp", "xlo.xpairp", "xlo.xpairn", "xlo.xloadn", "xlo.xfollowern", "xlo.xisolaten"],
+    ["xlo.xcouplep", "xlo.xcouplen"],
     ["xmixer.xfilterp", "xmixer.xloadp", "xmixer.xbiasp", "xmixer.xquad1", "xmixer.xquad2", "xmixer.xbiasn", "xmixer.xloadn", "xmixer.xfiltern"],
     ["xmixer.xquad4", "xmixer.xquad3"],
     ["xmixer.xrfp", "xmixer.xrfn"],
     ["xmixer.xdegenerationp", "xmixer.xdegenerationn"],
-    ["xmixer.xdecouplequad", "xmixer.xtopquad", "xmixer.xreplicaquad", "xmixer.xdropquad", "xmixer.xdroprf", "xmixer.xreplicarf", "xmixer.xtoprf", "xmixer.xdecouplerf"],
-    ["xmixer.xpdiode", "xmixer.xpquad", "xmixer.xprf", "xmixer.xfeed", "xmixer.xdiode", "xmixer.xsinkquad", "xmixer.xsinkrf", "xlo.xdiode"],
-    ["xlo.xsinkp", "xlo.xtail", "xmixer.xtail", "xlo.xsinkn"],
+    ["xmixer.xdecouplequad", "xmixer.xtail", "xmixer.xdecouplerf"],
+    ["xmixer.xtopquad", "xmixer.xreplicaquad", "xmixer.xdropquad", "xmixer.xdroprf", "xmixer.xreplicarf", "xmixer.xtoprf"],
+    ["xmixer.xpdiode", "xmixer.xpquad", "xmixer.xprf", "xmixer.xfeed", "xmixer.xdiode", "xmixer.xsinkquad", "xmixer.xsinkrf", "xlo.xdiode", "xlo.xtapdrop", "xlo.xsinktap", "xlo.xrail"],
 ]
+# Tall devices beside the rows, top-aligned with a row, clear of every row they pass
+SIDES = {"xlo.xsinkp": (2, "left"), "xlo.xsinkn": (2, "right")}
+# The tails lie across the axis next to the pair that they feed.
+TURNED = {"xlo.xtail", "xmixer.xtail"}
 GAP = 2.0
 ROW_GAP = 3.0
-TAIL_ROW_WIDTH = 120.0
+TAIL_ROW_WIDTH = 100.0
 
 # PORTS
 # Side of the cell and the devices a port sits next to; the RF ports get the short side.
@@ -131,6 +135,7 @@ class Device:
         self.spec = spec
         self.cell = layout.create_cell("dev_" + spec["name"].replace(".", "_"))
         self.access = []
+        self.keepout = []
         self.build()
 
     def shape(self, layer, shape):
@@ -230,6 +235,7 @@ class Device:
             width, length = value(params["w"]) * 1e6, value(params["l"]) * 1e6
             self.pcell("cmim", {"w": params["w"], "l": params["l"]})
             centre = width / 2
+            self.keepout.append((box(-1.1, -1.1, width + 1.1, length + 1.1), set(nodes[:2])))
 
             # bottom plate: metal5 tab below the plate
             self.shape("metal5", box(centre - 0.6, -2.2, centre + 0.6, 0))
@@ -282,7 +288,7 @@ def nearest(values, target):
 # PLACEMENT
 def place(layout, top, devices):
     built = {spec["name"]: Device(layout, spec) for spec in devices}
-    named = [name for row in ROWS for name in row]
+    named = [name for row in ROWS for name in row] + list(SIDES)
     rows = [[name for name in row if name in built] for row in ROWS]
     spare = [name for name in built if name not in named]
     while spare:
@@ -293,27 +299,51 @@ def place(layout, top, devices):
             width += built[name].cell.dbbox().width() + GAP
         rows.append(row)
 
+    def footprint(name):
+        bounds = built[name].cell.dbbox()
+        return bounds.transformed(pya.DTrans(pya.DTrans.R90)) if name in TURNED else bounds
+
+    def put(name, left, middle):
+        bounds = footprint(name)
+        if name in TURNED:
+            rotation = pya.DTrans.R90
+        elif left + bounds.width() / 2 > 1e-6:
+            rotation = pya.DTrans.M90
+        else:
+            rotation = pya.DTrans.R0
+        probe = pya.DTrans(rotation, pya.DVector())
+        moved = built[name].cell.dbbox().transformed(probe)
+        shift = pya.DVector(snap(left - moved.left, 0.01), snap(middle - moved.center().y, 0.01))
+        trans = pya.DTrans(rotation, shift)
+        top.insert(pya.DCellInstArray(built[name].cell.cell_index(), trans))
+        placed[name] = (built[name], trans)
+        return built[name].cell.dbbox().transformed(trans)
+
     placed = {}
+    spans = []
     y = 0.0
-    for row in rows:
+    for index, row in enumerate(rows):
         if not row:
+            spans.append((y, y, 0.0))
             continue
-        widths = [built[name].cell.dbbox().width() for name in row]
-        height = max(built[name].cell.dbbox().height() for name in row)
+        widths = [footprint(name).width() for name in row]
+        height = max(footprint(name).height() for name in row)
         x = -(sum(widths) + GAP * (len(row) - 1)) / 2
-        middle = y - height / 2
         for name, width in zip(row, widths):
-            bounds = built[name].cell.dbbox()
-            mirror = x + width / 2 > 1e-6
-            shift_y = snap(middle - bounds.center().y, 0.01)
-            if mirror:
-                trans = pya.DTrans(pya.DTrans.M90, pya.DVector(snap(x + bounds.right, 0.01), shift_y))
-            else:
-                trans = pya.DTrans(pya.DVector(snap(x - bounds.left, 0.01), shift_y))
-            top.insert(pya.DCellInstArray(built[name].cell.cell_index(), trans))
-            placed[name] = (built[name], trans)
+            put(name, x, y - height / 2)
             x += width + GAP
+        spans.append((y, y - height, x - GAP))
         y -= height + ROW_GAP
+
+    for name, (anchor, side) in SIDES.items():
+        if name not in built:
+            continue
+        bounds = footprint(name)
+        row_top = spans[anchor][0]
+        row_bottom = row_top - bounds.height()
+        clear = max(half for top_y, bottom_y, half in spans if bottom_y < row_top and top_y > row_bottom)
+        left = -clear - GAP - bounds.width() if side == "left" else clear + GAP
+        put(name, left, row_top - bounds.height() / 2)
     return placed
 
 
@@ -331,12 +361,24 @@ class Grid:
     def point(self, i, j):
         return snap(self.x0 + i * PITCH), snap(self.y0 + j * PITCH)
 
+    def limit(self, layer, node, nets):
+        current = self.blocked[layer].get(node)
+        self.blocked[layer][node] = set(nets) if current is None else current & set(nets)
+
+    def keep_out(self, area, nets):
+        """Only the given nets may route over this area, on every routing layer."""
+        for i in range(max(0, math.floor((area.left - self.x0) / PITCH)), min(self.nx, math.ceil((area.right - self.x0) / PITCH) + 1)):
+            for j in range(max(0, math.floor((area.bottom - self.y0) / PITCH)), min(self.ny, math.ceil((area.top - self.y0) / PITCH) + 1)):
+                if area.contains(pya.DPoint(*self.point(i, j))):
+                    for layer in ROUTE_LAYERS:
+                        self.limit(layer, (i, j), nets)
+
     def free(self, layer, node, net):
         owner = self.owner[layer].get(node)
         if owner is not None and owner != net:
             return False
-        blocked = self.blocked[layer].get(node)
-        return blocked is None or blocked == net
+        allowed = self.blocked[layer].get(node)
+        return allowed is None or net in allowed
 
     def attach(self, net, x, y, layer, extent):
         """Join an off-grid pad to the nearest grid node that no other net can reach."""
@@ -362,12 +404,18 @@ class Grid:
                 for j in range(node[1] - 3, node[1] + 4):
                     px, py = self.point(i, j)
                     if (i, j) != node and halo.contains(pya.DPoint(px, py)):
-                        current = self.blocked[layer].get((i, j))
-                        self.blocked[layer][(i, j)] = net if current in (None, net) else "*"
+                        self.limit(layer, (i, j), {net})
             return node, stub
         raise SystemExit(f"no grid node free for {net} at ({x:.2f}, {y:.2f}) on {layer}")
 
-    def route(self, net, sources, targets):
+    def crowded(self, layer, i, j, net):
+        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+            owner = self.owner[layer].get((i + di, j + dj))
+            if owner is not None and owner != net:
+                return True
+        return False
+
+    def route(self, net, sources, targets, spaced=False):
         """A* from the tree of the net to one more pin node."""
         low_i = min(node[1] for node in targets)
         high_i = max(node[1] for node in targets)
@@ -408,6 +456,8 @@ class Grid:
                 if after[0] != layer and not self.free(layer, (i, j), net):
                     continue
                 total = spent + step
+                if spaced and self.crowded(after[0], ai, aj, net):
+                    total += 2.0
                 if total < cost.get(after, math.inf):
                     cost[after] = total
                     before[after] = node
@@ -415,8 +465,10 @@ class Grid:
         return None
 
 
-def route_all(layout, top, pins, order):
+def route_all(layout, top, pins, order, keepouts, radio):
     grid = Grid(top.dbbox())
+    for area, nets in keepouts:
+        grid.keep_out(area, nets)
     shapes = {}
 
     def add(net, layer, item):
@@ -439,7 +491,7 @@ def route_all(layout, top, pins, order):
         for target in remaining:
             if target in tree:
                 continue
-            path = grid.route(net, [target], list(tree))
+            path = grid.route(net, [target], list(tree), spaced=net in radio)
             if path is None:
                 failed.append(net)
                 break
@@ -506,10 +558,12 @@ def main():
     placed = place(layout, top, devices)
 
     pins = []
+    keepouts = []
     for name, (device, trans) in placed.items():
         for net, x, y, layer in device.access:
             point = trans * pya.DPoint(x, y)
             pins.append((net, point.x, point.y, layer, PAD))
+        keepouts += [(area.transformed(trans), nets) for area, nets in device.keepout]
 
     # ports on the cell edge, or on the net itself
     labels = []
@@ -529,7 +583,7 @@ def main():
     order = [net for net in radio if net in nets]
     order += sorted(net for net in nets if net not in radio and net not in supplies)
     order += [net for net in supplies if net in nets]
-    failed = route_all(layout, top, pins, order)
+    failed = route_all(layout, top, pins, order, keepouts, set(radio))
     for port, x, y, size, layer in labels:
         label(layout, top, port, x, y, size, layer)
 

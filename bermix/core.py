@@ -1,0 +1,121 @@
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from bermix import measure, netlist, raw
+
+CORE = "mixer_lo"
+IF_HZ = 100e6
+# run file, LO frequency and the window of its LO swing
+RUNS = {
+    "run77.raw": (77e9, 3e-9, 13e-9),
+    "run76.raw": (76e9, 1.5e-9, 2.5e-9),
+    "run81.raw": (81e9, 1.5e-9, 2.5e-9),
+}
+GAIN_RUN = "run77.raw"
+GAIN_START = 3e-9
+GAIN_STOP = 13e-9
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "core.sp"
+
+SAVE_BEGIN = "* SAVED NODES, written by python3 -m bermix.core --update-deck"
+SAVE_END = "* END OF SAVED NODES"
+FIXED_NODES = ["v(lobp)", "v(lobn)", "v(rfp)", "v(rfn)", "v(mixp)", "v(mixn)"]
+
+
+def core_hbts(deck, cell_texts):
+    """Flattened (path, collector, base, emitter) of every npn13G2 of the core instance."""
+    subcircuits = netlist.read_subcircuits(cell_texts + [deck])
+    lines = [line for line in netlist.top_instances(deck) if netlist.instance_words(line)["model"] == CORE]
+    if len(lines) != 1:
+        raise SystemExit(f"core: expected one {CORE} instance in the deck, found {len(lines)}")
+    found = netlist.hbts(subcircuits, lines[0])
+    if not found:
+        raise SystemExit(f"core: no npn13G2 found below the {CORE} instance")
+    return found
+
+
+def save_lines(hbts):
+    names = list(FIXED_NODES)
+    for _, collector, _, emitter in hbts:
+        for node in (collector, emitter):
+            if node != "0" and f"v({node})" not in names:
+                names.append(f"v({node})")
+    return [".save " + " ".join(names[start:start + 6]) for start in range(0, len(names), 6)]
+
+
+def update_deck(path):
+    deck = path.read_text()
+    cells = [cell.read_text() for cell in sorted((ROOT / "cells").glob("*.spice"))]
+    block = "\n".join([SAVE_BEGIN] + save_lines(core_hbts(deck, cells)) + [SAVE_END])
+    head, begin, rest = deck.partition(SAVE_BEGIN)
+    _, end, tail = rest.partition(SAVE_END)
+    if not begin or not end:
+        raise SystemExit(f"{path}: no closed saved-node block")
+    path.write_text(head + block + tail)
+
+
+def largest_vce(vectors, hbts):
+    """The HBT with the largest collector-emitter voltage over a run, and that voltage."""
+    if not hbts:
+        raise ValueError("no HBT to judge")
+    peaks = {}
+    for path, collector, _, emitter in hbts:
+        try:
+            difference = node(vectors, collector) - node(vectors, emitter)
+        except KeyError as missing:
+            raise SystemExit(f"core: node {missing} of {path} is not in the raw file")
+        peaks[path] = float(np.max(difference))
+    path = max(peaks, key=peaks.get)
+    return path, peaks[path]
+
+
+def node(vectors, name):
+    if name == "0":
+        return 0.0
+    return vectors[name]
+
+
+def lo_swing(vectors, frequency, start, stop):
+    """Differential amplitude of the LO tone across the quad bases."""
+    return measure.amplitude(vectors["time"], vectors["lobp"] - vectors["lobn"], frequency, start, stop)
+
+
+def core_gain_db(vectors, rf_frequency, start, stop):
+    """IF differential amplitude at the core's outputs over the RF amplitude at the RF pair's bases."""
+    time = vectors["time"]
+    output = measure.amplitude(time, vectors["mixp"] - vectors["mixn"], IF_HZ, start, stop)
+    drive = measure.amplitude(time, vectors["rfp"] - vectors["rfn"], rf_frequency, start, stop)
+    if output <= 0 or drive <= 0:
+        raise ValueError("no tone found to take a gain from")
+    return 20.0 * math.log10(output / drive)
+
+
+def main(folder):
+    folder = pathlib.Path(folder)
+    hbts = core_hbts((folder / "run.sp").read_text(), [(folder / "cells.spice").read_text()])
+
+    worst_path, worst_run, worst_value = None, None, -math.inf
+    for name, (frequency, start, stop) in RUNS.items():
+        vectors = raw.read_raw(folder / name)
+        path, peak = largest_vce(vectors, hbts)
+        if peak > worst_value:
+            worst_path, worst_run, worst_value = path, name, peak
+        print(f"lo_swing_{round(frequency / 1e9)}_v = {lo_swing(vectors, frequency, start, stop):.4f}")
+        if name == GAIN_RUN:
+            print(f"cg_core_db = {core_gain_db(vectors, frequency + IF_HZ, GAIN_START, GAIN_STOP):.3f}")
+    print(f"largest VCE of the core: {worst_path} in {worst_run}")
+    print(f"vce_max_v = {worst_value:.4f}")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:] == ["--update-deck"]:
+        update_deck(DECK)
+        sys.exit(0)
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("core: no run folder (SIGNOFF_DIR)")
+    main(folder)
