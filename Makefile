@@ -4,7 +4,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup chain check tables signoff sim clean gds
+.PHONY: setup chain check tables signoff sim clean gds picture
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -26,6 +26,10 @@ sim:
 # drawn core, placed and routed from the cells' sizes
 gds:
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/core.py
+
+# layout picture for the notes
+picture: gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
 
 signoff: gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -34,6 +34,15 @@ ROUTE_LAYERS = ("metal3", "metal4")
 CUT_BETWEEN = {("metal3", "metal4"): "via3"}
 PREFERRED = {"metal3": "x", "metal4": "y"}
 MARGIN = 4.0
+# Supplies are widened into the free room beside their routes, up to this width
+WIDE = {"vdd": 2.0, "vss": 2.0}
+WIDE_SPACE = 0.3
+# Nets of the left half whose twin on the right is routed as their mirror image
+TWINS = {
+    "xlo.basen": "xlo.basep", "lon": "lop", "xlo.emittern": "xlo.emitterp", "lobn": "lobp",
+    "xlo.collectorn": "xlo.collectorp", "rfn": "rfp", "xmixer.emittern": "xmixer.emitterp", "ifn": "ifp",
+    "xlo.sinkn": "xlo.sinkp",
+}
 
 # FLOORPLAN
 # Rows from the top of the cell; a name that no row holds is placed in the last rows. Devices
@@ -480,13 +489,42 @@ def route_all(layout, top, pins, order, keepouts, radio):
         add(net, layer, stub)
         terminals.setdefault(net, []).append((layer,) + node)
 
+    def draw(net, path):
+        for node in path:
+            grid.owner[node[0]][(node[1], node[2])] = net
+        for first, second in zip(path, path[1:]):
+            ax, ay = grid.point(first[1], first[2])
+            bx, by = grid.point(second[1], second[2])
+            if first[0] == second[0]:
+                add(net, first[0], box(ax, ay, bx, by).enlarged(WIRE / 2, WIRE / 2))
+            else:
+                add(net, "metal3", square(ax, ay, PAD))
+                add(net, "metal4", square(ax, ay, PAD))
+                add(net, "via3", square(ax, ay, VIA))
+
+    # The grid is symmetric about the axis, so a net routed as the mirror image of its twin gets
+    # the same wiring. Nets that cross the axis (quad bases, pair collectors) cannot be mirrored,
+    # because both images would cross it at the same node, and are routed on their own.
+    mirror_i = round(-2 * grid.x0 / PITCH)
+    paths = {}
     failed = []
     for net in order:
         nodes = terminals.get(net, [])
         if len(nodes) < 2:
             continue
+        twin = TWINS.get(net)
+        if twin in paths:
+            image = [[(layer, mirror_i - i, j) for layer, i, j in path] for path in paths[twin]]
+            flipped = {(layer, mirror_i - i, j) for layer, i, j in terminals[twin]}
+            usable = all(grid.free(layer, (i, j), net) for path in image for layer, i, j in path)
+            if flipped == set(nodes) and usable:
+                for path in image:
+                    draw(net, path)
+                paths[net] = image
+                continue
         start = nodes[0]
         tree = {start}
+        paths[net] = []
         remaining = sorted(nodes[1:], key=lambda item: abs(item[1] - start[1]) + abs(item[2] - start[2]))
         for target in remaining:
             if target in tree:
@@ -495,18 +533,29 @@ def route_all(layout, top, pins, order, keepouts, radio):
             if path is None:
                 failed.append(net)
                 break
-            for node in path:
-                grid.owner[node[0]][(node[1], node[2])] = net
-                tree.add(node)
-            for first, second in zip(path, path[1:]):
-                ax, ay = grid.point(first[1], first[2])
-                bx, by = grid.point(second[1], second[2])
-                if first[0] == second[0]:
-                    add(net, first[0], box(ax, ay, bx, by).enlarged(WIRE / 2, WIRE / 2))
-                else:
-                    add(net, "metal3", square(ax, ay, PAD))
-                    add(net, "metal4", square(ax, ay, PAD))
-                    add(net, "via3", square(ax, ay, VIA))
+            draw(net, path)
+            tree.update(path)
+            paths[net].append(path)
+
+    # WIDE SUPPLIES
+    dbu = layout.dbu
+    for net, width in WIDE.items():
+        forbidden = pya.Region()
+        for area, nets in keepouts:
+            if net not in nets:
+                forbidden.insert(area.to_itype(dbu))
+        for layer in ROUTE_LAYERS:
+            own = shapes.get((net, layer))
+            if own is None:
+                continue
+            others = pya.Region()
+            for (other, other_layer), region in shapes.items():
+                if other != net and other_layer == layer:
+                    others += region
+            grow = int(round((width - WIRE) / 2 / dbu))
+            room = others.sized(int(round(WIDE_SPACE / dbu))) + forbidden
+            grown = (own.sized(grow) - room).sized(-110).sized(110)
+            shapes[(net, layer)] = (own + grown).merged()
 
     # Close each net's own notches; a slot under 0.21 um between a stub and a wire is a notch error.
     notch = int(round(SPACE / 2 / layout.dbu)) + 5
@@ -514,6 +563,9 @@ def route_all(layout, top, pins, order, keepouts, radio):
         if layer != "via3":
             region = region.merged().sized(notch).sized(-notch)
         top.shapes(layout.layer(*LAYERS[layer])).insert(region.merged())
+    mirrored = [net for net in TWINS if paths.get(net) and paths[net] == [
+        [(layer, mirror_i - i, j) for layer, i, j in path] for path in paths.get(TWINS[net], [])]]
+    print("routed as mirror images: " + ", ".join(mirrored))
     return failed
 
 
