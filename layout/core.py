@@ -37,6 +37,7 @@ MARGIN = 4.0
 # Supplies are widened into the free room beside their routes, up to this width
 WIDE = {"vdd": 2.0, "vss": 2.0}
 WIDE_SPACE = 0.3
+RADIO_SPACE = 2.0  # widened supplies keep this far from the LO and RF nets
 # Nets of the left half whose twin on the right is routed as their mirror image
 TWINS = {
     "xlo.basen": "xlo.basep", "lon": "lop", "xlo.emittern": "xlo.emitterp", "lobn": "lobp",
@@ -549,12 +550,16 @@ def route_all(layout, top, pins, order, keepouts, radio):
             if own is None:
                 continue
             others = pya.Region()
+            signals = pya.Region()
             for (other, other_layer), region in shapes.items():
                 if other != net and other_layer == layer:
                     others += region
+                if other in radio and other_layer in ROUTE_LAYERS:
+                    signals += region
             grow = int(round((width - WIRE) / 2 / dbu))
-            room = others.sized(int(round(WIDE_SPACE / dbu))) + forbidden
-            grown = (own.sized(grow) - room).sized(-110).sized(110)
+            room = others.sized(int(round(WIDE_SPACE / dbu))) + signals.sized(int(round(RADIO_SPACE / dbu))) + forbidden
+            grown = (own.sized(grow) - room).sized(-110).sized(110).merged()
+            grown = grown.interacting(own).with_area(int(0.5 / dbu / dbu), None, False)
             shapes[(net, layer)] = (own + grown).merged()
 
     # Close each net's own notches; a slot under 0.21 um between a stub and a wire is a notch error.
