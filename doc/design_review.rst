@@ -77,9 +77,8 @@ design carries and the test or run that covers it.
        across the termination.
      - minor
      - The LO budget starts from 0.35 V differential.
-     - the chain bench prints the LO swing at the quad bases at 77 GHz (lo_swing_v). The
-       swing at 76 and 81 GHz was 0.51 and 0.48 V at tt in the mixer's block runs, and is
-       not yet printed by a bench (listed in signoff/pending).
+     - the chain bench prints the LO swing at the quad bases at 77 GHz (lo_swing_v), and the
+       core bench of the drawn core prints it at 76, 77 and 81 GHz at every corner.
    * - R10
      - npn13G2 ignores le, and the emitter coil had lost its 2 pi.
      - minor
@@ -99,7 +98,9 @@ design carries and the test or run that covers it.
      - The layout script also builds the abutted core as one cell with lobp and lobn as ports,
        with its own analog configuration (DRC, LVS, extraction), and the chain bench uses
        that extraction.
-     - not built yet (the layout is listed in signoff/pending with this rule).
+     - signoff/mixer_lo.toml: DRC, LVS and extraction of the abutted core, and the core bench
+       on its extraction at every corner. The chain bench does not use the extraction yet
+       (listed in signoff/pending).
    * - S2
      - The IF amplifier could latch with both outputs low at power-up in short range at
        ss_cold, where the short-range tap sits near 0.95 V.

@@ -87,7 +87,7 @@ Two commands do all set-up on a fresh machine with the kit and tools of this pro
 | `make check` | installs the Python packages and runs the tests (pytest); .ci/run calls it |
 
 Other targets: `make sim BENCH=step CORNER=ss_hot` runs one bench at one corner,
-`make tables` regenerates the device tables, and `make signoff` runs the sign-off on every
+`make tables` regenerates the device tables, `make gds` draws the core (KLayout with the kit's PCells), `make picture` renders doc/mixer_lo.png from it, and `make signoff` runs the sign-off on every
 configuration in signoff/.
 
 ## Sign-off
@@ -107,15 +107,17 @@ failed is listed in signoff/pending, which CI prints.
 | bermix/ | device sweep, measurement code (sine fit, noise arithmetic), the chain post script and the noise command bench |
 | signoff/ | configuration, the locked limits copy and the pending list |
 | doc/ | design review, notes on design failures and runs, plots |
-| tests/ | pytest, with its own cases in tests/cases/ |
+| layout/ | the script that draws the core mixer_lo, and its picture |
+| tests/ | pytest, with its own cases in tests/cases/ and the planted faults in tests/faults/ |
 
 ## Not built or not run yet
 
 - The Python model and its bench (P1dB in short range, agreement with the chain).
 - The offset bench, a fixed-seed mismatch run of 20 samples. No mismatch sample has been run.
-- The drawn core of lo_buffer and mixer, with its DRC, LVS and extraction. Every figure above
-  is schematic with estimated wire loads.
-- The planted faults, and the datasheet.
-- The LO swing at 76 and 81 GHz in the chain bench (it prints 77 GHz only).
+- The chain and the other benches of the whole channel on the extraction of the drawn core.
+  Every figure above is schematic with estimated wire loads. The core itself (mixer_lo, drawn
+  by layout/core.py) is clean in DRC and LVS and has its own configuration and bench; its
+  figures are in the layout note under doc/notes/.
+- The planted circuit faults, and the datasheet.
 
 signoff/pending lists each of these, and each missed row with its figure.
