@@ -20,8 +20,7 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "tgo": (44, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
-    "topvia1": (125, 0), "topmetal1": (126, 0), "metal3pin": (30, 2), "metal4pin": (50, 2),
-    "boundary": (189, 4),
+    "topvia1": (125, 0), "topmetal1": (126, 0), "metal3pin": (30, 2), "boundary": (189, 4),
 }
 
 # ROUTING GRID
@@ -31,7 +30,6 @@ PAD = 0.40
 VIA = 0.19
 SPACE = 0.21
 ROUTE_LAYERS = ("metal3", "metal4")
-CUT_BETWEEN = {("metal3", "metal4"): "via3"}
 PREFERRED = {"metal3": "x", "metal4": "y"}
 MARGIN = 4.0
 # Supplies are widened into the free room beside their routes, up to this width
@@ -70,11 +68,10 @@ ROW_GAP = 3.0
 TAIL_ROW_WIDTH = 100.0
 
 # PORTS
-# Side of the cell and the devices a port sits next to; the RF ports get the short side.
+# Cell side of each port pin, across from the centroid of its net
 PORT_SIDES = {
-    "lop": "top", "lon": "top", "rfp": "left", "rfn": "right", "lobp": "left", "lobn": "right",
-    "ifp": "left", "ifn": "right", "rfcm": "right", "vdd": "top", "vss": "bottom",
-    "ib_lo": "bottom", "ib_mix": "bottom",
+    "lop": "top", "lon": "top", "ifp": "left", "ifn": "right", "rfcm": "right",
+    "vdd": "top", "vss": "bottom", "ib_lo": "bottom", "ib_mix": "bottom",
 }
 # The quad bases and RF inputs are reached by the level above, so their ports sit on the net.
 ON_NET = {"lobp", "lobn", "rfp", "rfn"}
@@ -95,12 +92,12 @@ def square(x, y, size):
 
 
 def value(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk]?)[a-z]*", text.lower())
     if not match:
         raise ValueError(f"cannot read {text!r}")
     number, suffix = match.groups()
-    return float(number) * scale.get(suffix[:1].lower(), 1.0)
+    return float(number) * scale.get(suffix, 1.0)
 
 
 # NETLIST
@@ -175,7 +172,7 @@ class Device:
             self.shape(above, square(x, y, PAD))
         self.access.append((net, snap(x), snap(y), top))
 
-    def mos_straps(self, cell, drain, gate, source, body_side):
+    def mos_straps(self, cell, drain, gate, source):
         fingers = self.boxes(cell, "metal1")
         gates = self.boxes(cell, "gatpoly")
         active = self.boxes(cell, "activ")[0]
@@ -187,9 +184,9 @@ class Device:
             self.shape("metal1", box(centre - 0.15, bottom, centre + 0.15, top))
             if index % 2:
                 self.shape("metal2", box(centre - 0.15, bottom, centre + 0.15, top + 1.4))
-                count = max(1, int((top - bottom - 0.3) / 1.0))
+                count = max(2, int((top - bottom - 0.3) / 1.0))
                 for step in range(count):
-                    y = bottom + 0.25 + step * (top - bottom - 0.5) / max(1, count - 1) if count > 1 else (top + bottom) / 2
+                    y = bottom + 0.25 + step * (top - bottom - 0.5) / (count - 1)
                     self.shape("via1", square(centre, y, VIA))
             else:
                 self.shape("metal1", box(centre - 0.15, bottom - 2.8, centre + 0.15, top))
@@ -263,7 +260,7 @@ class Device:
         elif model in ("sg13_hv_nmos", "sg13_hv_pmos"):
             name = "nmosHV" if model == "sg13_hv_nmos" else "pmosHV"
             cell = self.pcell(name, {"w": params["w"], "l": params["l"], "ng": int(params.get("ng", 1))})
-            self.mos_straps(cell, nodes[0], nodes[1], nodes[2], nodes[3])
+            self.mos_straps(cell, nodes[0], nodes[1], nodes[2])
             active = self.boxes(cell, "activ")[0]
             if model == "sg13_hv_pmos":
                 self.well_tap(nodes[3], active)
@@ -273,7 +270,7 @@ class Device:
             raise SystemExit(f"{spec['name']}: no layout for model {model}")
 
     def tap(self, net, x, y):
-        """A substrate tie beside the device, so that every device carries its own."""
+        # substrate tie beside the transistor
         bounds = self.cell.dbbox()
         if self.spec["model"] == "npn13g2":
             x, y = bounds.left - 1.0, y
@@ -327,7 +324,6 @@ def place(layout, top, devices):
         trans = pya.DTrans(rotation, shift)
         top.insert(pya.DCellInstArray(built[name].cell.cell_index(), trans))
         placed[name] = (built[name], trans)
-        return built[name].cell.dbbox().transformed(trans)
 
     placed = {}
     spans = []
