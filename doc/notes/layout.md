@@ -47,6 +47,15 @@ devices, because the level above reaches them there; the others sit on the cell 
   the axis, so they cannot be mirrored and are routed on their own. Their extracted
   capacitance differs by about 1 fF between the two sides.
 
+## Configuration
+
+signoff/mixer_lo.toml lists mixer_lo as its only cell, with its three schematic files, the GDS
+and a capacitance-only extraction, and includes the locked limits of the core. The core bench
+also needs lna, balun, if_amp and bias. They reach every simulation through the [spice] include
+list as their own cell files, so they stay schematic and are not cells of this configuration,
+which would ask for their layouts. The layout fault rebuilds the GDS with `make gds` and must
+fail LVS.
+
 ## Results
 
 The cell is 120.9 by 235.7 um, 28,500 um2 (mixer_lo.area_um2). It has zero DRC errors in the
