@@ -3,9 +3,7 @@ import os
 import pathlib
 import sys
 
-import numpy as np
-
-from bermix import measure, netlist, raw
+from bermix import chain, measure, netlist, raw
 
 CORE = "mixer_lo"
 IF_HZ = 100e6
@@ -60,23 +58,7 @@ def update_deck(path):
 
 def largest_vce(vectors, hbts):
     """The HBT with the largest collector-emitter voltage over a run, and that voltage."""
-    if not hbts:
-        raise ValueError("no HBT to judge")
-    peaks = {}
-    for path, collector, _, emitter in hbts:
-        try:
-            difference = node(vectors, collector) - node(vectors, emitter)
-        except KeyError as missing:
-            raise SystemExit(f"core: node {missing} of {path} is not in the raw file")
-        peaks[path] = float(np.max(difference))
-    path = max(peaks, key=peaks.get)
-    return path, peaks[path]
-
-
-def node(vectors, name):
-    if name == "0":
-        return 0.0
-    return vectors[name]
+    return chain.worst(chain.vce(vectors, hbts))
 
 
 def lo_swing(vectors, frequency, start, stop):
