@@ -8,9 +8,9 @@ Lbase1 input base1_q 55p
 Rbase1 base1_q base1 1.809
 
 * STAGE 1
-* tt table, Nx=7, 1 device, 6.3 to 7.4 mA/um2 (minimum NM 2.14 dB, Re(Zsopt) 51 ohm), run at 3.0 mA
+* tt table, Nx=7, 1 device, 6.3 to 7.4 mA/um2 (minimum NM 2.14 dB, Re(Zsopt) 51 ohm), run at 3.2 mA
 Xgain1 middle1 base1 emitter1 vss npn13G2 Nx=7
-* 50 ohm / (2 pi fT), fT 221 GHz at 2.7 mA (52 ohm at the 3.0 mA bias)
+* 50 ohm / (2 pi fT), fT 221 GHz at 2.7 mA (about 50 ohm at the 3.2 mA bias)
 Lemitter1 emitter1 emitter1_q 36p
 Remitter1 emitter1_q vss 1.184
 Xcascode1 output1 cascodebase1 middle1 vss npn13G2 Nx=7
@@ -24,7 +24,7 @@ Xdamp1 rail output1 vss rppd w=2u l=3.42u
 Xcouple output1 base2 cap_cmim w=4.47u l=4.47u
 
 * STAGE 2
-* tt table, Nx=7, 1 device, 6.3 mA/um2, run at 2.75 mA
+* tt table, Nx=7, 1 device, 6.3 mA/um2, run at 2.9 mA
 Xgain2 middle2 base2 emitter2 vss npn13G2 Nx=7
 Lemitter2 emitter2 emitter2_q 36p
 Remitter2 emitter2_q vss 1.184
@@ -59,17 +59,20 @@ Xcascodedecouple2 cascodebase2 vss cap_cmim w=20u l=20u
 * The kit computes as, ad, ps and pd from w and ng, so they are left out.
 Xdiode ib ib vss vss sg13_hv_nmos w=4u l=1u ng=2
 * 400 uA
-Xmultiply mirrorgate ib vss vss sg13_hv_nmos w=4u l=1u ng=2 m=4
+Xmultiply mirrorgate ib vss vss sg13_hv_nmos w=16u l=1u ng=8
 Xsource mirrorgate mirrorgate vdd vdd sg13_hv_pmos w=20u l=1u ng=4
-* 280 uA
-Xsourcecopy mirror mirrorgate vdd vdd sg13_hv_pmos w=14u l=1u ng=4
+* 840 uA, of which Xsteal takes 560 uA at tt
+Xsourcecopy mirror mirrorgate vdd vdd sg13_hv_pmos w=42u l=1u ng=12
 * Nx=1, a seventh of a stage
 Xreference mirror referencebase vss vss npn13G2 Nx=1
 * 81 kohm, far above seven base feeds on purpose. Its larger base-current drop lifts the stages
-* above seven times the reference where beta is low, so stage 1 runs at 3.6 mA at ss_hot and
-* 2.5 mA at ff_cold. Both sit near their corner's noise-measure optimum, and less gain is lost hot.
+* above seven times the reference where beta is low, and less gain is lost hot.
 Xreferencefeed mirror referencebase vss rppd w=0.5u l=160u
 Xmirrordecouple mirror vss cap_cmim w=16.33u l=16.33u
+* 1.5 kohm across one VBE. It takes less current hot and more cold, and more where rppd is low,
+* so stage 1 runs 4.4 mA at ss_hot, 3.2 mA at tt and ss_cold, and 2.0 mA at ff_cold. The gain
+* spread narrows from both ends.
+Xsteal mirror vss vss rppd w=2u l=11.5u
 * 2.7 kohm, so stage 1 takes most of that lift
 Xbasefeed1 mirror base1 vss rppd w=0.5u l=5u
 * 4 kohm

@@ -1,15 +1,16 @@
 .subckt mixer rfp rfn lobp lobn ifp ifn rfcm vdd vss ib
 
 * LOADS
-* 150 ohm, 3.2 mA each with the IF amplifier's string
-Xloadp vdd ifp vss rppd w=8u l=4.35u
-Xloadn vdd ifn vss rppd w=8u l=4.35u
-* IF pole near 3.5 GHz
-Xfilterp ifp vss cap_cmim w=14u l=14u
-Xfiltern ifn vss cap_cmim w=14u l=14u
+* 130 ohm, 4.8 mA each with the IF amplifier's string. Larger than the first cut's 150 ohm
+* would need a bleed, and a bleed lets the quad clip on the RF swing (doc/notes/next_cut.md).
+Xloadp vdd ifp vss rppd w=8u l=3.73u
+Xloadn vdd ifn vss rppd w=8u l=3.73u
+* IF pole near 6 GHz
+Xfilterp ifp vss cap_cmim w=12u l=12u
+Xfiltern ifn vss cap_cmim w=12u l=12u
 
 * QUAD
-* 1.5 mA each at rest
+* 2 mA each at rest
 Xquad1 ifp lobp quadp vss npn13G2 Nx=2
 Xquad2 ifn lobn quadp vss npn13G2 Nx=2
 Xquad3 ifn lobp quadn vss npn13G2 Nx=2
@@ -19,7 +20,7 @@ Xbiasp quadbias lobp vss rppd w=1u l=3.6u
 Xbiasn quadbias lobn vss rppd w=1u l=3.6u
 
 * RF PAIR
-* 3 mA each, 0.75 mA an emitter
+* 4 mA each, 1 mA an emitter. The pair clips at about 2 x 4 mA x 26 ohm, a fifth wider than the first cut.
 Xrfp quadp rfp emitterp vss npn13G2 Nx=4
 Xrfn quadn rfn emittern vss npn13G2 Nx=4
 * 20 ohm
@@ -28,26 +29,29 @@ Xdegenerationn emittern tail vss rppd w=10u l=0.5u
 
 * TAIL AND MIRROR
 Xdiode ib ib vss vss sg13_hv_nmos w=20u l=1u ng=2
-* 6 mA, long channel for output resistance, few wide fingers for a small extraction
-Xtail tail ib vss vss sg13_hv_nmos w=1248u l=1u ng=24
-* 200 uA each
+* 8 mA, long channel for output resistance, few wide fingers for a small extraction
+Xtail tail ib vss vss sg13_hv_nmos w=1664u l=1u ng=32
+* 200 uA
 Xsinkquad quadlevel ib vss vss sg13_hv_nmos w=40u l=1u ng=4
-Xsinkrf rflevel ib vss vss sg13_hv_nmos w=40u l=1u ng=4
+* 1 mA, so that the RF pair's base current (20 to 60 uA over the corners) moves the RF drop by
+* only a few percent. At 200 uA it moved it by 0.2 V and cut the RF pair VCE at ff_cold.
+Xsinkrf rflevel ib vss vss sg13_hv_nmos w=200u l=1u ng=4
 * 50 uA
 Xfeed feedgate ib vss vss sg13_hv_nmos w=10u l=1u ng=1
 Xpdiode feedgate feedgate vdd vdd sg13_hv_pmos w=10u l=1u ng=2
-* 40 uA each
-Xpquad quadbias feedgate vdd vdd sg13_hv_pmos w=8u l=1u ng=2
-Xprf rfcm feedgate vdd vdd sg13_hv_pmos w=8u l=1u ng=2
+* 80 uA and 200 uA, each above the base current it must carry at 125 C, where beta is lowest
+Xpquad quadbias feedgate vdd vdd sg13_hv_pmos w=16u l=1u ng=4
+Xprf rfcm feedgate vdd vdd sg13_hv_pmos w=40u l=1u ng=4
 
 * BASE BIAS
 * Each diode pair cancels its VBE, so a base bias sits one resistor drop below vdd at low impedance.
 * The quad VCE is then one VBE plus the small excess of this drop over the load drop, which keeps the rppd corners out of it.
+* The RF drop is 0.93 V above the quad drop, for 0.85 V of RF pair VCE at ff_cold.
 Xtopquad vdd vdd shiftquad vss npn13G2 Nx=1
-Xdropquad shiftquad quadlevel vss rppd w=1u l=12.9u
+Xdropquad shiftquad quadlevel vss rppd w=1u l=13.7u
 Xreplicaquad quadbias quadbias quadlevel vss npn13G2 Nx=1
 Xtoprf vdd vdd shiftrf vss npn13G2 Nx=1
-Xdroprf shiftrf rflevel vss rppd w=1u l=30.2u
+Xdroprf shiftrf rflevel vss rppd w=2u l=14.3u
 Xreplicarf rfcm rfcm rflevel vss npn13G2 Nx=1
 Xdecouplequad quadbias vss cap_cmim w=25u l=25u
 Xdecouplerf rfcm vss cap_cmim w=25u l=25u
