@@ -61,8 +61,9 @@ Xdiode ib ib vss vss sg13_hv_nmos w=4u l=1u ng=2
 * 400 uA
 Xmultiply mirrorgate ib vss vss sg13_hv_nmos w=16u l=1u ng=8
 Xsource mirrorgate mirrorgate vdd vdd sg13_hv_pmos w=20u l=1u ng=4
-* 840 uA, of which Xsteal takes 560 uA at tt
-Xsourcecopy mirror mirrorgate vdd vdd sg13_hv_pmos w=42u l=1u ng=12
+* 830 uA, of which Xsteal takes 560 uA at tt. The stage current moves about three times as much
+* as this source, so it is trimmed to hold 0.85 V on the cascodes at ss_cold.
+Xsourcecopy mirror mirrorgate vdd vdd sg13_hv_pmos w=41.5u l=1u ng=12
 * Nx=1, a seventh of a stage
 Xreference mirror referencebase vss vss npn13G2 Nx=1
 * 81 kohm, far above seven base feeds on purpose. Its larger base-current drop lifts the stages
