@@ -8,9 +8,9 @@ Lbase1 input base1_q 55p
 Rbase1 base1_q base1 1.809
 
 * STAGE 1
-* tt table, Nx=7, 1 device, 6.3 to 7.4 mA/um2 (minimum NM 2.14 dB, Re(Zsopt) 51 ohm), run at 3.2 mA
+* tt table, Nx=7, 1 device, 6.3 to 7.4 mA/um2 (minimum NM 2.14 dB, Re(Zsopt) 51 ohm), run at 3.1 mA
 Xgain1 middle1 base1 emitter1 vss npn13G2 Nx=7
-* 50 ohm / (2 pi fT), fT 221 GHz at 2.7 mA (about 50 ohm at the 3.2 mA bias)
+* 50 ohm / (2 pi fT), fT 221 GHz at 2.7 mA
 Lemitter1 emitter1 emitter1_q 36p
 Remitter1 emitter1_q vss 1.184
 Xcascode1 output1 cascodebase1 middle1 vss npn13G2 Nx=7
@@ -24,7 +24,7 @@ Xdamp1 rail output1 vss rppd w=2u l=3.42u
 Xcouple output1 base2 cap_cmim w=4.47u l=4.47u
 
 * STAGE 2
-* tt table, Nx=7, 1 device, 6.3 mA/um2, run at 2.9 mA
+* tt table, Nx=7, 1 device, 6.3 mA/um2, run at 2.8 mA
 Xgain2 middle2 base2 emitter2 vss npn13G2 Nx=7
 Lemitter2 emitter2 emitter2_q 36p
 Remitter2 emitter2_q vss 1.184
@@ -36,7 +36,7 @@ Xoutputblock output2 rfout cap_cmim w=36.5u l=36.5u
 
 * LOCAL RAIL
 * 136 ohm. The divider below bleeds 3 mA from the rail and narrows its spread over supply,
-* which holds every DC VCE between 0.86 V (ss_cold) and 1.33 V (ff_cold).
+* which holds every DC VCE between 0.86 V (ss_cold) and 1.39 V (ff_cold).
 Xdrop vdd rail vss rppd w=10u l=4.98u
 Xraildecouple rail vss cap_cmim w=36.5u l=36.5u
 
@@ -71,7 +71,7 @@ Xreference mirror referencebase vss vss npn13G2 Nx=1
 Xreferencefeed mirror referencebase vss rppd w=0.5u l=160u
 Xmirrordecouple mirror vss cap_cmim w=16.33u l=16.33u
 * 1.5 kohm across one VBE. It takes less current hot and more cold, and more where rppd is low,
-* so stage 1 runs 4.4 mA at ss_hot, 3.2 mA at tt and ss_cold, and 2.0 mA at ff_cold. The gain
+* so stage 1 runs 4.3 mA at ss_hot, 3.1 mA at tt, 3.0 mA at ss_cold and 2.0 mA at ff_cold. The gain
 * spread narrows from both ends.
 Xsteal mirror vss vss rppd w=2u l=11.5u
 * 2.7 kohm, so stage 1 takes most of that lift
