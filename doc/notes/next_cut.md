@@ -51,6 +51,7 @@ reference source 1% higher).
 | DSB NF at 77 GHz, estimate (dB) | 9.5 max at ss_hot | 4.54 | 7.78 | 4.09 | 2.99 | noise bench |
 | Compression at -28 dBm, short range (dB) | 0.4 max | 0.17 | | 0.34 | 0.41 | compression deck |
 | Compression at -24 dBm, short range (dB) | 1 max | 1.02 | | 1.38 | 1.17 | compression deck |
+| Compression at -28 and -24 dBm, 100 MHz IF (dB) | 0.4, 1 max | | | | 0.39, 1.04 | compression deck at 100 MHz |
 | Conversion gain, long range, 77 GHz LO (dB) | 31 min, near 38 | 41.4 | 36.9 | 42.9 | 41.7 | chain bench |
 | Conversion gain, 76 and 81 GHz LO (dB) | 31 min | | 36.7, 35.8 | | | band-edge deck |
 | Mixer RF pair DC VCE (V) | 0.85 min | 0.95 | 0.99 | 0.95 | 0.87 | chain bench |
@@ -74,10 +75,11 @@ deck, and the RF pair's DC VCE at ff_cold rises from 0.64 to 0.87 V.
 
 ## Still missed
 
-- **Input P1dB of -24 dBm at the cold corners.** The deck reads 1.38 dB of compression at
-  -24 dBm at ss_cold and 1.17 dB at ff_cold. Interpolated, the P1dB is near -25.5 dBm at ss_cold,
-  -24.9 dBm at ff_cold and -24.1 dBm at tt. At -28 dBm ff_cold reads 0.41 dB against the 0.4 dB
-  proxy. Attempts 4, 7 and 9 were aimed at it, and the kept design is the best of them. About
+- **Input P1dB of -24 dBm at the cold corners.** The 250 MHz deck reads 1.38 dB of compression
+  at -24 dBm at ss_cold and 1.17 dB at ff_cold. Interpolated, the P1dB is near -25.5 dBm at
+  ss_cold, -24.9 dBm at ff_cold and -24.1 dBm at tt. At -28 dBm ff_cold reads 0.41 dB against the
+  0.4 dB proxy. With the 100 MHz fit of the chain bench, ff_cold reads 0.39 dB at -28 dBm and
+  1.04 dB at -24 dBm, so its P1dB is near -24.1 dBm; ss_cold was not run at 100 MHz. Attempts 4, 7 and 9 were aimed at it, and the kept design is the best of them. About
   half of the compression at -24 dBm is already present at the RF pair input (0.50 dB at ss_cold,
   0.59 dB at ff_cold), in the LNA and balun or in the RF pair's input impedance; the deck does not
   separate the two. A wider mixer range needs more RF tail current, which the load drop at 2.97 V
@@ -142,5 +144,18 @@ header of `python3 -m bermix.kit header CORNER`) run outside the project.
   -24 dBm, 7 ns each, with the gain fitted over the last 4 ns (one IF period). Compression is the
   drop of gain from -40 dBm. On the first cut it reads 1.38 dB at -28 dBm and ff_cold, where the
   chain's own 100 MHz fit gave 1.22 dB, so it reads slightly high there.
+- Compression deck at 100 MHz: the same with the RF 100 MHz above the LO, 13 ns a level and a
+  fit over the last 10 ns.
 - Band-edge deck: long range at -40 dBm, LO at 76 or 81 GHz, RF 100 MHz above it, 15 ns, fit
   over the last 10 ns, as in the chain bench.
+
+## Crossed corners
+
+An operating-point deck (the chain's top level with the RF and LO ports terminated, no signal)
+was run at crossed corners on d9d9a60. The RF pair's DC VCE is 0.83 V at ff, -40 C and 2.97 V
+(0.61 V on the first cut), 0.91 V at ff, 125 C and 2.97 V (0.66 V), and 0.90 to 1.04 V at the
+other crossings tried (ss at 3.63 V at both temperatures, tt at 125 C and 2.97 V, tt at -40 C at
+both supplies). The quad's DC VCE is
+0.71 V at ff, 125 C and 2.97 V. At ff, 125 C and 3.63 V the plain operating point stops with
+"temperature limiting function received NaN", on the first cut as well, so that crossing needs
+the starting values or supply ramp of the tool notes before any figure can be read there.
