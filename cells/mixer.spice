@@ -2,7 +2,7 @@
 
 * LOADS
 * 130 ohm, 4.8 mA each with the IF amplifier's string. Larger than the first cut's 150 ohm
-* would need a bleed, and a bleed lets the quad clip on the RF swing (doc/notes/next_cut.md).
+* would need a bleed, and a bleed lets the quad clip on the RF swing.
 Xloadp vdd ifp vss rppd w=8u l=3.73u
 Xloadn vdd ifn vss rppd w=8u l=3.73u
 * IF pole near 6 GHz

@@ -1,10 +1,11 @@
 # Next cut
 
 The next cut lowers the noise behind the RF pair, widens the mixer's linear range and narrows the
-LNA's gain spread over temperature, in the order of "Status of the first cut" in the architecture.
-Every figure here is schematic. Bench figures come from `signoff sim signoff/bermix.toml BENCH
---corner CORNER` on the commit named in each table. Compression and band-edge gains come from the
-scratch decks described under "Decks", which are not part of the project.
+LNA's gain spread over temperature, in the order given under "Status of the first cut" in the
+BERMIX architecture. Every figure here is schematic. Bench figures come from `signoff sim
+signoff/bermix.toml BENCH --corner CORNER` on the commit named in each table. Compression and
+band-edge gains come from the scratch decks described under "Decks", which are not part of the
+project.
 
 ## Design
 
@@ -70,7 +71,7 @@ noise figure 3.61, 6.04, 3.40 and 2.36 dB (noise bench, same corner order).
 
 Compared with the first cut, the back end is 2.9 to 3.9 dB quieter, the DSB estimate at ss_hot
 drops from 9.85 to 7.78 dB, compression at -28 dBm falls from 0.90 dB (the first cut's chain runs in the
-architecture) to 0.34 dB at ss_cold, and from 1.38 to 0.41 dB at ff_cold in the compression
+BERMIX architecture) to 0.34 dB at ss_cold, and from 1.38 to 0.41 dB at ff_cold in the compression
 deck, and the RF pair's DC VCE at ff_cold rises from 0.64 to 0.87 V.
 
 ## Still missed
@@ -151,11 +152,11 @@ header of `python3 -m bermix.kit header CORNER`) run outside the project.
 
 ## Crossed corners
 
-An operating-point deck (the chain's top level with the RF and LO ports terminated, no signal)
-was run at crossed corners on d9d9a60. The RF pair's DC VCE is 0.83 V at ff, -40 C and 2.97 V
-(0.61 V on the first cut), 0.91 V at ff, 125 C and 2.97 V (0.66 V), and 0.90 to 1.04 V at the
-other crossings tried (ss at 3.63 V at both temperatures, tt at 125 C and 2.97 V, tt at -40 C at
-both supplies). The quad's DC VCE is
-0.71 V at ff, 125 C and 2.97 V. At ff, 125 C and 3.63 V the plain operating point stops with
-"temperature limiting function received NaN", on the first cut as well, so that crossing needs
-the starting values or supply ramp of the tool notes before any figure can be read there.
+An operating-point deck (the chain's top level with the RF and LO ports terminated, no signal) was
+run at crossed corners on d9d9a60. The RF pair's DC VCE is 0.83 V at ff, -40 C and 2.97 V (0.61 V
+on the first cut), 0.91 V at ff, 125 C and 2.97 V (0.66 V), and 0.90 to 1.04 V at the other
+crossings tried (ss at 3.63 V at both temperatures, tt at 125 C and 2.97 V, tt at -40 C at both
+supplies). The quad's DC VCE is 0.71 V at ff, 125 C and 2.97 V. At ff, 125 C and 3.63 V the plain
+operating point stops with "temperature limiting function received NaN", on the first cut as well,
+so that crossing needs starting values near the solution or a supply ramp from zero before any
+figure can be read there.
