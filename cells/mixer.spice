@@ -1,8 +1,8 @@
 .subckt mixer rfp rfn lobp lobn ifp ifn rfcm vdd vss ib
 
 * LOADS
-* 130 ohm, 4.8 mA each with the IF amplifier's string. Larger than the first cut's 150 ohm
-* would need a bleed, and a bleed lets the quad clip on the RF swing.
+* 130 ohm, 4.8 mA each with the IF amplifier's string. A larger load would need a bleed to hold
+* the drop, and a bleed lets the quad clip on the RF swing.
 Xloadp vdd ifp vss rppd w=8u l=3.73u
 Xloadn vdd ifn vss rppd w=8u l=3.73u
 * IF pole near 6 GHz
