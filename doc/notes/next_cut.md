@@ -52,7 +52,7 @@ reference source 1% higher).
 | DSB NF at 77 GHz, estimate (dB) | 9.5 max at ss_hot | 4.54 | 7.78 | 4.09 | 2.99 | noise bench |
 | Compression at -28 dBm, short range (dB) | 0.4 max | 0.17 | | 0.34 | 0.41 | compression deck |
 | Compression at -24 dBm, short range (dB) | 1 max | 1.02 | | 1.38 | 1.17 | compression deck |
-| Compression at -28 and -24 dBm, 100 MHz IF (dB) | 0.4, 1 max | | | | 0.39, 1.04 | compression deck at 100 MHz |
+| Compression at -28 and -24 dBm, 100 MHz IF (dB) | 0.4, 1 max | 0.13, 0.90 | | 0.32, 1.31 | 0.39, 1.04 | compression deck at 100 MHz |
 | Conversion gain, long range, 77 GHz LO (dB) | 31 min, near 38 | 41.4 | 36.9 | 42.9 | 41.7 | chain bench |
 | Conversion gain, 76 and 81 GHz LO (dB) | 31 min | | 36.7, 35.8 | | | band-edge deck |
 | Mixer RF pair DC VCE (V) | 0.85 min | 0.95 | 0.99 | 0.95 | 0.87 | chain bench |
@@ -76,15 +76,16 @@ deck, and the RF pair's DC VCE at ff_cold rises from 0.64 to 0.87 V.
 
 ## Still missed
 
-- **Input P1dB of -24 dBm at the cold corners.** The 250 MHz deck reads 1.38 dB of compression
-  at -24 dBm at ss_cold and 1.17 dB at ff_cold. Interpolated, the P1dB is near -25.5 dBm at
-  ss_cold, -24.9 dBm at ff_cold and -24.1 dBm at tt. At -28 dBm ff_cold reads 0.41 dB against the
-  0.4 dB proxy. With the 100 MHz fit of the chain bench, ff_cold reads 0.39 dB at -28 dBm and
-  1.04 dB at -24 dBm, so its P1dB is near -24.1 dBm; ss_cold was not run at 100 MHz. Attempts 4, 7 and 9 were aimed at it, and the kept design is the best of them. About
-  half of the compression at -24 dBm is already present at the RF pair input (0.50 dB at ss_cold,
-  0.59 dB at ff_cold), in the LNA and balun or in the RF pair's input impedance; the deck does not
-  separate the two. A wider mixer range needs more RF tail current, which the load drop at 2.97 V
-  cannot carry without a smaller load and a back end over 16 dB.
+- **Input P1dB of -24 dBm at the cold corners.** With the 100 MHz fit of the chain bench every
+  corner run meets the 0.4 dB proxy at -28 dBm (0.13, 0.32 and 0.39 dB at tt, ss_cold and
+  ff_cold), but the direct reading at -24 dBm is 1.31 dB at ss_cold and 1.04 dB at ff_cold.
+  Interpolated, the P1dB is near -25.2 dBm at ss_cold and -24.3 dBm at ff_cold, and above -24 dBm
+  at tt. The 250 MHz deck reads up to 0.12 dB more compression at the cold corners. Attempts 4, 7
+  and 9 were aimed at it, and the kept design is the best of them. About half of the compression
+  at -24 dBm is already present at the RF pair input (0.48 dB at ss_cold, 0.55 dB at ff_cold), in
+  the LNA and balun or in the RF pair's input impedance; the deck does not separate the two. A
+  wider mixer range needs more RF tail current, which the load drop at 2.97 V cannot carry without
+  a smaller load and a back end over 16 dB.
 - **Conversion gain at the cold corners.** 41.7 to 42.9 dB, against the plan's 38 dB typical.
   The LNA bias moves ff_cold and ss_hot but not ss_cold. Taking more IF gain out costs back-end
   noise (3 dB less IF gain read 16.00 dB at tt), and the 81 GHz gain at ss_hot has 4.8 dB over
