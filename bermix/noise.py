@@ -4,7 +4,6 @@ import subprocess
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
-SWITCHING_GAIN = 2.0 * (2.0 / math.pi) ** 2
 
 
 def db(factor):
@@ -24,16 +23,26 @@ def noise_factor(added_noise, source_resistance):
     return 1.0 + added_noise ** 2 / (4.0 * BOLTZMANN * T0 * source_resistance)
 
 
-def dsb_factor(held_factor):
+def dsb_factor(held_factor, efficiency=2.0 / math.pi):
     """Back-end noise factor referred to the DSB conversion gain instead of the held gain.
 
-    With the quad switching, the output noise stays that of the held quad (a square wave of
-    unit power folds every harmonic band), while the signal of both sidebands is converted
-    with 2 (2/pi)^2 of the held power gain.
+    The output noise is taken as that of the held quad, while the signal of both sidebands is
+    converted with 2 efficiency^2 of the held power gain. The efficiency is the conversion
+    voltage gain over the held gain at the same IF, 2/pi for ideal switching.
     """
     if held_factor < 1:
         raise ValueError(f"held noise factor {held_factor} is below 1")
-    return held_factor / SWITCHING_GAIN
+    if not 0 < efficiency <= 1:
+        raise ValueError(f"switching efficiency {efficiency} is outside 0 to 1")
+    return held_factor / (2.0 * efficiency ** 2)
+
+
+def switching_efficiency(conversion_gain, held_gain):
+    """Conversion voltage gain with the LO on over the held gain, both at one IF."""
+    for name, value in (("conversion", conversion_gain), ("held", held_gain)):
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} gain {value} is not a positive number")
+    return conversion_gain / held_gain
 
 
 def friis(first, second, available_gain):

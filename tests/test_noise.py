@@ -31,7 +31,23 @@ def test_friis_order_matters():
 def test_dsb_referral_adds_0p9_db():
     held = 10 ** 1.0
     assert noise.db(noise.dsb_factor(held)) == pytest.approx(10.91, abs=0.01)
-    assert noise.SWITCHING_GAIN == pytest.approx(0.8106, abs=1e-4)
+
+
+def test_dsb_referral_with_a_real_efficiency():
+    # half the held voltage gain a sideband: 10 / (2 * 0.25) = 20
+    assert noise.dsb_factor(10.0, 0.5) == pytest.approx(20.0, rel=1e-12)
+    assert noise.db(noise.dsb_factor(10.0, 0.5)) == pytest.approx(13.01, abs=0.01)
+    # the first cut's typical corner: 0.592 against 2/pi costs 0.63 dB
+    loss = noise.db(noise.dsb_factor(10.0, 0.592)) - noise.db(noise.dsb_factor(10.0))
+    assert loss == pytest.approx(0.63, abs=0.01)
+
+
+def test_switching_efficiency_order():
+    assert noise.switching_efficiency(0.6, 1.0) == pytest.approx(0.6)
+    swapped = noise.switching_efficiency(1.0, 0.6)
+    assert swapped == pytest.approx(1 / 0.6)
+    with pytest.raises(ValueError, match="outside"):
+        noise.dsb_factor(10.0, swapped)
 
 
 def test_added_noise_equal_to_the_source_doubles_the_factor():
@@ -54,6 +70,12 @@ def test_bad_inputs_fail():
         noise.dsb_factor(0.5)
     with pytest.raises(ValueError):
         noise.db(0.0)
+    with pytest.raises(ValueError):
+        noise.dsb_factor(10.0, 0.0)
+    with pytest.raises(ValueError):
+        noise.switching_efficiency(float("nan"), 1.0)
+    with pytest.raises(ValueError):
+        noise.switching_efficiency(0.5, -1.0)
 
 
 # TABLES
