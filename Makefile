@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup chain check tables signoff sim clean
+.PHONY: setup chain check tables signoff sim compression crossed clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -20,6 +20,14 @@ tables: setup
 # one bench at one corner: make sim BENCH=step CORNER=ss_hot
 sim:
 	signoff sim signoff/bermix.toml $(BENCH) --corner $(CORNER)
+
+# chain in short range at three levels and every locked corner, into doc/notes/compression.md
+compression: setup
+	$(PYTHON) -m bermix.compression --jobs 2
+
+# chain, sparam and step at every crossed corner (60 runs), into doc/notes/crossed.md
+crossed: setup
+	$(PYTHON) -m bermix.crossed --jobs 3
 
 signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
