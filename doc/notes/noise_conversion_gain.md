@@ -1,0 +1,56 @@
+# Back-end noise referred to the real conversion gain
+
+The noise bench refers the back end (mixer_lo and if_amp) to the conversion gain that it
+really gives with the LO on at that corner, not to the ideal 2 (2/pi)^2 of the held gain.
+A .noise analysis cannot run with the quad switching, so the bench keeps the held run for
+the noise and adds one short transient for the gain.
+
+## Method
+
+- The held deck is unchanged: .noise at 10 MHz with the quad held by 0.6 V through 50 ohm,
+  the RF pair driven from the balun's output resistance (half a side), the IF amplifier in
+  long range with 10 kohm and 2 pF a side. It also takes the AC gain at 250 MHz.
+- The converting deck has the same source, core, IF amplifier and load, with the LO at 0 dBm
+  from 100 ohm differential at 77 GHz through the LO buffer, and a 10 mV RF tone at
+  77.25 GHz. It runs 8 ns and fits the 250 MHz IF over the last 4 ns, which hold one IF
+  period and 308 LO periods.
+- The switching efficiency is the conversion gain over the held gain, both at 250 MHz, so
+  the IF amplifier's roll-off cancels. Ideal switching gives 2/pi.
+- The back end's DSB noise factor is the held factor over 2 efficiency^2.
+
+The output noise is still that of the held quad. This counts the RF pair, the loads and the
+IF amplifier in full, which is slightly pessimistic for the RF pair while the quad is in
+transition, and it leaves out the quad's own noise during transitions. The back end is still
+referred through the balun's output resistance, not through its 77 GHz impedance, which
+stays on the pessimistic side (see the LNA note).
+
+We checked the method at tt. A run with a 100 MHz IF and a 10 ns window (14 ns in all) gave
+an efficiency of 0.5927 against 0.5920 at 250 MHz, so the IF choice and the settling time
+do not move the result.
+
+## Results
+
+All figures are schematic. The old figures come from
+`signoff sim signoff/bermix.toml noise --corner tt,ss_hot,ss_cold,ff_cold -j 1` on commit
+d2f1043 (held gain with 2 (2/pi)^2), and the new ones from the same command on commit 24aa81a.
+The LNA's NF and available gain did not change.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Held gain at 10 MHz (dB) | 23.33 | 22.83 | 23.60 | 23.62 |
+| Held gain at 250 MHz (dB) | 20.60 | 16.99 | 21.08 | 22.91 |
+| Conversion gain at 250 MHz, LO on (dB) | 16.04 | 11.56 | 16.34 | 18.71 |
+| Switching efficiency (ideal 0.637) | 0.592 | 0.535 | 0.579 | 0.617 |
+| LO at the quad bases, differential amplitude (V) | 0.586 | 0.467 | 0.582 | 0.622 |
+| Back end DSB NF, old (dB) | 19.22 | 19.69 | 16.38 | 18.57 |
+| Back end DSB NF, new (dB) | 19.85 | 21.20 | 17.20 | 18.85 |
+| nf_dsb_db, old (dB) | 5.45 | 9.84 | 4.72 | 3.16 |
+| nf_dsb_db, new (dB) | 5.68 | 10.77 | 4.95 | 3.22 |
+
+- At ss_hot the LO is weakest, and the back end loses 1.5 dB against ideal switching. The
+  noise figure of 10.77 dB misses the specification's 10 dB row, which signoff/pending now
+  lists. The budget's 8.5 dB floor is missed by 2.3 dB.
+- The back end's 16 dB floor is missed at every corner by 1.2 to 5.2 dB.
+- The bench took 2 min 3 s and 3 min 0 s of CPU for the four corners in the two runs above,
+  31 to 45 s a corner with two other simulations on the machine. The old bench took 6 s for
+  the four corners, so nearly all of it is the converting transient.
