@@ -1,5 +1,10 @@
 BERMIX IF output offset with the LO running
 
+* OPERATING POINT AID
+* Some mismatch samples stop in gmin stepping on an HBT's self-heating (NaN). 1 Gohm from every
+* node to ground lets them converge, and moves the other samples' offsets by under 0.03 mV.
+.options rshunt=1e9
+
 * SUPPLY AND REFERENCE
 Vsupply vdd 0 {vdd}
 Iref vdd iref 50u
