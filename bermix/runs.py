@@ -5,6 +5,7 @@ import subprocess
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FOLDER = re.compile(r"runs in (\S+)")
+NETLISTS = re.compile(r"Not a sign-off\. (.+?); runs in")
 
 # log lines that tell why a run stopped: a cause, then the simulator's own error
 CAUSES = ["temperature limiting function received NaN", "Traceback"]
@@ -76,9 +77,25 @@ def simulate(config, bench, corners, at, jobs):
     return " ".join(command), output, result.returncode, folder
 
 
+def netlists(output):
+    """signoff's own words on which cells were schematic and which extracted."""
+    found = sorted(set(NETLISTS.findall(output)))
+    if not found:
+        return "signoff did not say which netlists it simulated."
+    return " ".join(sentence.rstrip(".") + "." for sentence in found)
+
+
 def commit():
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    """HEAD's short hash, with its parents when it is a merge, and a mark for uncommitted changes."""
+    result = subprocess.run(["git", "log", "-1", "--format=%h %p"], cwd=ROOT, capture_output=True, text=True)
     state = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
                            capture_output=True, text=True)
-    name = result.stdout.strip() or "unknown"
-    return name + (" with uncommitted changes" if state.stdout.strip() else "")
+    words = result.stdout.split()
+    if not words:
+        return "unknown"
+    name = words[0]
+    if len(words) > 2:
+        name += " (a merge of " + " and ".join(words[1:]) + ")"
+    if state.stdout.strip():
+        name += " with uncommitted changes"
+    return name

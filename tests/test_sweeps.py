@@ -145,3 +145,10 @@ def test_crossed_table_counts_failures():
     assert len(lines) == 4
     assert len(failed) == len(crossed.BENCHES)
     assert failed[0].startswith("sparam at ff_cold, 3.63 V, 125 C")
+
+
+def test_netlists_sentence():
+    output = ("row x, met\nNot a sign-off. Schematic of lna, balun; extracted mixer_lo; runs in build/x/spec\n"
+              "Not a sign-off. Schematic of lna, balun; extracted mixer_lo; runs in build/y/spec\n")
+    assert runs.netlists(output) == "Schematic of lna, balun; extracted mixer_lo."
+    assert runs.netlists("nothing here") == "signoff did not say which netlists it simulated."
