@@ -59,7 +59,8 @@ def outcome(run, wanted):
 def cell(status, found, wanted):
     if status != "ran":
         return status
-    return ", ".join(f"{name} {found[name]:.3g}" for name in wanted)
+    return ", ".join(f"{name} {found[name]:.3f}" if name.endswith("_v") else f"{name} {found[name]:.2f}"
+                     for name in wanted)
 
 
 def table(outcomes, plan):
@@ -152,7 +153,10 @@ def main(argv=None):
     text = note(lines, failed, commands, runs.commit(), verdicts, runs.netlists("\n".join(outputs)))
     pathlib.Path(arguments.output).write_text(text)
     print(text)
-    return 0
+
+    # failed runs are a record, but a sweep with nothing in it is a broken set-up
+    ran = [status for status, _ in outcomes.values() if status == "ran"]
+    return 0 if ran else 1
 
 
 if __name__ == "__main__":

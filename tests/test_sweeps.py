@@ -126,6 +126,13 @@ def test_crossed_takes_the_larger_vce(first, second):
     assert crossed.outcome(run, crossed.BENCHES["chain"])[1]["vce_max_v"] == pytest.approx(1.37)
 
 
+def test_crossed_cell_keeps_the_vce_digits():
+    # 1.498 V must not print as 1.5 against a 1.5 V row
+    found = {"cg_long_db": 49.391, "vce_dc_min_v": 0.7607, "vce_max_v": 1.4982}
+    assert crossed.cell("ran", found, crossed.BENCHES["chain"]) == (
+        "cg_long_db 49.39, vce_dc_min_v 0.761, vce_max_v 1.498")
+
+
 def test_crossed_failed_run():
     run = run_of((CASES / "chain_op_failed.log").read_text())
     status, found = crossed.outcome(run, crossed.BENCHES["chain"])
@@ -143,6 +150,8 @@ def test_crossed_table_counts_failures():
         outcomes[(bench, "ff_cold", 3.63, 125)] = ("failed: Error: x", {})
     lines, failed = crossed.table(outcomes, plan)
     assert len(lines) == 4
+    assert lines[2].startswith("| tt | 2.97 | -40 | s11_max_db 1.00, gain_77_db 1.00 |")
+    assert "vce_max_v 1.000 |" in lines[2]
     assert len(failed) == len(crossed.BENCHES)
     assert failed[0].startswith("sparam at ff_cold, 3.63 V, 125 C")
 
