@@ -21,12 +21,16 @@ tables: setup
 sim:
 	signoff sim signoff/bermix.toml $(BENCH) --corner $(CORNER)
 
+# The sweeps need the drawn core's layout wherever its script exists, because signoff simulates
+# the extraction of mixer_lo.
+SWEEP_NEEDS := setup $(if $(wildcard layout/core.py),gds)
+
 # chain in short range at three levels and every locked corner, into doc/notes/compression.md
-compression: setup
+compression: $(SWEEP_NEEDS)
 	$(PYTHON) -m bermix.compression --jobs 2
 
 # chain, sparam and step at every crossed corner (60 runs), into doc/notes/crossed.md
-crossed: setup
+crossed: $(SWEEP_NEEDS)
 	$(PYTHON) -m bermix.crossed --jobs 3
 
 signoff:
