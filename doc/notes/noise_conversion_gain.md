@@ -22,11 +22,12 @@ The output noise is still that of the held quad. This counts the RF pair, the lo
 IF amplifier in full, which is slightly pessimistic for the RF pair while the quad is in
 transition, and it leaves out the quad's own noise during transitions. The back end is still
 referred through the balun's output resistance, not through its 77 GHz impedance, which
-stays on the pessimistic side (see the LNA note).
+stays on the pessimistic side (see "Open on the noise bench" in the note on the LNA, balun
+and device tables).
 
-We checked the method at tt. A run with a 100 MHz IF and a 10 ns window (14 ns in all) gave
-an efficiency of 0.5927 against 0.5920 at 250 MHz, so the IF choice and the settling time
-do not move the result.
+We checked the method at tt. A scratch copy of the bench with a 100 MHz IF and a 10 ns
+window (14 ns in all) gave an efficiency of 0.5927 against 0.5920 at 250 MHz, so the IF
+choice and the settling time do not move the result.
 
 ## Results
 
@@ -54,3 +55,12 @@ The LNA's NF and available gain did not change.
 - The bench took 2 min 3 s and 3 min 0 s of CPU for the four corners in the two runs above,
   31 to 45 s a corner with two other simulations on the machine. The old bench took 6 s for
   the four corners, so nearly all of it is the converting transient.
+
+## With the drawn core
+
+The same bench ran once at tt on the extraction of mixer_lo, in a scratch merge of commit
+50245f1 with the drawn core (947fd44), as `signoff sim signoff/bermix.toml noise --corner tt`.
+The extraction's wire capacitance leaves 0.431 V of LO at the quad against 0.586 V on the
+schematic. The switching efficiency falls to 0.572, the back end's DSB figure rises to
+20.15 dB, and nf_dsb_db reads 5.80 dB. The run took 70 s of CPU with two other simulations
+on the machine. ss_hot was not run on the extraction.

@@ -33,8 +33,18 @@ the deck of commit ff06e56 (the run was made before its comment was reworded).
   10 ns, and read 32.1, 20.4, 20.2 and 20.1 mV. The offset from the balanced start has settled
   within 0.3 mV by 7 ns.
 - A sigma of 44 mV is about a tenth of the 0.48 V differential IF amplitude that -40 dBm
-  gives in long range at tt (the chain's waveforms in the design review of the first cut).
+  gives in long range at tt, with the chain's 43.6 dB.
   The specification has no trim.
+
+## With the drawn core
+
+Two samples ran on the extraction of mixer_lo, in a scratch merge of commit 50245f1 with the
+drawn core (947fd44), as `signoff sim signoff/bermix.toml offset --corner tt --samples 2 -j 1`.
+They gave -85.1 and 55.8 mV, in 2 min 42 s of CPU, about 81 s a sample with two chain runs
+beside them. The extraction's devices take their own draws, so its samples are not those of
+the schematic. The 20 samples on the extraction have not been run. At this rate they would
+take about 27 CPU minutes, against the minute a run that the Benches section of the
+architecture budgets.
 
 ## Design failure
 
