@@ -21,12 +21,16 @@ decks:
 
 - 1 Gohm from every node to ground (`.options rshunt=1e9`) converged at ff, 3.63 V, 125 C,
   but not at tt, 3.63 V, 125 C. It is therefore not a fix for the chain.
+- Starting values for every node (`.nodeset`, about 210 of them) taken from the same deck's
+  operating point at 27 C converged at both failing combinations: at tt through true gmin
+  stepping, at ff through dynamic gmin stepping. Only the operating point was run, not the
+  transients that follow it.
 - The offset bench met the same symptom at tt, 3.3 V, 27 C in one mismatch sample of 20
   (sample 10). There rshunt alone converged, and the offset bench now carries it.
 
 The fix for the chain is open. It belongs in the circuit (a bias path that keeps every HBT
-biased while the operating point is stepped) or in starting values written by the chain's
-command bench. Either must be judged at all 20 crossed combinations with `make crossed`,
+biased while the operating point is stepped) or in the chain's command bench, which could
+take its starting values from an operating point at 27 C before the corner's own. Either must be judged at all 20 crossed combinations with `make crossed`,
 not at one corner.
 
 ## Other figures of the same run
