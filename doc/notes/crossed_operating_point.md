@@ -30,8 +30,8 @@ decks:
 
 The fix for the chain is open. It belongs in the circuit (a bias path that keeps every HBT
 biased while the operating point is stepped) or in the chain's command bench, which could
-take its starting values from an operating point at 27 C before the corner's own. Either must be judged at all 20 crossed combinations with `make crossed`,
-not at one corner.
+take its starting values from an operating point at 27 C before the corner's own. Either
+must be judged at all 20 crossed combinations with `make crossed`, not at one corner.
 
 ## Other figures of the same run
 
