@@ -4,7 +4,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup chain check tables signoff sim clean gds picture
+.PHONY: setup chain check tables signoff sim gds picture compression crossed clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -30,6 +30,14 @@ gds:
 # layout picture for the notes
 picture: gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
+
+# chain in short range at three levels and every locked corner, into doc/notes/compression.md
+compression: setup gds
+	$(PYTHON) -m bermix.compression --jobs 2
+
+# chain, sparam and step at every crossed corner (60 runs), into doc/notes/crossed.md
+crossed: setup gds
+	$(PYTHON) -m bermix.crossed --jobs 3
 
 signoff: gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
