@@ -1,5 +1,6 @@
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -59,29 +60,50 @@ def save_lines(hbts):
     return [".save " + " ".join(names[start:start + 6]) for start in range(0, len(names), 6)]
 
 
-def write_deck(folder, header, cells, values, vdd):
+def write_deck(folder, header, cells, values, vdd, nodesets=()):
     """The whole deck of one run, with its saved nodes taken from the netlist that is simulated."""
     body = circuit()
     hbts = deck_hbts(body, [cells.read_text(), TOP.read_text()])
-    lo_hz = values["lo_ghz"] * 1e9
-    long_emf = measure.dbm_to_emf(values["long_dbm"])
-    short_emf = measure.dbm_to_emf(values["short_dbm"])
     control = ["set filetype=binary", "op", "write op.raw"]
     if values["long"]:
         control += [f"tran {STEP} {LONG_NS:g}n 0 {STEP}", "write long.raw"]
+    short_emf = measure.dbm_to_emf(values["short_dbm"])
     control += [f"alterparam rf_emf={short_emf:.6e}", "alterparam range_level=0", "reset",
                 f"tran {STEP} {values['short_ns']:g}n 0 {STEP}", "write short.raw"]
-    text = "\n".join([
-        DECK.read_text().splitlines()[0],
-        f".include {header}",
-        f".include {cells}",
-        f".include {TOP}",
-        f".param rf_emf={long_emf:.6e} lo_hz={lo_hz:.6e} rf_hz={lo_hz + IF_HZ:.6e} range_level={vdd}",
-        body.rstrip(),
-        *save_lines(hbts),
-        ".control", *control, ".endc", ".end", ""])
-    (folder / "chain.sp").write_text(text)
+    lines = circuit_lines(header, cells, values, vdd) + list(nodesets) + save_lines(hbts)
+    (folder / "chain.sp").write_text("\n".join(lines + [".control", *control, ".endc", ".end", ""]))
     return hbts
+
+
+def circuit_lines(header, cells, values, vdd):
+    lo_hz = values["lo_ghz"] * 1e9
+    long_emf = measure.dbm_to_emf(values["long_dbm"])
+    return [DECK.read_text().splitlines()[0],
+            f".include {header}",
+            f".include {cells}",
+            f".include {TOP}",
+            f".param rf_emf={long_emf:.6e} lo_hz={lo_hz:.6e} rf_hz={lo_hz + IF_HZ:.6e} range_level={vdd}",
+            circuit().rstrip()]
+
+
+def starting_values(folder, header, cells, values, vdd):
+    """.nodeset lines from the operating point of the same circuit at 27 C.
+
+    At 3.63 V and 125 C the HBTs' self-heating sends gmin and source stepping to NaN from a cold
+    start. From the 27 C solution the operating point converges at every crossing tried.
+    """
+    text = re.sub(r"(?m)^\.temp\s+\S+", ".temp 27", pathlib.Path(header).read_text())
+    (folder / "start_header.spice").write_text(text)
+    lines = circuit_lines(folder / "start_header.spice", cells, values, vdd)
+    (folder / "start.sp").write_text("\n".join(lines + [".control", "set filetype=binary", "op",
+                                                        "write start.raw", ".endc", ".end", ""]))
+    if not run_ngspice(folder, "start"):
+        print("note: no operating point at 27 C, so the run starts without starting values")
+        return []
+    nodes = {name: float(value[0]) for name, value in raw.read_raw(folder / "start.raw").items()
+             if "#" not in name and "(" not in name and name != "0"}
+    pairs = [f"v({name})={value:.6g}" for name, value in nodes.items()]
+    return [".nodeset " + " ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
 
 
 def vce(vectors, hbts):
@@ -109,11 +131,15 @@ def node(vectors, name):
     return vectors[name]
 
 
+def run_ngspice(folder, name):
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / f"{name}.log").read_text()
+    return result.returncode == 0 and "error" not in text.lower().replace("errors: 0", "")
+
+
 def simulate(folder):
-    with open(folder / "chain.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "chain.log").read_text()
-    if result.returncode != 0 or "error" in text.lower().replace("errors: 0", ""):
+    if not run_ngspice(folder, "chain"):
         raise SystemExit(f"chain: ngspice failed, see {folder / 'chain.log'}")
 
 
@@ -162,7 +188,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     values = parameters(os.environ)
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-    hbts = write_deck(folder, os.environ["SIGNOFF_HEADER"], cells, values, vdd)
+    header = os.environ["SIGNOFF_HEADER"]
+    nodesets = starting_values(folder, header, cells, values, vdd)
+    hbts = write_deck(folder, header, cells, values, vdd, nodesets)
     simulate(folder)
     report(folder, hbts, values, vdd)
 
