@@ -77,6 +77,13 @@ PORT_SIDES = {
 ON_NET = {"lobp", "lobn", "rfp", "rfn"}
 
 
+def stop(message):
+    # KLayout ends a script quietly and with status 0 on SystemExit, so say it and exit here.
+    sys.stderr.write(f"layout/core.py: {message}\n")
+    sys.stderr.flush()
+    sys.exit(1)
+
+
 def snap(coordinate, step=0.005):
     return round(round(coordinate / step) * step, 4)
 
@@ -151,7 +158,7 @@ class Device:
     def pcell(self, name, params):
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
-            raise SystemExit(f"PCell {name} not found (KLAYOUT_PATH)")
+            stop(f"PCell {name} not found (KLAYOUT_PATH)")
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans()))
         return cell
 
@@ -267,7 +274,7 @@ class Device:
             else:
                 self.tap(nodes[3], active.left - 1.6, active.bottom - 2.8)
         else:
-            raise SystemExit(f"{spec['name']}: no layout for model {model}")
+            stop(f"{spec['name']}: no layout for model {model}")
 
     def tap(self, net, x, y):
         # substrate tie beside the transistor
@@ -409,10 +416,12 @@ class Grid:
             for i in range(node[0] - 3, node[0] + 4):
                 for j in range(node[1] - 3, node[1] + 4):
                     px, py = self.point(i, j)
-                    if (i, j) != node and halo.contains(pya.DPoint(px, py)):
+                    if self.owner[layer].get((i, j)) is not None:
+                        continue
+                    if halo.contains(pya.DPoint(px, py)):
                         self.limit(layer, (i, j), {net})
             return node, stub
-        raise SystemExit(f"no grid node free for {net} at ({x:.2f}, {y:.2f}) on {layer}")
+        stop(f"no grid node free for {net} at ({x:.2f}, {y:.2f}) on {layer}")
 
     def crowded(self, layer, i, j, net):
         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
@@ -577,7 +586,7 @@ def port_pins(top, pins, ports):
     for port in ports:
         where = [(x, y) for net, x, y, _, _ in pins if net == port]
         if not where:
-            raise SystemExit(f"port {port} reaches no device")
+            stop(f"port {port} reaches no device")
         cx = snap(sum(x for x, _ in where) / len(where))
         cy = snap(sum(y for _, y in where) / len(where))
         if port in ON_NET:
@@ -646,7 +655,7 @@ def main():
     layout.write(str(OUTPUT))
     print(f"{TOP}: {len(devices)} devices, {len(nets)} nets, {bounds.width():.1f} x {bounds.height():.1f} um")
     if failed:
-        raise SystemExit(f"unrouted nets: {', '.join(failed)}")
+        stop(f"unrouted nets: {', '.join(failed)}")
 
 
 main()
