@@ -545,6 +545,7 @@ def route_all(layout, top, pins, order, keepouts, radio):
 
     # WIDE SUPPLIES
     dbu = layout.dbu
+    added = {}
     for net, width in WIDE.items():
         forbidden = pya.Region()
         for area, nets in keepouts:
@@ -556,7 +557,7 @@ def route_all(layout, top, pins, order, keepouts, radio):
                 continue
             others = pya.Region()
             signals = pya.Region()
-            for (other, other_layer), region in shapes.items():
+            for (other, other_layer), region in list(shapes.items()) + list(added.items()):
                 if other != net and other_layer == layer:
                     others += region
                 if other in radio and other_layer in ROUTE_LAYERS:
@@ -565,14 +566,26 @@ def route_all(layout, top, pins, order, keepouts, radio):
             room = others.sized(int(round(WIDE_SPACE / dbu))) + signals.sized(int(round(RADIO_SPACE / dbu))) + forbidden
             grown = (own.sized(grow) - room).sized(-110).sized(110).merged()
             grown = grown.interacting(own).with_area(int(0.5 / dbu / dbu), None, False)
-            shapes[(net, layer)] = (own + grown).merged()
+            added[(net, layer)] = (grown - own).merged()
 
-    # Close each net's own notches; a slot under 0.21 um between a stub and a wire is a notch error.
-    notch = int(round(SPACE / 2 / layout.dbu)) + 5
-    for (net, layer), region in shapes.items():
-        if layer != "via3":
-            region = region.merged().sized(notch).sized(-notch)
-        top.shapes(layout.layer(*LAYERS[layer])).insert(region.merged())
+    # SAME-NET GAPS
+    # Slots under 0.21 um between a stub and a wire of one net are closed. Where the widening cut
+    # a neck, two pieces of a supply can face each other corner to corner closer than that, so
+    # the widening next to such a gap is dropped again, which leaves only the routed wire there.
+    notch = int(round(SPACE / 2 / dbu)) + 5
+    space = int(round(SPACE / dbu)) + 5
+    for key, own in shapes.items():
+        extra = added.get(key, pya.Region())
+        region = own.merged()
+        for _ in range(10):
+            if key[1] != "via3":
+                region = (own + extra).merged().sized(notch).sized(-notch)
+            gaps = region.space_check(space)
+            if gaps.is_empty() or extra.is_empty():
+                break
+            near = pya.Region([pair.bbox().enlarged(5, 5) for pair in gaps.each()])
+            extra = extra.not_interacting(near)
+        top.shapes(layout.layer(*LAYERS[key[1]])).insert(region.merged())
     mirrored = [net for net in TWINS if paths.get(net) and paths[net] == [
         [(layer, mirror_i - i, j) for layer, i, j in path] for path in paths.get(TWINS[net], [])]]
     print("routed as mirror images: " + ", ".join(mirrored))
