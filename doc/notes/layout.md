@@ -8,6 +8,8 @@ doc/mixer_lo.png from it.
 
 ![mixer_lo](../mixer_lo.png)
 
+The picture is from `make picture` at commit e06a390.
+
 ## Floorplan
 
 The cell is symmetric about a vertical axis, with the p-side devices on the left and their
@@ -46,6 +48,10 @@ devices, because the level above reaches them there; the others sit on the cell 
   ifn, the LO sinks) are routed as mirror images. The quad bases and the pair collectors cross
   the axis, so they cannot be mirrored and are routed on their own. Their extracted
   capacitance differs by about 1 fF between the two sides.
+- A pin's pad keeps every grid node near it for its own net, except nodes that already hold
+  another net's pin, which stay open to that net.
+- The script stops with an error, and `make gds` fails, when a net cannot be routed or a pin
+  finds no free grid node.
 
 ## Configuration
 
@@ -58,43 +64,61 @@ fail LVS.
 
 ## Results
 
-The cell is 120.9 by 235.7 um, 28,500 um2 (mixer_lo.area_um2). It has zero DRC errors in the
-kit's KLayout deck and matches in netgen (66 devices and 35 nets on both sides). The Magic
-extraction, capacitance only, holds 119 devices (73 sg13_hv_nmos and 6 sg13_hv_pmos fingers, 14
-npn13G2, 16 rppd, 10 cap_cmim) and 1105 fF of wiring capacitance (mixer_lo.wiring_fF). These
-figures come from `signoff run signoff/mixer_lo.toml --only lock,drc,lvs,pex,faults` at commit
-0663b10.
+The cell is 120.6 by 268.9 um, 32,426 um2 (mixer_lo.area_um2). It has zero DRC errors in the
+kit's KLayout deck and matches in netgen (53 devices and 13 ports). The Magic extraction,
+capacitance only, holds 131 devices (81 sg13_hv_nmos and 10 sg13_hv_pmos fingers, 14 npn13G2,
+16 rppd, 10 cap_cmim) and 1253 fF of wiring capacitance (mixer_lo.wiring_fF). The layout fault
+is caught by LVS. These figures come from `signoff run signoff/mixer_lo.toml --only
+lock,drc,lvs,pex,faults` at commit e06a390.
+
+The cell is taller than the first cut (235.7 um) mainly because the 1 mA RF base-bias sink
+(xmixer.xsinkrf, four 50 um fingers) now stands in the last row of small devices.
+
+The draft LO buffer of commit 7b04173 (Nx=4 followers at 6 mA with 633 um sinks, Nx=3 pair, new
+termination and rail sizes) was drawn by the same script in a scratch copy, with that
+cells/lo_buffer.spice and every other file as at commit e06a390. `make gds` and `signoff run
+signoff/mixer_lo.toml --only drc,lvs,pex` gave:
+
+| Figure | Present cells | Draft LO buffer |
+|---|---|---|
+| Size (um) | 120.6 x 268.9 | 138.8 x 268.9 |
+| Area, mixer_lo.area_um2 (um2) | 32,426 | 37,319 |
+| DRC errors | 0 | 0 |
+| LVS | match, 53 devices | match, 53 devices |
+| Wiring capacitance, mixer_lo.wiring_fF (fF) | 1253 | 1369 |
+
+The wider sinks of the draft widen the two edge columns, which sets the larger width.
 
 The core bench runs the extraction with the LNA, balun, bias and IF amplifier as schematics, LO
 at 0 dBm from 100 ohm, RF at -28 dBm available at RFIN and 100 MHz above the LO, in short range.
 The core gain is taken from the RF pair bases (rfp - rfn at the RF tone) to the core outputs
 (mixp - mixn at 100 MHz), loaded by the IF amplifier. LO swings are differential amplitudes
-across lobp and lobn. Each figure below is from `signoff sim signoff/mixer_lo.toml core
---corner CORNER` at commit 0663b10 (extraction).
+across lobp and lobn. The extraction column is from `signoff sim signoff/mixer_lo.toml core
+--corner tt` and the schematic column from the same command with `--schematic`, both at commit
+e06a390 with the present cells.
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| Largest HBT VCE, all three runs (V) | 1.292 | 1.269 | 1.407 | 1.315 |
-| LO swing at 76 GHz (V) | 0.434 | 0.334 | 0.406 | 0.482 |
-| LO swing at 77 GHz (V) | 0.428 | 0.328 | 0.400 | 0.470 |
-| LO swing at 81 GHz (V) | 0.406 | 0.305 | 0.381 | 0.451 |
-| Core gain at 77 GHz (dB) | 6.33 | 5.30 | 6.36 | 6.32 |
+| Figure at tt | Extraction | Schematic |
+|---|---|---|
+| Largest HBT VCE, all three runs (V) | 1.250 | 1.317 |
+| LO swing at 76 GHz (V) | 0.412 | 0.580 |
+| LO swing at 77 GHz (V) | 0.412 | 0.575 |
+| LO swing at 81 GHz (V) | 0.390 | 0.564 |
+| Core gain at 77 GHz (dB) | 3.11 | 3.77 |
 
-The same bench on the schematic (`--schematic`, tt, deck and cells as committed in d6ce845)
-gives 1.356 V, 0.588, 0.587 and 0.572 V of LO swing and 6.82 dB. The whole `signoff run
-signoff/mixer_lo.toml` at commit c9b2b17, an earlier routing of the same floorplan, ended in
-SIGNOFF PASS with the core_vce_max row at 1.292, 1.268, 1.404 and 1.329 V.
+The lower core gain than in the first cut (6.33 dB on the extraction) is already on the
+schematic, so it comes from the resized mixer and IF amplifier and not from the layout. The
+wiring still takes about 0.16 V of LO swing at 77 GHz, as in the first cut. The corners ss_hot,
+ss_cold and ff_cold were not run on the resized cells, and the whole `signoff run
+signoff/mixer_lo.toml` was not run.
 
 ## Run times
 
-- Core bench at tt on the extraction: 145 s of CPU time (`/usr/bin/time signoff sim
-  signoff/mixer_lo.toml core --corner tt`, commit 0663b10). The first cut at commit ecdec31 took
-  208 s.
-- The whole `signoff run signoff/mixer_lo.toml` at the four corners, fault included: 700 s of CPU
-  time and 210 s of wall time (`/usr/bin/time`, commit c9b2b17). The four corners of the core
-  bench run side by side and take 204 s of it. DRC, LVS, extraction and the fault take under
-  20 s.
-- `make gds` takes about 5 s.
+- Core bench at tt on the extraction: 163 s of CPU time (`/usr/bin/time signoff sim
+  signoff/mixer_lo.toml core --corner tt`, commit e06a390). The first cut took 145 s at commit
+  0663b10.
+- DRC, LVS, extraction and the fault take 16 s of wall time (`signoff run
+  signoff/mixer_lo.toml --only lock,drc,lvs,pex,faults`, commit e06a390).
+- `make gds` takes about 6 s.
 
 ## Failures met
 
@@ -116,6 +140,18 @@ SIGNOFF PASS with the core_vce_max row at 1.292, 1.268, 1.404 and 1.329 V.
   0.428 V.
 - **Supply widening left islands.** Pieces of widened supply cut off from their net failed the
   Metal3 and Metal4 minimum area. Only pieces that touch the net and exceed 0.5 um2 are kept.
+- **IF output in pieces after the mixer resize.** With the 1664 um RF tail, the 200 um RF bias
+  sink and the other new mixer sizes, LVS found 39 nets against 35, with ifn split from its
+  filter capacitor, the two quad collectors and its load. The pad of a pin attached later had
+  reserved the grid node of an ifn collector pin for its own net, so ifn could no longer enter
+  its own pin and was left unrouted. KLayout ends a script with status 0 on SystemExit, so `make
+  gds` reported nothing. A pad now reserves only free nodes, and the script writes its error
+  and exits with status 1.
+- **Supply pieces corner to corner.** The same resize gave an M3.b error at (-19.965, -194.575).
+  Cutting a thin neck out of the widened vdd beside a vss stub left two vdd pieces 0.17 um apart,
+  corner to corner, which closing by 0.11 um does not bridge. Each net is now searched for gaps
+  under 0.21 um within itself, and the widening next to such a gap is dropped, so the routed
+  wire is all that remains there.
 
 ## What limits the LO swing now
 
@@ -124,13 +160,16 @@ schematic puts the follower emitter on the top plate. In a scratch run that move
 bottom-plate capacitance of the coupling capacitors and DC blocks onto the other plate's net,
 the swing changed by under 1 mV, so swapping the plates would not help. The coupling capacitors (18 by 18 um, about 0.49 pF) are more than ten
 times the quad-base load, and their plates and fringes bring about 10 fF to each side. The DC
-blocks' bottom plates add about 12 fF to each pair base. At ss_hot the quad receives 0.33 V,
+blocks' bottom plates add about 12 fF to each pair base. On the first-cut cells (extraction at commit 0663b10) the quad received 0.33 V at ss_hot,
 where the schematic chain of commit d2ae7f4, with its former wire estimates, had 0.383 V.
 
 ## Not run or not done
 
-- The chain, step, noise and stability benches of signoff/bermix.toml still simulate lo_buffer
-  and mixer as schematics. The pending list keeps this open.
+- On the resized cells only the core bench at tt was run. The corners ss_hot, ss_cold and
+  ff_cold, and the whole `signoff run signoff/mixer_lo.toml`, were not run.
+- The draft LO buffer was checked for DRC, LVS and extraction only, without the fault or a bench.
+- The last row could be lowered by about 40 um if the RF base-bias sink were turned or drawn with
+  shorter fingers. This was not tried.
 - Mismatch of the drawn core was not simulated, and wire resistance was not extracted
   (parasitics "c").
 - Current density in the wires and vias is not checked. The supplies are widened, but each device
