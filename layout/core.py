@@ -77,6 +77,13 @@ PORT_SIDES = {
 ON_NET = {"lobp", "lobn", "rfp", "rfn"}
 
 
+def stop(message):
+    # KLayout ends a script quietly and with status 0 on SystemExit, so say it and exit here.
+    sys.stderr.write(f"layout/core.py: {message}\n")
+    sys.stderr.flush()
+    sys.exit(1)
+
+
 def snap(coordinate, step=0.005):
     return round(round(coordinate / step) * step, 4)
 
@@ -151,7 +158,7 @@ class Device:
     def pcell(self, name, params):
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
-            raise SystemExit(f"PCell {name} not found (KLAYOUT_PATH)")
+            stop(f"PCell {name} not found (KLAYOUT_PATH)")
         self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans()))
         return cell
 
@@ -267,7 +274,7 @@ class Device:
             else:
                 self.tap(nodes[3], active.left - 1.6, active.bottom - 2.8)
         else:
-            raise SystemExit(f"{spec['name']}: no layout for model {model}")
+            stop(f"{spec['name']}: no layout for model {model}")
 
     def tap(self, net, x, y):
         # substrate tie beside the transistor
@@ -409,10 +416,12 @@ class Grid:
             for i in range(node[0] - 3, node[0] + 4):
                 for j in range(node[1] - 3, node[1] + 4):
                     px, py = self.point(i, j)
-                    if (i, j) != node and halo.contains(pya.DPoint(px, py)):
+                    if self.owner[layer].get((i, j)) is not None:
+                        continue
+                    if halo.contains(pya.DPoint(px, py)):
                         self.limit(layer, (i, j), {net})
             return node, stub
-        raise SystemExit(f"no grid node free for {net} at ({x:.2f}, {y:.2f}) on {layer}")
+        stop(f"no grid node free for {net} at ({x:.2f}, {y:.2f}) on {layer}")
 
     def crowded(self, layer, i, j, net):
         for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
@@ -536,6 +545,7 @@ def route_all(layout, top, pins, order, keepouts, radio):
 
     # WIDE SUPPLIES
     dbu = layout.dbu
+    added = {}
     for net, width in WIDE.items():
         forbidden = pya.Region()
         for area, nets in keepouts:
@@ -547,7 +557,7 @@ def route_all(layout, top, pins, order, keepouts, radio):
                 continue
             others = pya.Region()
             signals = pya.Region()
-            for (other, other_layer), region in shapes.items():
+            for (other, other_layer), region in list(shapes.items()) + list(added.items()):
                 if other != net and other_layer == layer:
                     others += region
                 if other in radio and other_layer in ROUTE_LAYERS:
@@ -556,14 +566,26 @@ def route_all(layout, top, pins, order, keepouts, radio):
             room = others.sized(int(round(WIDE_SPACE / dbu))) + signals.sized(int(round(RADIO_SPACE / dbu))) + forbidden
             grown = (own.sized(grow) - room).sized(-110).sized(110).merged()
             grown = grown.interacting(own).with_area(int(0.5 / dbu / dbu), None, False)
-            shapes[(net, layer)] = (own + grown).merged()
+            added[(net, layer)] = (grown - own).merged()
 
-    # Close each net's own notches; a slot under 0.21 um between a stub and a wire is a notch error.
-    notch = int(round(SPACE / 2 / layout.dbu)) + 5
-    for (net, layer), region in shapes.items():
-        if layer != "via3":
-            region = region.merged().sized(notch).sized(-notch)
-        top.shapes(layout.layer(*LAYERS[layer])).insert(region.merged())
+    # SAME-NET GAPS
+    # Slots under 0.21 um between a stub and a wire of one net are closed. Where the widening cut
+    # a neck, two pieces of a supply can face each other corner to corner closer than that, so
+    # the widening next to such a gap is dropped again, which leaves only the routed wire there.
+    notch = int(round(SPACE / 2 / dbu)) + 5
+    space = int(round(SPACE / dbu)) + 5
+    for key, own in shapes.items():
+        extra = added.get(key, pya.Region())
+        region = own.merged()
+        for _ in range(10):
+            if key[1] != "via3":
+                region = (own + extra).merged().sized(notch).sized(-notch)
+            gaps = region.space_check(space)
+            if gaps.is_empty() or extra.is_empty():
+                break
+            near = pya.Region([pair.bbox().enlarged(5, 5) for pair in gaps.each()])
+            extra = extra.not_interacting(near)
+        top.shapes(layout.layer(*LAYERS[key[1]])).insert(region.merged())
     mirrored = [net for net in TWINS if paths.get(net) and paths[net] == [
         [(layer, mirror_i - i, j) for layer, i, j in path] for path in paths.get(TWINS[net], [])]]
     print("routed as mirror images: " + ", ".join(mirrored))
@@ -577,7 +599,7 @@ def port_pins(top, pins, ports):
     for port in ports:
         where = [(x, y) for net, x, y, _, _ in pins if net == port]
         if not where:
-            raise SystemExit(f"port {port} reaches no device")
+            stop(f"port {port} reaches no device")
         cx = snap(sum(x for x, _ in where) / len(where))
         cy = snap(sum(y for _, y in where) / len(where))
         if port in ON_NET:
@@ -646,7 +668,7 @@ def main():
     layout.write(str(OUTPUT))
     print(f"{TOP}: {len(devices)} devices, {len(nets)} nets, {bounds.width():.1f} x {bounds.height():.1f} um")
     if failed:
-        raise SystemExit(f"unrouted nets: {', '.join(failed)}")
+        stop(f"unrouted nets: {', '.join(failed)}")
 
 
 main()
