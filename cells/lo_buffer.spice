@@ -3,31 +3,33 @@
 * INPUT
 Xblockp lop basep cap_cmim w=20u l=20u
 Xblockn lon basen cap_cmim w=20u l=20u
-* 50 ohm a side
-Xtermp basep tap vss rppd w=8u l=1.3u
-Xtermn basen tap vss rppd w=8u l=1.3u
-* The pair bases sit only about 0.3 V below vdd, so the collector swing keeps the pair VCE under 1.35 V at 3.63 V and -40 C.
-Xtapdrop vdd tap vss rppd w=1u l=5u
+* 75 ohm a side. The pair's capacitive input already sets the LO port's match, and the higher
+* value gives the pair about 10% more LO on the extraction.
+Xtermp basep tap vss rppd w=8u l=1.95u
+Xtermn basen tap vss rppd w=8u l=1.95u
+* The pair bases sit about 0.35 V below vdd, so the collector swing keeps the pair VCE under 1.35 V at 3.63 V and -40 C.
+Xtapdrop vdd tap vss rppd w=1u l=6.5u
 Xtapdecouple tap vss cap_cmim w=20u l=20u
 
 * PAIR
 * 74 ohm, 4 mA a side
 Xloadp vdd collectorp vss rppd w=8u l=2u
 Xloadn vdd collectorn vss rppd w=8u l=2u
-* 2 mA an emitter, near peak fT
-Xpairp collectorn basep tail vss npn13G2 Nx=2
-Xpairn collectorp basen tail vss npn13G2 Nx=2
+* 1.3 mA an emitter. Nx=3 drives the collector load harder at 77 GHz than Nx=2 near peak fT.
+Xpairp collectorn basep tail vss npn13G2 Nx=3
+Xpairn collectorp basen tail vss npn13G2 Nx=3
 
 * FOLLOWERS
-* 40 ohm rail drop
-Xrail vdd rail vss rppd w=10u l=1.3u
+* 20 ohm rail drop, small so that the followers keep their VCE at ss_hot
+Xrail vdd rail vss rppd w=10u l=0.65u
 Xraildecouple rail vss cap_cmim w=20u l=20u
-* 4 mA each
-Xfollowerp rail collectorp emitterp vss npn13G2 Nx=3
-Xfollowern rail collectorn emittern vss npn13G2 Nx=3
-* The sink drain capacitance slew-limits the followers at 77 GHz, so 250 ohm isolates it.
-Xisolatep emitterp sinkp vss rppd w=4u l=3.6u
-Xisolaten emittern sinkn vss rppd w=4u l=3.6u
+* 6 mA each, 1.5 mA an emitter. The extracted quad-base wiring needs the lower output impedance.
+Xfollowerp rail collectorp emitterp vss npn13G2 Nx=4
+Xfollowern rail collectorn emittern vss npn13G2 Nx=4
+* The sink drain capacitance slew-limits the followers at 77 GHz, so 167 ohm isolates it. The
+* drop stays near 1 V at 6 mA to leave the sinks saturated at ss_cold.
+Xisolatep emitterp sinkp vss rppd w=4u l=2.4u
+Xisolaten emittern sinkn vss rppd w=4u l=2.4u
 Xcouplep emitterp lobp cap_cmim w=18u l=18u
 Xcouplen emittern lobn cap_cmim w=18u l=18u
 
@@ -37,9 +39,9 @@ Xdiode ib ib vss vss sg13_hv_nmos w=10u l=1u ng=2
 * 8 mA. Few wide fingers keep the extraction small; they carry about 5% less current a micron than
 * the diode's 5 um fingers, hence the extra width.
 Xtail tail ib vss vss sg13_hv_nmos w=844u l=1u ng=16
-* 4 mA each
-Xsinkp sinkp ib vss vss sg13_hv_nmos w=422u l=1u ng=8
-Xsinkn sinkn ib vss vss sg13_hv_nmos w=422u l=1u ng=8
+* 6 mA each
+Xsinkp sinkp ib vss vss sg13_hv_nmos w=633u l=1u ng=12
+Xsinkn sinkn ib vss vss sg13_hv_nmos w=633u l=1u ng=12
 * 200 uA
 Xsinktap tap ib vss vss sg13_hv_nmos w=20u l=1u ng=4
 
