@@ -7,21 +7,22 @@ Xblockn lon basen cap_cmim w=20u l=20u
 * value gives the pair about 10% more LO on the extraction.
 Xtermp basep tap vss rppd w=8u l=1.95u
 Xtermn basen tap vss rppd w=8u l=1.95u
-* The pair bases sit about 0.35 V below vdd, so the collector swing keeps the pair VCE under 1.35 V at 3.63 V and -40 C.
-Xtapdrop vdd tap vss rppd w=1u l=6.5u
+* The pair bases sit about 0.4 V below vdd, so the collector swing keeps the pair VCE under 1.35 V at 3.63 V and -40 C.
+Xtapdrop vdd tap vss rppd w=1u l=7.3u
 Xtapdecouple tap vss cap_cmim w=20u l=20u
 
 * PAIR
-* 74 ohm, 4 mA a side
-Xloadp vdd collectorp vss rppd w=8u l=2u
-Xloadn vdd collectorn vss rppd w=8u l=2u
+* 88 ohm, 4.4 mA a side. The larger drop gives more LO at 77 GHz, and the tap and rail drops
+* move with it to hold the pair and follower VCE.
+Xloadp vdd collectorp vss rppd w=8u l=2.4u
+Xloadn vdd collectorn vss rppd w=8u l=2.4u
 * 1.3 mA an emitter. Nx=3 drives the collector load harder at 77 GHz than Nx=2 near peak fT.
 Xpairp collectorn basep tail vss npn13G2 Nx=3
 Xpairn collectorp basen tail vss npn13G2 Nx=3
 
 * FOLLOWERS
-* 20 ohm rail drop, small so that the followers keep their VCE at ss_hot
-Xrail vdd rail vss rppd w=10u l=0.65u
+* 28 ohm rail drop
+Xrail vdd rail vss rppd w=10u l=0.91u
 Xraildecouple rail vss cap_cmim w=20u l=20u
 * 6 mA each, 1.5 mA an emitter. The extracted quad-base wiring needs the lower output impedance.
 Xfollowerp rail collectorp emitterp vss npn13G2 Nx=4
@@ -36,9 +37,9 @@ Xcouplen emittern lobn cap_cmim w=18u l=18u
 * SINKS
 * The kit's subcircuit computes as, ad, ps and pd from w and ng, so they are left at zero here and in the mixer.
 Xdiode ib ib vss vss sg13_hv_nmos w=10u l=1u ng=2
-* 8 mA. Few wide fingers keep the extraction small; they carry about 5% less current a micron than
+* 8.8 mA. Few wide fingers keep the extraction small; they carry about 5% less current a micron than
 * the diode's 5 um fingers, hence the extra width.
-Xtail tail ib vss vss sg13_hv_nmos w=844u l=1u ng=16
+Xtail tail ib vss vss sg13_hv_nmos w=928u l=1u ng=16
 * 6 mA each
 Xsinkp sinkp ib vss vss sg13_hv_nmos w=633u l=1u ng=12
 Xsinkn sinkn ib vss vss sg13_hv_nmos w=633u l=1u ng=12
