@@ -3,31 +3,32 @@
 * INPUT
 Xblockp lop basep cap_cmim w=20u l=20u
 Xblockn lon basen cap_cmim w=20u l=20u
-* 75 ohm a side. The pair's capacitive input already sets the LO port's match, and the higher
+* 72 ohm a side. The pair's capacitive input already sets the LO port's match, and the higher
 * value gives the pair about 10% more LO on the extraction.
 Xtermp basep tap vss rppd w=8u l=1.95u
 Xtermn basen tap vss rppd w=8u l=1.95u
-* The pair bases sit about 0.4 V below vdd, so the collector swing keeps the pair VCE under 1.35 V at 3.63 V and -40 C.
-Xtapdrop vdd tap vss rppd w=1u l=7.3u
+* The pair bases sit about 0.5 V below vdd, so the collector swing keeps the pair VCE under 1.35 V at 3.63 V and -40 C.
+Xtapdrop vdd tap vss rppd w=1u l=9.2u
 Xtapdecouple tap vss cap_cmim w=20u l=20u
 
 * PAIR
-* 88 ohm, 4.4 mA a side. The larger drop gives more LO at 77 GHz, and the tap and rail drops
+* 115 ohm, 4.4 mA a side. The larger drop gives more LO at 77 GHz, and the tap and rail drops
 * move with it to hold the pair and follower VCE.
-Xloadp vdd collectorp vss rppd w=8u l=2.4u
-Xloadn vdd collectorn vss rppd w=8u l=2.4u
-* 1.3 mA an emitter. Nx=3 drives the collector load harder at 77 GHz than Nx=2 near peak fT.
+Xloadp vdd collectorp vss rppd w=8u l=3.2u
+Xloadn vdd collectorn vss rppd w=8u l=3.2u
+* 1.5 mA an emitter. Nx=3 drives the collector load harder at 77 GHz than Nx=2 near peak fT.
 Xpairp collectorn basep tail vss npn13G2 Nx=3
 Xpairn collectorp basen tail vss npn13G2 Nx=3
 
 * FOLLOWERS
-* 28 ohm rail drop
-Xrail vdd rail vss rppd w=10u l=0.91u
+* 45 ohm rail drop. The follower VCE peaks in the first LO cycle, about 0.2 V above its steady
+* swing, and this drop keeps that peak clear of 1.45 V at ff_cold.
+Xrail vdd rail vss rppd w=10u l=1.5u
 Xraildecouple rail vss cap_cmim w=20u l=20u
 * 6 mA each, 1.5 mA an emitter. The extracted quad-base wiring needs the lower output impedance.
 Xfollowerp rail collectorp emitterp vss npn13G2 Nx=4
 Xfollowern rail collectorn emittern vss npn13G2 Nx=4
-* The sink drain capacitance slew-limits the followers at 77 GHz, so 167 ohm isolates it. The
+* The sink drain capacitance slew-limits the followers at 77 GHz, so 175 ohm isolates it. The
 * drop stays near 1 V at 6 mA to leave the sinks saturated at ss_cold.
 Xisolatep emitterp sinkp vss rppd w=4u l=2.4u
 Xisolaten emittern sinkn vss rppd w=4u l=2.4u
