@@ -1,5 +1,9 @@
 LNA and balun into the held mixer, S-parameters and gain from 76 to 81 GHz
 
+* 1 Gohm from every node to ground. Without it, gmin stepping from a cold start meets the HBTs'
+* self-heating NaN at ff, 3.63 V and 125 C, and the operating point is lost.
+.options rshunt=1e9
+
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Iref vdd iref 50u

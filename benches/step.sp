@@ -2,6 +2,10 @@ BERMIX range step at 50 MHz, quad held switched
 * One copy of bias, core and IF amplifier for each range, with the LO inputs terminated. The quad bases get a floating
 * 0.6 V through 50 ohm, about the followers' output resistance, around their own bias.
 
+* 1 Gohm from every node to ground. Without it, gmin stepping from a cold start meets the HBTs'
+* self-heating NaN at ff, 3.63 V and 125 C, and the operating point is lost.
+.options rshunt=1e9
+
 Vsupply vdd 0 {vdd}
 
 * LONG RANGE
