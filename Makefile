@@ -10,7 +10,7 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # whole chain at one corner, conversion gain in the last lines
-chain: setup
+chain: setup gds
 	signoff sim signoff/bermix.toml chain --corner $(CORNER)
 
 check: setup
@@ -20,7 +20,7 @@ tables: setup
 	$(PYTHON) -m bermix.sweep
 
 # one bench at one corner: make sim BENCH=step CORNER=ss_hot
-sim:
+sim: gds
 	signoff sim signoff/bermix.toml $(BENCH) --corner $(CORNER)
 
 # drawn core, placed and routed from the cells' sizes

@@ -30,7 +30,8 @@ design carries and the test or run that covers it.
        held gain instead of the DSB conversion gain read 0.9 dB low.
      - serious
      - The noise bench sums with the corner's own LNA available gain and refers the back end's
-       noise to 2 (2/pi)^2 of the held gain.
+       noise to the DSB conversion gain. Since V5 that is the gain measured with the LO on,
+       not 2 (2/pi)^2 of the held gain.
      - tests/test_noise.py (Friis and DSB known answers), nf_dsb at every corner with
        nf_lna_db and gav_lna_db printed.
    * - R3
@@ -90,7 +91,7 @@ design carries and the test or run that covers it.
        decays with about 1 ns.
      - minor
      - 10 ns of transient, mean of the last 3 ns.
-     - offset bench, not built yet (listed in signoff/pending).
+     - offset bench (20 fixed-seed samples at tt, row if_offset), doc/notes/offset.md.
    * - S1
      - lo_buffer and mixer checked only as separate cells: a short or a spacing fault at the
        abutment passes both, and coupling across the edge is missing from the extraction.
@@ -118,3 +119,103 @@ design carries and the test or run that covers it.
        76 to 81 GHz relative to 77 GHz.
      - row band_flatness and the goal band_edge_gain_db (worst chain gain plus worst
        flatness) of 28 dB or more.
+
+Review of the first cut and of the revised plan
+-----------------------------------------------
+
+The first cut was read as a design review, with chain runs outside CI at more input levels,
+LO frequencies and corner crossings (D1 to D6). The revised plan, with the drawn core as one
+cell and the order of the next cut, was read once more by a reviewer who had no part in it
+(V1 to V5). No finding eases a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Short range compresses in the mixer: 1.2 dB between -40 and -28 dBm at ff_cold, so the
+       transistors' P1dB is below -28 dBm there.
+     - serious
+     - The RF tail rises from 6 to 8 mA with the same 20 ohm of degeneration, and a switched
+       1.2 kohm shunt across the mixer outputs lowers the quad's IF swing in short range.
+       Compression at -28 dBm is now 0.49 dB at ss_cold and 0.48 dB at ff_cold on the
+       extraction, a P1dB near -26.2 dBm. The budget's -24 dBm floor is still missed after
+       three recorded attempts (signoff/pending).
+     - ``make compression`` at every locked corner (doc/notes/compression.md), and the
+       model's P1dB once the model exists (not built yet).
+   * - D2
+     - Conversion gain spreads 8 dB over temperature (37.1 dB at ss_hot, 45.4 dB at ff_cold).
+     - serious
+     - The LNA's reference diode has 1.5 kohm across it, fed from an 830 uA source, so its
+       current, and the stages' with it, rises as VBE falls with temperature (stage 1 runs
+       4.3 mA at ss_hot and 2.0 mA at ff_cold, 3.1 mA at tt). The plan's 38 dB at the cold
+       corners is not reached: ss_cold keeps its gain, because the slow resistors cancel
+       the temperature effect there (doc/notes/next_cut.md).
+     - cg_long at every corner, and the compression table.
+   * - D3
+     - RF pair DC VCE of 0.64 V at ff_cold, under the 0.85 V design floor.
+     - serious
+     - The RF base-bias string carries 1 mA with a 200 uA feed, so the RF pair's base
+       current no longer moves its drop, and the drops are re-split for 0.85 V or more of RF
+       pair VCE at every locked corner.
+     - the chain's DC VCE of every HBT at every corner (vce_dc_min_v).
+   * - D4
+     - The chain's operating point fails at a combination of process, supply and
+       temperature inside the specification's ranges.
+     - serious
+     - The chain starts its operating point from the same circuit's solution at 27 C
+       (.nodeset on every node). Both failing crossings (tt and ff at 3.63 V and 125 C, "the
+       temperature limiting function received NaN") then converge.
+     - ``make crossed`` (doc/notes/crossed.md).
+   * - D5
+     - Noise figure margin of 0.15 dB at ss_hot before extraction.
+     - serious
+     - The back end is brought down first (V3), and the noise bench refers it to the real
+       conversion gain (V5).
+     - nf_dsb at every corner, on the extraction of the core.
+   * - D6
+     - No bench printed the LO swing at 76 and 81 GHz.
+     - minor
+     - The core bench prints the LO swing at the quad bases at 76, 77 and 81 GHz.
+     - core bench of the core's own configuration, at every corner.
+   * - V1
+     - Once the core is extracted, the chain's saved nodes and its HBT list name nets that
+       are not in the raw file, so every chain row fails.
+     - serious
+     - The chain is a command bench that writes its deck around the netlist that signoff
+       simulates, and takes its saved nodes and HBT list from that netlist.
+     - tests/test_netlist.py (schematic naming, extracted naming, and a run whose saved
+       nodes must all be in the raw file), and the chain bench on the extraction.
+   * - V2
+     - A bias that rises with temperature would also scale the mixer's base-bias strings,
+       leaving the RF sink about 0.1 V at ss_hot.
+     - serious
+     - Only the LNA's current rises with temperature. The mixer's strings and RF tail stay on
+       the flat reference current.
+     - the chain's DC VCE of every HBT at ss_hot and ss_cold, and ``make crossed``.
+   * - V3
+     - The noise floor and the P1dB floor conflict with a back end at 19.7 dB.
+     - serious
+     - The IF amplifier's input resistor equals the mixer's 130 ohm load, its input pair runs
+       2 mA at twice the width, and the long-range switch is six times wider. A larger mixer
+       load with a bleed current was tried three times and rejected, because the quad then
+       carried less DC current than the RF swing and clipped.
+     - nf_back_dsb_db at every corner, and the compression table.
+   * - V4
+     - Extraction turns the core's MOS devices into about 460 gate fingers.
+     - serious
+     - The core's DC sinks are drawn with few, wide fingers (about 50 um a finger). The
+       extraction holds about 140 devices in place of about 460.
+     - the CI times recorded in doc/notes/run_times.md, and one extracted chain at ff_cold
+       timed before the rest (5 min 52 s of CPU).
+   * - V5
+     - The noise estimate assumed ideal switching, about 0.9 dB optimistic at ss_hot.
+     - serious
+     - The noise bench takes the real conversion gain from a short transient with the LO on
+       at that corner, and prints the held and the real gain.
+     - nf_dsb at every corner.

@@ -11,3 +11,11 @@
   `.subckt`.
 - **Noise bench saw one cell.** A command bench gets only the cells it names, so the first
   noise run found no bias cell. The bench now names lna, balun, mixer, if_amp and bias.
+- **Chain probes named after the schematic.** Once the core is simulated as its extraction,
+  its inner nets are flat (xmixer_quadp in place of xmixer.quadp), and signoff renames probes
+  only in decks that instantiate the extracted cell themselves. The chain reaches the core
+  through the top level, so its saved nodes and HBT list would have named nets that do not
+  exist. The chain is now a command bench (bermix/chain.py) that writes its deck around the
+  netlist that signoff simulates and takes the saved nodes and the HBT list from it. The
+  tests cover both namings and run one operating point whose saved nodes must all be in the
+  raw file.

@@ -28,12 +28,23 @@ decks:
 - The offset bench met the same symptom at tt, 3.3 V, 27 C in one mismatch sample of 20
   (sample 10). There rshunt alone converged, and the offset bench now carries it.
 
-The fix for the chain is open. It belongs in the circuit (a bias path that keeps every HBT
-biased while the operating point is stepped) or in the chain's command bench, which could
-take its starting values from an operating point at 27 C before the corner's own. Either
-must be judged at all 20 crossed combinations with `make crossed`, not at one corner.
+## How it was mended
 
-## Other figures of the same run
+- The chain's command bench now runs the same circuit's operating point at 27 C first and
+  gives every node of that solution to the corner's run as a starting value (`.nodeset`).
+  Single runs of the chain at tt and at ff_cold, both moved to 3.63 V and 125 C, converged on
+  the schematic before the change was committed (commit 0d76eec carries it).
+- `make crossed` on commit 3e92e19, with the next cut and the drawn core's extraction, then
+  ran the chain at all 20 combinations. The sparam and step benches lost their operating
+  point at ff, 3.63 V and 125 C with the same NaN, where their own decks had no aid. Both
+  decks now keep 1 Gohm from every node to ground (`.options rshunt=1e9`), and
+  `signoff sim signoff/bermix.toml sparam --corner ff_cold,tt --at temp=125 --at vdd=3.63`
+  and the same for step converged on commit 75328c2 (extraction), with S11 of -13.58 and
+  -15.34 dB and a range step of 15.65 and 15.67 dB.
+- What the same crossed run found beyond the operating point is in the crossed-corner table
+  and in signoff/pending.
+
+## Other figures of the first run
 
 - The largest VCE reached 1.498 V at ff with wcs passives, 3.63 V and -40 C, and 1.472 V at
   2.97 V, against the 1.5 V row and the 1.35 V design target.

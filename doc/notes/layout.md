@@ -8,7 +8,7 @@ doc/mixer_lo.png from it.
 
 ![mixer_lo](../mixer_lo.png)
 
-The picture is from `make picture` at commit e06a390.
+The picture is from `make picture` on the cells of commit 3e92e19.
 
 ## Floorplan
 
@@ -70,6 +70,11 @@ capacitance only, holds 131 devices (81 sg13_hv_nmos and 10 sg13_hv_pmos fingers
 16 rppd, 10 cap_cmim) and 1253 fF of wiring capacitance (mixer_lo.wiring_fF). The layout fault
 is caught by LVS. These figures come from `signoff run signoff/mixer_lo.toml --only
 lock,drc,lvs,pex,faults` at commit e06a390.
+
+The LO buffer was then resized for its swing on the extraction (note on the LO swing), and the
+drawn cell at commit 3e92e19 is 138.8 by 268.9 um, 37,319 um2. Its own configuration passed
+whole (DRC, LVS, extraction, core bench at four corners and the layout fault) in the .ci/run on
+a clean clone of that commit. The tables below are from before that resize.
 
 The cell is taller than the first cut (235.7 um) mainly because the 1 mA RF base-bias sink
 (xmixer.xsinkrf, four 50 um fingers) now stands in the last row of small devices.

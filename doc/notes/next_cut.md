@@ -93,6 +93,39 @@ deck, and the RF pair's DC VCE at ff_cold rises from 0.64 to 0.87 V.
 - **LNA gain lost at ss_hot.** 3.1 dB from tt (sparam gain at 77 GHz, 23.58 to 20.48 dB) against
   the plan's 3 dB, down from 4.1 dB.
 
+## On the extraction
+
+The targets again, with the drawn core simulated as its extraction and the LO buffer of the
+note on the LO swing. Bench figures come from the .ci/run on a clean clone of commit 3e92e19,
+compression from `make compression` on the same commit, and the band-edge gains from
+`signoff sim signoff/bermix.toml chain --corner ss_hot --at lo_ghz=76,81 --at short_ns=2 -j 2`
+on the same commit (ss_hot has the least gain of the four corners).
+
+| Figure | Target | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| Back end DSB NF, referred to the LO-on gain (dB) | 16 max | 16.49 | 17.42 | 14.26 | 15.83 |
+| DSB NF at 77 GHz, estimate (dB) | 9.5 max at ss_hot | 4.66 | 8.37 | 4.24 | 3.02 |
+| Compression at -28 and -24 dBm, short range (dB) | 0.4 and 1 max | 0.38, 1.32 | 0.18, 0.50 | 0.49, 1.59 | 0.48, 1.63 |
+| Conversion gain, long range, 77 GHz LO (dB) | 31 min | 41.71 | 36.85 | 42.98 | 42.13 |
+| Conversion gain, long range, 76 and 81 GHz LO (dB) | 31 min | not run | 36.68, 35.49 | not run | not run |
+| Mixer RF pair DC VCE (V) | 0.85 min | 0.953 | 0.987 | 0.953 | 0.872 |
+| Largest VCE, both chain runs (V) | 1.45 max | 1.352 | 1.343 | 1.439 | 1.434 |
+| Supply power (mW) | 175 max at tt | 169.2 | 150.9 | 142.3 | 186.6 |
+
+- The noise estimate now refers the back end to the conversion gain measured with the LO on,
+  which reads 0.6 to 1.6 dB worse than the ideal 2 (2/pi)^2 of the held gain. The back end
+  misses its 16 dB floor at ss_hot and tt, while the DSB figure at ss_hot keeps 1.1 dB under the
+  9.5 dB target and 1.6 dB under the specification's 10 dB.
+- The transistors' P1dB is near -26.2 dBm at ff_cold and -26.1 dBm at ss_cold, under the -24 dBm
+  floor, after the attempts above. It stays in signoff/pending with these figures.
+- The largest VCE at -24 dBm is 1.527 V at ff_cold (a core HBT), over the specification's
+  1.5 V, while the vce_max row at -28 dBm holds.
+- The LO buffer now draws about 4 mA more, so the supply power at tt is 169.2 mW against the
+  specification's 175 mW.
+- At ss_hot the smallest DC VCE is 0.671 V on the quad's diode-connected replica, and the LNA's
+  gain devices sit at 0.697 and 0.709 V, from the larger hot LNA current. The 0.85 V floor is
+  set for 2.97 V and -40 C, where it holds (0.853 V, ss_cold).
+
 ## Attempts
 
 Attempts 1 to 8 were working states of the cells on top of d2f1043 and were not committed.

@@ -49,8 +49,8 @@ The LNA's NF and available gain did not change.
 | nf_dsb_db, new (dB) | 5.68 | 10.77 | 4.95 | 3.22 |
 
 - At ss_hot the LO is weakest, and the back end loses 1.5 dB against ideal switching. The
-  noise figure of 10.77 dB misses the specification's 10 dB row, which signoff/pending now
-  lists. The budget's 8.5 dB floor is missed by 2.3 dB.
+  noise figure of 10.77 dB missed the specification's 10 dB row on the first cut's cells. The
+  next cut meets it (below).
 - The back end's 16 dB floor is missed at every corner by 1.2 to 5.2 dB.
 - The bench took 2 min 3 s and 3 min 0 s of CPU for the four corners in the two runs above,
   31 to 45 s a corner with two other simulations on the machine. The old bench took 6 s for
@@ -64,3 +64,8 @@ The extraction's wire capacitance leaves 0.431 V of LO at the quad against 0.586
 schematic. The switching efficiency falls to 0.572, the back end's DSB figure rises to
 20.15 dB, and nf_dsb_db reads 5.80 dB. The run took 70 s of CPU with two other simulations
 on the machine. ss_hot was not run on the extraction.
+
+The .ci/run on a clean clone of commit 3e92e19 (next cut, LO buffer resized for the extraction)
+gives, on the extraction at tt, ss_hot, ss_cold and ff_cold: switching efficiencies of 0.595,
+0.531, 0.571 and 0.618, back-end DSB figures of 16.49, 17.42, 14.26 and 15.83 dB, and nf_dsb_db
+of 4.66, 8.37, 4.24 and 3.02 dB.

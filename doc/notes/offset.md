@@ -46,6 +46,9 @@ the schematic. The 20 samples on the extraction have not been run. At this rate 
 take about 27 CPU minutes, against the minute a run that the Benches section of the
 architecture budgets.
 
+The .ci/run on a clean clone of commit 3e92e19 then ran all 20 samples on the extraction of the
+next cut's core, as row if_offset: a sigma of 35.2 mV.
+
 ## Design failure
 
 The first run of 20 samples (commit aad5897) lost sample 10. Its operating point stopped with

@@ -34,28 +34,34 @@ more in short range it prints cg_short_db, the short-range gain fitted over the 
 On a chain that ignores these parameters every corner is written as failed (no
 cg_short_db).
 
-## What the first tables show
+## What the tables show
 
-- Compression at -28 dBm reaches 0.86 dB at ss_cold and 1.17 dB at ff_cold, against about
-  0.4 dB for the -24 dBm P1dB floor of the budget. At ff_cold the transistors' P1dB is
-  below -28 dBm.
-- At -24 dBm the largest VCE is 1.528 V at ss_cold and 1.536 V at ff_cold, over the 1.5 V
-  row. At -28 dBm it stays at 1.424 V or less.
-- The crossed sweep loses the chain's operating point at 3.63 V and 125 C on tt and on ff
-  with bcs passives. The other 58 runs converge (see the note on the operating point lost at
-  3.63 V and 125 C).
-- ff with wcs passives gives the largest VCE of the crossed sweep, 1.498 V at 3.63 V and
-  -40 C, and the worst S11, -11.43 dB.
+Both tables of doc/notes/ come from commit 3e92e19 (next cut, drawn core simulated as its
+extraction), run side by side after one `make gds` with the targets' own commands
+(`python3 -m bermix.crossed --jobs 3` and `python3 -m bermix.compression --jobs 2`).
+
+- Compression at -28 dBm is 0.38, 0.18, 0.49 and 0.48 dB at tt, ss_hot, ss_cold and ff_cold,
+  and at -24 dBm 1.32, 0.50, 1.59 and 1.63 dB. Interpolated, the transistors' P1dB in short
+  range is near -25.4 dBm at tt, -26.1 dBm at ss_cold and -26.2 dBm at ff_cold, above the
+  specification's -28 dBm and under the budget's -24 dBm floor.
+- At -24 dBm the largest VCE is 1.527 V at ff_cold, over the 1.5 V of the specification. At
+  -28 dBm, the level of the vce_max row, it stays at 1.44 V or less.
+- The chain converges at all 20 crossed combinations. The sparam and step decks lost their
+  operating point at ff, 3.63 V and 125 C, and were mended after this run (see the note on
+  the operating point lost at 3.63 V and 125 C).
+- ff with wcs passives drives the RF pair to 1.555 V collector to emitter at 3.63 V and
+  -40 C, and 1.549 V at 125 C, in the chain's short-range run at -28 dBm, over the 1.5 V of
+  the specification. Its DC VCE there is 1.03 V, and the larger LNA gain and LO swing of
+  that crossing add the rest. It is not mended, and signoff/pending lists it.
+- ss with bcs passives gives the lowest long-range gain, 31.2 dB at 2.97 V and 125 C.
 
 ## Run times
 
 | Target | Where it ran | Wall time | CPU time |
 |---|---|---|---|
-| `make crossed` | commit 50245f1, schematic | 18 min 28 s | 51 min 56 s |
-| `make compression` | scratch merge dc68d0d of 50245f1 with 947fd44, extracted mixer_lo | 18 min 2 s | 33 min 37 s |
+| `make crossed` | commit 3e92e19, extracted mixer_lo, beside the compression sweep and a CI run | 43 min 16 s | 115 min 9 s |
+| `make compression` | commit 3e92e19, extracted mixer_lo, beside the crossed sweep | 24 min 47 s | 45 min 23 s |
+| `make crossed` (first table) | commit 50245f1, schematic | 18 min 28 s | 51 min 56 s |
 
-Of the crossed sweep, the 40 sparam and step runs take about 2 CPU minutes and the 20 chain
-runs the rest, about 2.5 CPU minutes each. The compression table of doc/notes/compression.md
-was made in the scratch merge, because the chain's `--at` parameters are not on this
-commit's chain bench. There mixer_lo was simulated as its extraction (signoff names only the
-other four cells as schematic), about 2.8 CPU minutes a 15 ns run.
+Of the crossed sweep on the extraction, the 40 sparam and step runs take a few CPU minutes
+and the 20 chain runs the rest, about 5.5 CPU minutes each.
