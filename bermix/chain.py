@@ -1,12 +1,11 @@
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-from bermix import measure, netlist, raw
+from bermix import measure, netlist, noise, raw
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "chain.sp"
@@ -51,15 +50,6 @@ def deck_hbts(deck, cell_texts):
     return found
 
 
-def save_lines(hbts):
-    names = list(FIXED_NODES)
-    for _, collector, _, emitter in hbts:
-        for node in (collector, emitter):
-            if node != "0" and f"v({node})" not in names:
-                names.append(f"v({node})")
-    return [".save " + " ".join(names[start:start + 6]) for start in range(0, len(names), 6)]
-
-
 def write_deck(folder, header, cells, values, vdd, nodesets=()):
     """The whole deck of one run, with its saved nodes taken from the netlist that is simulated."""
     body = circuit()
@@ -70,9 +60,16 @@ def write_deck(folder, header, cells, values, vdd, nodesets=()):
     short_emf = measure.dbm_to_emf(values["short_dbm"])
     control += [f"alterparam rf_emf={short_emf:.6e}", "alterparam range_level=0", "reset",
                 f"tran {STEP} {values['short_ns']:g}n 0 {STEP}", "write short.raw"]
-    lines = circuit_lines(header, cells, values, vdd) + list(nodesets) + save_lines(hbts)
+    lines = circuit_lines(header, cells, values, vdd) + list(nodesets) + netlist.save_lines(FIXED_NODES, hbts)
     (folder / "chain.sp").write_text("\n".join(lines + [".control", *control, ".endc", ".end", ""]))
     return hbts
+
+
+def simulate(folder):
+    try:
+        noise.run_deck((folder / "chain.sp").read_text(), folder, "chain")
+    except RuntimeError as failure:
+        raise SystemExit(f"chain: {failure}")
 
 
 def circuit_lines(header, cells, values, vdd):
@@ -95,9 +92,10 @@ def starting_values(folder, header, cells, values, vdd):
     text = re.sub(r"(?m)^\.temp\s+\S+", ".temp 27", pathlib.Path(header).read_text())
     (folder / "start_header.spice").write_text(text)
     lines = circuit_lines(folder / "start_header.spice", cells, values, vdd)
-    (folder / "start.sp").write_text("\n".join(lines + [".control", "set filetype=binary", "op",
-                                                        "write start.raw", ".endc", ".end", ""]))
-    if not run_ngspice(folder, "start"):
+    try:
+        noise.run_deck("\n".join(lines + [".control", "set filetype=binary", "op", "write start.raw",
+                                          ".endc", ".end", ""]), folder, "start")
+    except RuntimeError:
         print("note: no operating point at 27 C, so the run starts without starting values")
         return []
     nodes = {name: float(value[0]) for name, value in raw.read_raw(folder / "start.raw").items()
@@ -129,18 +127,6 @@ def node(vectors, name):
     if name == "0":
         return 0.0
     return vectors[name]
-
-
-def run_ngspice(folder, name):
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text()
-    return result.returncode == 0 and "error" not in text.lower().replace("errors: 0", "")
-
-
-def simulate(folder):
-    if not run_ngspice(folder, "chain"):
-        raise SystemExit(f"chain: ngspice failed, see {folder / 'chain.log'}")
 
 
 def report(folder, hbts, values, vdd):

@@ -36,19 +36,10 @@ def core_hbts(deck, cell_texts):
     return found
 
 
-def save_lines(hbts):
-    names = list(FIXED_NODES)
-    for _, collector, _, emitter in hbts:
-        for node in (collector, emitter):
-            if node != "0" and f"v({node})" not in names:
-                names.append(f"v({node})")
-    return [".save " + " ".join(names[start:start + 6]) for start in range(0, len(names), 6)]
-
-
 def update_deck(path):
     deck = path.read_text()
     cells = [cell.read_text() for cell in sorted((ROOT / "cells").glob("*.spice"))]
-    block = "\n".join([SAVE_BEGIN] + save_lines(core_hbts(deck, cells)) + [SAVE_END])
+    block = "\n".join([SAVE_BEGIN] + netlist.save_lines(FIXED_NODES, core_hbts(deck, cells)) + [SAVE_END])
     head, begin, rest = deck.partition(SAVE_BEGIN)
     _, end, tail = rest.partition(SAVE_END)
     if not begin or not end:

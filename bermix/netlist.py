@@ -94,3 +94,13 @@ def _flat(node, prefix, mapping):
     if node in mapping:
         return mapping[node]
     return prefix.rstrip(".") + "." + node if prefix else node
+
+
+def save_lines(fixed_nodes, hbts):
+    """.save lines for fixed vectors and the collector and emitter of every HBT, six a line."""
+    names = list(fixed_nodes)
+    for _, collector, _, emitter in hbts:
+        for node in (collector, emitter):
+            if node != "0" and f"v({node})" not in names:
+                names.append(f"v({node})")
+    return [".save " + " ".join(names[start:start + 6]) for start in range(0, len(names), 6)]

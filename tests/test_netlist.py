@@ -81,7 +81,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 def chain_saves(core_texts):
     others = [(ROOT / "cells" / f"{name}.spice").read_text() for name in ("lna", "balun", "if_amp", "bias")]
     hbts = chain.deck_hbts(chain.circuit(), others + core_texts + [chain.TOP.read_text()])
-    return hbts, " ".join(chain.save_lines(hbts))
+    return hbts, " ".join(netlist.save_lines(chain.FIXED_NODES, hbts))
 
 
 def test_chain_saves_schematic_names():
