@@ -1,19 +1,10 @@
 stability bench
 
-.options method=gear rshunt=1e9
-
 * OPERATING POINT AIDS
-* The amplifier, mixer and bias together defeat gmin stepping from a cold start, mostly at ff_cold.
-* Starting values near the solution and 1 Gohm from each node to ground let it converge.
-.nodeset v(out_long_p)={vdd/2} v(out_long_n)={vdd/2} v(out_short_p)={vdd/2} v(out_short_n)={vdd/2}
-.nodeset v(xlong.ifp)={vdd-0.48} v(xlong.ifn)={vdd-0.48} v(xlong.xamp.gate_p)={vdd-0.68} v(xlong.xamp.gate_n)={vdd-0.68} v(xlong.xamp.tail)={vdd-1.93}
-.nodeset v(xlong.xamp.first_p)={vdd-1.1} v(xlong.xamp.first_n)={vdd-1.1} v(xlong.xamp.load_gate)={vdd-1.1} v(xlong.xamp.sink_gate)=1.0
-.nodeset v(xlong.xamp.cm_sense)={vdd/2} v(xlong.xamp.cmfb_tail)={vdd-0.7} v(xlong.xamp.pbias)={vdd-1.23}
-.nodeset v(xlong.xbias.pmos_gate)={vdd-1.25} v(xlong.xbias.cascode_gate)={vdd-1.95} v(xlong.xbias.ref_gate)=0.92 v(xlong.iref)=1.95
-.nodeset v(xshort.ifp)={vdd-0.48} v(xshort.ifn)={vdd-0.48} v(xshort.xamp.gate_p)={vdd-1.15} v(xshort.xamp.gate_n)={vdd-1.15} v(xshort.xamp.tail)={vdd-2.33}
-.nodeset v(xshort.xamp.first_p)={vdd-1.1} v(xshort.xamp.first_n)={vdd-1.1} v(xshort.xamp.load_gate)={vdd-1.1} v(xshort.xamp.sink_gate)=1.0
-.nodeset v(xshort.xamp.cm_sense)={vdd/2} v(xshort.xamp.cmfb_tail)={vdd-0.7} v(xshort.xamp.pbias)={vdd-1.23}
-.nodeset v(xshort.xbias.pmos_gate)={vdd-1.25} v(xshort.xbias.cascode_gate)={vdd-1.95} v(xshort.xbias.ref_gate)=0.92 v(xshort.iref)=1.95
+* 1 Gohm from every node to ground lets gmin stepping converge from a cold start. No .nodeset
+* is given, because starting values at vdd - 0.48 V on the mixer outputs sent the HBTs' self-heating
+* to NaN at ff, 3.63 V and 125 C, and neither gmin nor source stepping recovered from there.
+.options method=gear rshunt=1e9
 
 * IF CHANNEL WITH ITS MIXER AND BIAS
 .subckt channel outp outn fbp fbn range vdd
