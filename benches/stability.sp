@@ -1,9 +1,9 @@
 stability bench
 
 * OPERATING POINT AIDS
-* 1 Gohm from every node to ground lets gmin stepping converge from a cold start. No .nodeset
-* is given, because starting values at vdd - 0.48 V on the mixer outputs sent the HBTs' self-heating
-* to NaN at ff, 3.63 V and 125 C, and neither gmin nor source stepping recovered from there.
+* 1 Gohm from every node to ground. The deck gives no starting values (.nodeset): the set that it
+* carried before sent the HBTs' self-heating to NaN at ff, 3.63 V and 125 C, where neither gmin nor
+* source stepping recovered, and without them gmin stepping converges at every crossed corner.
 .options method=gear rshunt=1e9
 
 * IF CHANNEL WITH ITS MIXER AND BIAS
