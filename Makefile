@@ -4,7 +4,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup chain check tables signoff sim gds picture compression crossed clean
+.PHONY: setup chain check tables signoff sim gds picture compression crossed sensitivity clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -38,6 +38,10 @@ compression: setup gds
 # chain, sparam and step at every crossed corner (60 runs), into doc/notes/crossed.md
 crossed: setup gds
 	$(PYTHON) -m bermix.crossed --jobs 3
+
+# LNA and balun gain at tt with res, cap or hbt alone at bcs and wcs, into doc/notes/sensitivity.md
+sensitivity: setup gds
+	$(PYTHON) -m bermix.sensitivity --jobs 2
 
 signoff: gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -4,48 +4,52 @@
 * 1 pF DC block
 Xinputblock rfin input cap_cmim w=25.8u l=25.8u
 * base coil, Q 15 at 78.5 GHz like every coil here
-Lbase1 input base1_q 55p
-Rbase1 base1_q base1 1.809
+Lbase1 input base1_q 57p
+Rbase1 base1_q base1 1.874
 
 * STAGE 1
-* tt table, Nx=7, 1 device, 6.3 to 7.4 mA/um2 (minimum NM 2.14 dB, Re(Zsopt) 51 ohm), run at 3.1 mA
+* tt table, Nx=7, 1 device, minimum NM 2.14 dB at 6.3 mA/um2 (Re(Zsopt) 51 ohm), run at 2.6 mA
+* (5.9 mA/um2, within 0.01 dB of that minimum)
 Xgain1 middle1 base1 emitter1 vss npn13G2 Nx=7
 * 50 ohm / (2 pi fT), fT 221 GHz at 2.7 mA
 Lemitter1 emitter1 emitter1_q 36p
 Remitter1 emitter1_q vss 1.184
-Xcascode1 output1 cascodebase1 middle1 vss npn13G2 Nx=7
-Lload1 rail load1_q 135p
-Rload1 load1_q output1 4.439
-* 480 ohm lowers the interstage Q, which flattens the band and trims the cold-corner gain
-Xdamp1 rail output1 vss rppd w=2u l=3.42u
+* 19 pH tunes out part of the middle node, which lowers the cascode's noise at ss_hot
+Lmiddle1 middle1 middle1_q 19p
+Rmiddle1 middle1_q cascodeemitter1 0.6248
+Xcascode1 output1 cascodebase1 cascodeemitter1 vss npn13G2 Nx=7
+* resonates the cascode's collector and the second stage's input, with no damper
+Lload1 rail load1_q 178p
+Rload1 load1_q output1 5.853
 
 * INTERSTAGE
-* 30 fF, with the load coil an L match up to the stage 1 collector
-Xcouple output1 base2 cap_cmim w=4.47u l=4.47u
+* 1 pF, 2 ohm at 77 GHz, so that the MIM corner does not move the tuning
+Xcouple output1 base2 cap_cmim w=25.8u l=25.8u
 
 * STAGE 2
-* tt table, Nx=7, 1 device, 6.3 mA/um2, run at 2.8 mA
+* tt table, Nx=7, 1 device, 9.2 mA/um2 (fT 260 GHz), run at 4.1 mA, above its noise optimum so that
+* its output holds at the cold corners
 Xgain2 middle2 base2 emitter2 vss npn13G2 Nx=7
 Lemitter2 emitter2 emitter2_q 36p
 Remitter2 emitter2_q vss 1.184
-Xcascode2 output2 cascodebase2 middle2 vss npn13G2 Nx=7
-Lload2 rail load2_q 196p
-Rload2 load2_q output2 6.445
+* Nx=10: its collector capacitance is part of the output tank, so the tuning follows the HBT corner
+Xcascode2 output2 cascodebase2 middle2 vss npn13G2 Nx=10
+Lload2 rail load2_q 289p
+Rload2 load2_q output2 9.503
 * 2 pF DC block
 Xoutputblock output2 rfout cap_cmim w=36.5u l=36.5u
 
 * LOCAL RAIL
-* 136 ohm. The divider below bleeds 3 mA from the rail and narrows its spread over supply,
-* which holds every DC VCE between 0.86 V (ss_cold) and 1.39 V (ff_cold).
-Xdrop vdd rail vss rppd w=10u l=4.98u
+* 116 ohm. The divider below bleeds 2.1 mA from the rail and narrows its spread over supply,
+* which holds every DC VCE between 0.98 V (ss_cold) and 1.41 V (ff_cold).
+Xdrop vdd rail vss rppd w=10u l=4.2u
 Xraildecouple rail vss cap_cmim w=36.5u l=36.5u
 
 * CASCODE BASES
-* The bases sit one VBE above 52% of the rail. The gain devices get the larger share, because
-* the cascodes also carry the output swing.
-* 336 and 369 ohm
-Xupper rail half vss rppd w=3u l=3.62u
-Xlower half vss vss rppd w=3u l=4.0u
+* The bases sit one VBE above half the rail.
+* 550 ohm each
+Xupper rail half vss rppd w=3u l=6.1u
+Xlower half vss vss rppd w=3u l=6.1u
 Xhalfdecouple half vss cap_cmim w=11.55u l=11.55u
 Xlevel cascodebias cascodebias half vss npn13G2 Nx=1
 * 12 kohm, 100 uA, so that the cascode base currents at 125 C do not starve it
@@ -55,29 +59,51 @@ Xcascodedecouple1 cascodebase1 vss cap_cmim w=20u l=20u
 Xcascodefeed2 cascodebias cascodebase2 vss rppd w=2u l=0.5u
 Xcascodedecouple2 cascodebase2 vss cap_cmim w=20u l=20u
 
-* BIAS MIRROR
+* BIAS
+* Each stage runs at seven times its reference device. Stage 1's reference takes a PTAT current from
+* the Widlar cell, stage 2's a flat copy of ib. Stage current targets (mA):
+*   stage 1: tt 2.6, ss_hot 4.5, ss_cold 2.0, ff_cold 1.8
+*   stage 2: tt 4.1, ss_hot 5.1, ss_cold 4.0, ff_cold 3.5
 * The kit computes as, ad, ps and pd from w and ng, so they are left out.
 Xdiode ib ib vss vss sg13_hv_nmos w=4u l=1u ng=2
-* 400 uA
-Xmultiply mirrorgate ib vss vss sg13_hv_nmos w=16u l=1u ng=8
+* 200 uA
+Xmultiply mirrorgate ib vss vss sg13_hv_nmos w=8u l=1u ng=4
 Xsource mirrorgate mirrorgate vdd vdd sg13_hv_pmos w=20u l=1u ng=4
-* 830 uA, of which Xsteal takes 560 uA at tt. The stage current moves about three times as much
-* as this source, so it is trimmed to hold 0.85 V on the cascodes at ss_cold.
-Xsourcecopy mirror mirrorgate vdd vdd sg13_hv_pmos w=41.5u l=1u ng=12
-* Nx=1, a seventh of a stage
+
+* WIDLAR CELL
+* 100 uA into the diode
+Xwidlarfeed widlarbase mirrorgate vdd vdd sg13_hv_pmos w=10u l=1u ng=2
+Xwidlardiode widlarbase widlarbase vss vss npn13G2 Nx=1
+* Eight emitters over 690 ohm: the collector current is VT ln(8 Ia / Ib) / R, about PTAT.
+Xwidlar widlarcollector widlarbase widlaremitter vss npn13G2 Nx=8
+Xwidlarresistor widlaremitter vss vss rppd w=1u l=2.4u
+* Its base rides on the cascode bias, so the Widlar sits near half the rail like the gain devices.
+Xwidlarcascode ptatgate cascodebias widlarcollector vss npn13G2 Nx=1
+* wide, so that its VSG (about 0.97 V at ss_cold) leaves the Widlar cascode above 0.85 V
+Xptatsource ptatgate ptatgate vdd vdd sg13_hv_pmos w=80u l=1u ng=16
+
+* STAGE 1 REFERENCE
+* PTAT only, 230 uA at tt
+Xptatcopy mirror ptatgate vdd vdd sg13_hv_pmos w=205u l=1u ng=41
 Xreference mirror referencebase vss vss npn13G2 Nx=1
-* 81 kohm, far above seven base feeds on purpose. Its larger base-current drop lifts the stages
-* above seven times the reference where beta is low, and less gain is lost hot.
-Xreferencefeed mirror referencebase vss rppd w=0.5u l=160u
+* 77 kohm. Its base-current drop lifts the stage above seven times the reference where beta
+* is low (hot, ss). The drop is VT ln(8 Ia / Ib) times the ratio of this feed to the Widlar resistor,
+* so the lift is a ratio, and only the PTAT current itself follows the sheet.
+Xreferencefeed mirror referencebase vss rppd w=0.5u l=150u
 Xmirrordecouple mirror vss cap_cmim w=16.33u l=16.33u
-* 1.5 kohm across one VBE. It takes less current hot and more cold, and more where rppd is low,
-* so stage 1 runs 4.3 mA at ss_hot, 3.1 mA at tt, 3.0 mA at ss_cold and 2.0 mA at ff_cold. The gain
-* spread narrows from both ends.
-Xsteal mirror vss vss rppd w=2u l=11.5u
-* 2.7 kohm, so stage 1 takes most of that lift
-Xbasefeed1 mirror base1 vss rppd w=0.5u l=5u
-* 4 kohm
-Xbasefeed2 mirror base2 vss rppd w=0.5u l=7.51u
+* 1.2 kohm
+Xbasefeed1 mirror base1 vss rppd w=0.5u l=2u
+
+* STAGE 2 REFERENCE
+* Flat, so stage 2 keeps its current cold, where its output compresses. Its lift grows with the sheet
+* where the stage 1 current falls with it, so the two stages' moves in gain cancel.
+* 415 uA
+Xsourcecopy2 mirror2 mirrorgate vdd vdd sg13_hv_pmos w=41.5u l=1u ng=8
+Xreference2 mirror2 referencebase2 vss vss npn13G2 Nx=1
+* 39 kohm
+Xreferencefeed2 mirror2 referencebase2 vss rppd w=0.5u l=76.5u
+Xmirrordecouple2 mirror2 vss cap_cmim w=16.33u l=16.33u
+Xbasefeed2 mirror2 base2 vss rppd w=0.5u l=2u
 
 * WIRE ESTIMATES
 Xwireinput input vss cparasitic c=4f
