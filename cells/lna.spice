@@ -27,7 +27,7 @@ Rload1 load1_q output1 5.853
 Xcouple output1 base2 cap_cmim w=25.8u l=25.8u
 
 * STAGE 2
-* tt table, Nx=7, 1 device, 9.2 mA/um2 (fT 260 GHz), run at 4.1 mA, above its noise optimum so that
+* tt table, Nx=7, 1 device, 8.9 mA/um2 (fT 257 GHz), run at 3.9 mA, above its noise optimum so that
 * its output holds at the cold corners
 Xgain2 middle2 base2 emitter2 vss npn13G2 Nx=7
 Lemitter2 emitter2 emitter2_q 36p
@@ -40,9 +40,13 @@ Rload2 load2_q output2 9.503
 Xoutputblock output2 rfout cap_cmim w=36.5u l=36.5u
 
 * LOCAL RAIL
-* 116 ohm. The divider below bleeds 2.1 mA from the rail and narrows its spread over supply,
-* which holds every DC VCE between 0.98 V (ss_cold) and 1.41 V (ff_cold).
-Xdrop vdd rail vss rppd w=10u l=4.2u
+* 22 ohm and one VBE. The VBE is larger cold, so the rail sits lower at ff_cold, where the output
+* swings, and higher at ss_hot. The divider below bleeds 2.0 mA from the rail and narrows its
+* spread over supply, which holds every DC VCE between 0.92 V (ss_cold) and 1.30 V (ff_cold).
+Xdrop vdd raildrop vss rppd w=10u l=0.6u
+* Nx=10 for its 11 mA at ss_hot. The resistor sits above it because this order finds its operating
+* point at 3.63 V and 125 C, where the other one met the self-heating NaN.
+Xraildiode raildrop raildrop rail vss npn13G2 Nx=10
 Xraildecouple rail vss cap_cmim w=36.5u l=36.5u
 
 * CASCODE BASES
@@ -61,9 +65,9 @@ Xcascodedecouple2 cascodebase2 vss cap_cmim w=20u l=20u
 
 * BIAS
 * Each stage runs at seven times its reference device. Stage 1's reference takes a PTAT current from
-* the Widlar cell, stage 2's a flat copy of ib. Stage current targets (mA):
-*   stage 1: tt 2.6, ss_hot 4.5, ss_cold 2.0, ff_cold 1.8
-*   stage 2: tt 4.1, ss_hot 5.1, ss_cold 4.0, ff_cold 3.5
+* the Widlar cell, stage 2's a PTAT current and a flat copy of ib. Stage current targets (mA):
+*   stage 1: tt 2.6, ss_hot 4.5, ss_cold 2.0, ff_cold 1.7
+*   stage 2: tt 3.9, ss_hot 5.7, ss_cold 3.2, ff_cold 3.1
 * The kit computes as, ad, ps and pd from w and ng, so they are left out.
 Xdiode ib ib vss vss sg13_hv_nmos w=4u l=1u ng=2
 * 200 uA
@@ -79,12 +83,13 @@ Xwidlar widlarcollector widlarbase widlaremitter vss npn13G2 Nx=8
 Xwidlarresistor widlaremitter vss vss rppd w=1u l=2.4u
 * Its base rides on the cascode bias, so the Widlar sits near half the rail like the gain devices.
 Xwidlarcascode ptatgate cascodebias widlarcollector vss npn13G2 Nx=1
-* wide, so that its VSG (about 0.97 V at ss_cold) leaves the Widlar cascode above 0.85 V
-Xptatsource ptatgate ptatgate vdd vdd sg13_hv_pmos w=80u l=1u ng=16
+* wide, so that its VSG (about 1.06 V at ss_cold) leaves the Widlar cascode above 0.85 V, and no
+* wider, so that the cascode stays under 1.45 V at ff_cold
+Xptatsource ptatgate ptatgate vdd vdd sg13_hv_pmos w=40u l=1u ng=8
 
 * STAGE 1 REFERENCE
 * PTAT only, 230 uA at tt
-Xptatcopy mirror ptatgate vdd vdd sg13_hv_pmos w=205u l=1u ng=41
+Xptatcopy mirror ptatgate vdd vdd sg13_hv_pmos w=102.5u l=1u ng=20
 Xreference mirror referencebase vss vss npn13G2 Nx=1
 * 77 kohm. Its base-current drop lifts the stage above seven times the reference where beta
 * is low (hot, ss). The drop is VT ln(8 Ia / Ib) times the ratio of this feed to the Widlar resistor,
@@ -95,10 +100,11 @@ Xmirrordecouple mirror vss cap_cmim w=16.33u l=16.33u
 Xbasefeed1 mirror base1 vss rppd w=0.5u l=2u
 
 * STAGE 2 REFERENCE
-* Flat, so stage 2 keeps its current cold, where its output compresses. Its lift grows with the sheet
-* where the stage 1 current falls with it, so the two stages' moves in gain cancel.
-* 415 uA
-Xsourcecopy2 mirror2 mirrorgate vdd vdd sg13_hv_pmos w=41.5u l=1u ng=8
+* Larger than stage 1's, so stage 2 keeps more current cold, where its output compresses. The flat
+* share's lift grows with the sheet where the PTAT currents fall with it.
+* flat share 120 uA, PTAT share 290 uA at tt
+Xsourcecopy2 mirror2 mirrorgate vdd vdd sg13_hv_pmos w=12u l=1u ng=2
+Xptatcopy2 mirror2 ptatgate vdd vdd sg13_hv_pmos w=130u l=1u ng=26
 Xreference2 mirror2 referencebase2 vss vss npn13G2 Nx=1
 * 39 kohm
 Xreferencefeed2 mirror2 referencebase2 vss rppd w=0.5u l=76.5u
