@@ -42,7 +42,7 @@ Xoutputblock output2 rfout cap_cmim w=36.5u l=36.5u
 * LOCAL RAIL
 * 22 ohm and one VBE. The VBE is larger cold, so the rail sits lower at ff_cold, where the output
 * swings, and higher at ss_hot. The divider below bleeds 2.0 mA from the rail and narrows its
-* spread over supply, which holds every DC VCE between 0.92 V (ss_cold) and 1.30 V (ff_cold).
+* spread over supply, which holds every DC VCE between 0.89 V (ss_cold) and 1.35 V (ff_cold).
 Xdrop vdd raildrop vss rppd w=10u l=0.6u
 * Nx=10 for its 11 mA at ss_hot. The resistor sits above it because this order finds its operating
 * point at 3.63 V and 125 C, where the other one met the self-heating NaN.
@@ -50,10 +50,11 @@ Xraildiode raildrop raildrop rail vss npn13G2 Nx=10
 Xraildecouple rail vss cap_cmim w=36.5u l=36.5u
 
 * CASCODE BASES
-* The bases sit one VBE above half the rail.
-* 550 ohm each
-Xupper rail half vss rppd w=3u l=6.1u
-Xlower half vss vss rppd w=3u l=6.1u
+* The bases sit one VBE above 52% of the rail. The gain devices get the larger share, because the
+* cascodes also carry the output swing.
+* 528 and 572 ohm
+Xupper rail half vss rppd w=3u l=5.85u
+Xlower half vss vss rppd w=3u l=6.35u
 Xhalfdecouple half vss cap_cmim w=11.55u l=11.55u
 Xlevel cascodebias cascodebias half vss npn13G2 Nx=1
 * 12 kohm, 100 uA, so that the cascode base currents at 125 C do not starve it
