@@ -42,7 +42,7 @@ Xoutputblock output2 rfout cap_cmim w=36.5u l=36.5u
 * LOCAL RAIL
 * 22 ohm and one VBE. The VBE is larger cold, so the rail sits lower at ff_cold, where the output
 * swings, and higher at ss_hot. The divider below bleeds 2.0 mA from the rail and narrows its
-* spread over supply, which holds every DC VCE between 0.89 V (ss_cold) and 1.35 V (ff_cold).
+* spread over supply, which holds the stages' DC VCE between 0.89 V (ss_cold) and 1.35 V (ff_cold).
 Xdrop vdd raildrop vss rppd w=10u l=0.6u
 * Nx=10 for its 11 mA at ss_hot. The resistor sits above it because this order finds its operating
 * point at 3.63 V and 125 C, where the other one met the self-heating NaN.
