@@ -80,7 +80,7 @@ rail, because the second cascode also carries the output swing.
 | whole chip at tt, 170 mW or less | 167.58 mW | `signoff sim signoff/bermix.toml chain --corner tt` on aec9a92 | yes |
 | compression of the LNA and balun at -24 dBm against -40 dBm, ss_cold | 0.31 dB, was 0.51 | scratch transient, bb92bbf and aec9a92 | yes |
 | same, ff_cold | 0.92 dB, was 1.17 | same | yes |
-| chain at tt | cg_long_db 41.60, largest VCE 1.352 V dB | `signoff sim signoff/bermix.toml chain --corner tt` on aec9a92 | yes |
+| chain at tt | cg_long_db 41.60 dB, largest VCE 1.352 V | `signoff sim signoff/bermix.toml chain --corner tt` on aec9a92 | yes |
 
 Figures marked "was" come from the same runs on bb92bbf, except the available gain at
 ss_passive_bcs, 2.97 V, 125 C (11.41 dB), which comes from a scratch copy of the noise bench's LNA
