@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(ENVIRONMENT)/bin:$(PATH)
 RUN_PYTHON = $$([ -x $(ENVIRONMENT)/bin/python ] && echo $(ENVIRONMENT)/bin/python || echo $(PYTHON))
 MISSING = -c 'import importlib.util, sys; print(" ".join(name for name in sys.argv[1:] if importlib.util.find_spec(name) is None))' $$(cat requirements.txt)
 
-.PHONY: setup chain check tables signoff sim gds picture compression crossed clean
+.PHONY: setup chain check tables signoff sim gds picture compression crossed sensitivity clean
 
 # requirements.txt names each package as it is imported
 setup:
@@ -60,6 +60,10 @@ compression: setup gds
 crossed: setup gds
 	@python=$(RUN_PYTHON); echo "$$python -m bermix.crossed --jobs $(JOBS) $(CROSSED)"; \
 	$$python -m bermix.crossed --jobs $(JOBS) $(CROSSED)
+
+# LNA and balun gain at tt with res, cap or hbt alone at bcs and wcs, into doc/notes/sensitivity.md
+sensitivity: setup gds
+	@python=$(RUN_PYTHON); echo "$$python -m bermix.sensitivity --jobs $(JOBS)"; $$python -m bermix.sensitivity --jobs $(JOBS)
 
 signoff: gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
