@@ -23,10 +23,10 @@ Vlon lon_source 0 dc 0 sin(0 -0.4472 {lo_hz})
 Rlon lon_source lon 50
 
 * DRAWN CORE
-Xdut lop lon rfp rfn lobp lobn mixp mixn rfcm vdd 0 ib_lo ib_mix mixer_lo
+Xdut lop lon rfp rfn lobp lobn mixp mixn rfcm long_select short_select vdd 0 ib_lo ib_mix mixer_lo
 
 * IF AMPLIFIER IN SHORT RANGE, WITH ITS LOAD
-Xif mixp mixn ifp ifn ifp ifn range vdd 0 ib_if if_amp
+Xif mixp mixn ifp ifn ifp ifn range long_select short_select vdd 0 ib_if if_amp
 Rrange range 0 1k
 Rload ifp ifn 10k
 Cloadp ifp 0 2p
@@ -48,8 +48,9 @@ Xw_ib4 ib_if 0 cparasitic c=30f
 * SAVED NODES, written by python3 -m bermix.core --update-deck
 .save v(lobp) v(lobn) v(rfp) v(rfn) v(mixp) v(mixn)
 .save v(xdut.xlo.collectorn) v(xdut.xlo.tail) v(xdut.xlo.collectorp) v(xdut.xlo.rail) v(xdut.xlo.emitterp) v(xdut.xlo.emittern)
-.save v(xdut.xmixer.quadp) v(xdut.xmixer.quadn) v(xdut.xmixer.emitterp) v(xdut.xmixer.emittern) v(vdd) v(xdut.xmixer.shiftquad)
-.save v(xdut.xmixer.quadbias) v(xdut.xmixer.quadlevel) v(xdut.xmixer.shiftrf) v(rfcm) v(xdut.xmixer.rflevel)
+.save v(xdut.xmixer.quadp) v(xdut.xmixer.quadn) v(xdut.xmixer.emitterp) v(xdut.xmixer.emittern) v(xdut.xmixer.emittersp) v(xdut.xmixer.emittersn)
+.save v(vdd) v(xdut.xmixer.shiftquad) v(xdut.xmixer.quadbias) v(xdut.xmixer.quadlevel) v(xdut.xmixer.shiftrf) v(rfcm)
+.save v(xdut.xmixer.rflevel)
 * END OF SAVED NODES
 
 .control

@@ -20,10 +20,10 @@ Rlon lon_source lon 50
 Rtermp rfcm rfp 25
 Rtermn rfcm rfn 25
 
-Xcore lop lon rfp rfn lobp lobn mixp mixn rfcm vdd 0 ib_lo ib_mix mixer_lo
+Xcore lop lon rfp rfn lobp lobn mixp mixn rfcm long_select short_select vdd 0 ib_lo ib_mix mixer_lo
 
 * IF AMPLIFIER, LONG RANGE, WITH ITS LOAD
-Xif mixp mixn outp outn outp outn range vdd 0 ib_if if_amp
+Xif mixp mixn outp outn outp outn range long_select short_select vdd 0 ib_if if_amp
 Vrange range_source 0 {vdd}
 Rrange range_source range 1k
 Rload outp outn 10k

@@ -17,7 +17,7 @@ Vspare spare 0 dc 0 ac 0 portnum 2 z0 50
 * RF PATH
 Xlna rfin rflna vdd 0 iblna lna
 Xbalun rflna rfp rfn rfcm 0 balun
-Xcore lop lon rfp rfn lobp lobn ifp ifn rfcm vdd 0 iblo ibmix mixer_lo
+Xcore lop lon rfp rfn lobp lobn ifp ifn rfcm vdd 0 vdd 0 iblo ibmix mixer_lo
 Rlop lop 0 50
 Rlon lon 0 50
 

@@ -20,14 +20,14 @@ stability bench
 iref vdd iref 50u
 Xbias iref ib_lna ib_lo ib_mix ib_if vdd 0 bias
 Xlna_load ib_lna ib_lna 0 0 sg13_hv_nmos w=10u l=1u ng=2
-Xcore lo_p lo_n rf_common rf_common hold_p hold_n ifp ifn rf_common vdd 0 ib_lo ib_mix mixer_lo
+Xcore lo_p lo_n rf_common rf_common hold_p hold_n ifp ifn rf_common long_select short_select vdd 0 ib_lo ib_mix mixer_lo
 rlo_p lo_p 0 50
 rlo_n lo_n 0 50
 * The quad is held switched by a floating source, so its common mode stays the mixer's own.
 vhold hold_source_p hold_source_n dc 0.6
 rhold_p hold_source_p hold_p 50
 rhold_n hold_source_n hold_n 50
-Xamp ifp ifn outp outn fbp fbn range vdd 0 ib_if if_amp
+Xamp ifp ifn outp outn fbp fbn range long_select short_select vdd 0 ib_if if_amp
 rload outp outn 10k
 cload_p outp 0 2p
 cload_n outn 0 2p

@@ -63,7 +63,7 @@ wrdata front_output.txt output_ohm
 BACK_LOAD = """Rsp source_p rfp {half_ohm} noisy=0
 Rsn source_n rfn {half_ohm} noisy=0
 Vcm source_n rfcm dc 0
-Xif mixp mixn outp outn outp outn range vdd 0 ib_if if_amp
+Xif mixp mixn outp outn outp outn range long_select short_select vdd 0 ib_if if_amp
 Vrange range 0 {{vdd}}
 Rload outp outn 10k
 Cloadp outp 0 2p
@@ -75,7 +75,7 @@ BACK = """BERMIX mixer and IF amplifier noise with the quad held
 .options sparse
 {load}
 Vs source_p source_n dc 0 ac 1
-Xcore lop lon rfp rfn lobp lobn mixp mixn rfcm vdd 0 ib_lo ib_mix mixer_lo
+Xcore lop lon rfp rfn lobp lobn mixp mixn rfcm long_select short_select vdd 0 ib_lo ib_mix mixer_lo
 Rlop lop 0 50
 Rlon lon 0 50
 Vhold hold_p hold_n dc 0.6
@@ -96,7 +96,7 @@ CONVERT = """BERMIX mixer and IF amplifier converting with the LO on
 {common}
 {load}
 Vs source_p source_n dc 0 sin(0 {rf_emf} {rf_hz})
-Xcore lop lon rfp rfn lobp lobn mixp mixn rfcm vdd 0 ib_lo ib_mix mixer_lo
+Xcore lop lon rfp rfn lobp lobn mixp mixn rfcm long_select short_select vdd 0 ib_lo ib_mix mixer_lo
 Vlop lop_source 0 dc 0 sin(0 {lo_emf} {lo_hz})
 Rlop lop_source lop 50
 Vlon lon_source 0 dc 0 sin(0 {lo_emf_n} {lo_hz})

@@ -3,10 +3,10 @@
 * RF PATH
 Xlna rfin rf_lna vdd vss ib_lna lna
 Xbalun rf_lna rfp rfn rfcm vss balun
-Xif mixp mixn ifp ifn ifp ifn range vdd vss ib_if if_amp
+Xif mixp mixn ifp ifn ifp ifn range long_select short_select vdd vss ib_if if_amp
 
 * DRAWN CORE
-Xcore lop lon rfp rfn lobp lobn mixp mixn rfcm vdd vss ib_lo ib_mix mixer_lo
+Xcore lop lon rfp rfn lobp lobn mixp mixn rfcm long_select short_select vdd vss ib_lo ib_mix mixer_lo
 
 * BIAS
 Xbias iref ib_lna ib_lo ib_mix ib_if vdd vss bias

@@ -1,14 +1,14 @@
-.subckt if_amp inp inn outp outn fbp fbn range vdd vss ib
+.subckt if_amp inp inn outp outn fbp fbn range long_select short_select vdd vss ib
 
 * FEEDBACK STRINGS
-* 130, 464 and 507 ohm. The input resistor matches the mixer's 130 ohm load instead of the first
+* 175, 168 and 445 ohm. The input resistor matches the mixer's 175 ohm load instead of the first
 * cut's 862 ohm, because its noise and the amplifier's own noise are referred through that load.
-Xinput_p inp tap_long_p vss rppd w=4u l=1.71u
-Xmiddle_p tap_long_p tap_short_p vss rppd w=2u l=3.29u
-Xfeedback_p tap_short_p fbn vss rppd w=2u l=3.63u
-Xinput_n inn tap_long_n vss rppd w=4u l=1.71u
-Xmiddle_n tap_long_n tap_short_n vss rppd w=2u l=3.29u
-Xfeedback_n tap_short_n fbp vss rppd w=2u l=3.63u
+Xinput_p inp tap_long_p vss rppd w=4u l=2.43u
+Xmiddle_p tap_long_p tap_short_p vss rppd w=2u l=1.03u
+Xfeedback_p tap_short_p fbn vss rppd w=2u l=3.16u
+Xinput_n inn tap_long_n vss rppd w=4u l=2.43u
+Xmiddle_n tap_long_n tap_short_n vss rppd w=2u l=1.03u
+Xfeedback_n tap_short_n fbp vss rppd w=2u l=3.16u
 
 * RANGE CONTROL
 Xpullup range vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1  ; about 5 uA into a low pin
@@ -29,11 +29,11 @@ Xshunt_n shunt_n inn vss rppd w=2u l=4.24u
 * Transmission gates, because the taps sit too high for the NMOS alone and too low at start-up for the PMOS alone.
 * Source and drain areas are left to the kit's calculation from w and ng.
 Xlong_np tap_long_p long_select gate_p vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xlong_pp tap_long_p short_select gate_p vdd sg13_hv_pmos w=84u l=0.4u ng=6  ; its channel noise sits in series with the gate
+Xlong_pp tap_long_p short_select gate_p vdd sg13_hv_pmos w=168u l=0.4u ng=12  ; its channel noise sits in series with the gate
 Xshort_np tap_short_p short_select gate_p vss sg13_hv_nmos w=3u l=0.45u ng=1
 Xshort_pp tap_short_p long_select gate_p vdd sg13_hv_pmos w=20u l=0.4u ng=1  ; wider for the lower tap
 Xlong_nn tap_long_n long_select gate_n vss sg13_hv_nmos w=2u l=0.45u ng=1
-Xlong_pn tap_long_n short_select gate_n vdd sg13_hv_pmos w=84u l=0.4u ng=6
+Xlong_pn tap_long_n short_select gate_n vdd sg13_hv_pmos w=168u l=0.4u ng=12
 Xshort_nn tap_short_n short_select gate_n vss sg13_hv_nmos w=3u l=0.45u ng=1
 Xshort_pn tap_short_n long_select gate_n vdd sg13_hv_pmos w=20u l=0.4u ng=1
 
@@ -44,8 +44,8 @@ Xpbias_sink pbias ib vss vss sg13_hv_nmos w=10u l=1u ng=2
 Xpbias_diode pbias pbias vdd vdd sg13_hv_pmos w=20u l=1u ng=4
 
 * INPUT STAGE
-Xpair_p first_p gate_p tail vss sg13_hv_nmos w=64u l=0.45u ng=16  ; 1 mA each, for the IF noise
-Xpair_n first_n gate_n tail vss sg13_hv_nmos w=64u l=0.45u ng=16
+Xpair_p first_p gate_p tail vss sg13_hv_nmos w=128u l=0.45u ng=32  ; 1 mA each, wide for the IF noise
+Xpair_n first_n gate_n tail vss sg13_hv_nmos w=128u l=0.45u ng=32
 Xload_p first_p load_gate vdd vdd sg13_hv_pmos w=100u l=0.4u ng=20
 Xload_n first_n load_gate vdd vdd sg13_hv_pmos w=100u l=0.4u ng=20
 * 20 kohm each, the first stage's common-mode sense
@@ -59,20 +59,20 @@ Xsink_p outp sink_gate vss vss sg13_hv_nmos w=130u l=0.45u ng=16
 Xsink_n outn sink_gate vss vss sg13_hv_nmos w=130u l=0.45u ng=16
 
 * MILLER COMPENSATION
-* 0.56 pF with 670 ohm in long range, and 0.87 pF with 80 ohm added in short range. Both grew
-* with the input pair's transconductance, to hold the crossover.
-Xnull_p outp miller_p vss rppd w=4u l=10u
-Xmiller_p miller_p first_p cap_cmim w=19u l=19u
+* 1.35 pF with 410 ohm in long range, and 0.6 pF with 80 ohm added in short range. Both grew
+* with the input pair's transconductance and the long range's feedback factor, to hold the crossover.
+Xnull_p outp miller_p vss rppd w=4u l=6u
+Xmiller_p miller_p first_p cap_cmim w=30u l=30u
 Xextra_null_p outp extra_null_p vss rppd w=4u l=1u
-Xextra_p extra_p first_p cap_cmim w=24u l=24u
+Xextra_p extra_p first_p cap_cmim w=20u l=20u
 Xextra_on_np extra_null_p short_select extra_p vss sg13_hv_nmos w=4u l=0.45u ng=1
 Xextra_on_pp extra_null_p long_select extra_p vdd sg13_hv_pmos w=8u l=0.4u ng=1
 Xextra_off_np extra_p long_select first_p vss sg13_hv_nmos w=1u l=0.45u ng=1
 Xextra_off_pp extra_p short_select first_p vdd sg13_hv_pmos w=1u l=0.4u ng=1
-Xnull_n outn miller_n vss rppd w=4u l=10u
-Xmiller_n miller_n first_n cap_cmim w=19u l=19u
+Xnull_n outn miller_n vss rppd w=4u l=6u
+Xmiller_n miller_n first_n cap_cmim w=30u l=30u
 Xextra_null_n outn extra_null_n vss rppd w=4u l=1u
-Xextra_n extra_n first_n cap_cmim w=24u l=24u
+Xextra_n extra_n first_n cap_cmim w=20u l=20u
 Xextra_on_nn extra_null_n short_select extra_n vss sg13_hv_nmos w=4u l=0.45u ng=1
 Xextra_on_pn extra_null_n long_select extra_n vdd sg13_hv_pmos w=8u l=0.4u ng=1
 Xextra_off_nn extra_n long_select first_n vss sg13_hv_nmos w=1u l=0.45u ng=1

@@ -7,8 +7,9 @@ Xblockn lon basen cap_cmim w=20u l=20u
 * value gives the pair about 10% more LO on the extraction.
 Xtermp basep tap vss rppd w=8u l=1.95u
 Xtermn basen tap vss rppd w=8u l=1.95u
-* The pair bases sit about 0.5 V below vdd, so the collector swing keeps the pair VCE under 1.35 V at 3.63 V and -40 C.
-Xtapdrop vdd tap vss rppd w=1u l=9.2u
+* The pair bases sit about 0.55 V below vdd on 106 uA of ib_lo, so the collector swing keeps the pair VCE
+* under 1.45 V at -40 C with the larger LO of that current, and the pair keeps 0.9 V at 2.97 V and -40 C.
+Xtapdrop vdd tap vss rppd w=1u l=8.2u
 Xtapdecouple tap vss cap_cmim w=20u l=20u
 
 * PAIR

@@ -40,7 +40,7 @@ RADIO_SPACE = 2.0  # widened supplies keep this far from the LO and RF nets
 TWINS = {
     "xlo.basen": "xlo.basep", "lon": "lop", "xlo.emittern": "xlo.emitterp", "lobn": "lobp",
     "xlo.collectorn": "xlo.collectorp", "rfn": "rfp", "xmixer.emittern": "xmixer.emitterp", "ifn": "ifp",
-    "xlo.sinkn": "xlo.sinkp",
+    "xlo.sinkn": "xlo.sinkp", "xmixer.emittersn": "xmixer.emittersp",
 }
 
 # FLOORPLAN
@@ -53,16 +53,17 @@ ROWS = [
     ["xlo.xcouplep", "xlo.xcouplen"],
     ["xmixer.xfilterp", "xmixer.xloadp", "xmixer.xbiasp", "xmixer.xquad1", "xmixer.xquad2", "xmixer.xbiasn", "xmixer.xloadn", "xmixer.xfiltern"],
     ["xmixer.xquad4", "xmixer.xquad3"],
-    ["xmixer.xrfp", "xmixer.xrfn"],
-    ["xmixer.xdegenerationp", "xmixer.xdegenerationn"],
+    ["xmixer.xrfsp", "xmixer.xrfp", "xmixer.xrfn", "xmixer.xrfsn"],
+    ["xmixer.xdegenerationsp", "xmixer.xdegenerationp", "xmixer.xdegenerationn", "xmixer.xdegenerationsn"],
     ["xmixer.xdecouplequad", "xmixer.xtail", "xmixer.xdecouplerf"],
+    ["xmixer.xtailshort"],
     ["xmixer.xtopquad", "xmixer.xreplicaquad", "xmixer.xdropquad", "xmixer.xdroprf", "xmixer.xreplicarf", "xmixer.xtoprf"],
     ["xmixer.xpdiode", "xmixer.xpquad", "xmixer.xprf", "xmixer.xfeed", "xmixer.xdiode", "xmixer.xsinkquad", "xmixer.xsinkrf", "xlo.xdiode", "xlo.xtapdrop", "xlo.xsinktap", "xlo.xrail"],
 ]
 # Tall devices beside the rows, top-aligned with a row, clear of every row they pass
 SIDES = {"xlo.xsinkp": (2, "left"), "xlo.xsinkn": (2, "right")}
 # The tails lie across the axis next to the pair that they feed.
-TURNED = {"xlo.xtail", "xmixer.xtail"}
+TURNED = {"xlo.xtail", "xmixer.xtail", "xmixer.xtailshort"}
 GAP = 2.0
 ROW_GAP = 3.0
 TAIL_ROW_WIDTH = 100.0
@@ -71,7 +72,8 @@ TAIL_ROW_WIDTH = 100.0
 # Cell side of each port pin, across from the centroid of its net
 PORT_SIDES = {
     "lop": "top", "lon": "top", "ifp": "left", "ifn": "right", "rfcm": "right",
-    "vdd": "top", "vss": "bottom", "ib_lo": "bottom", "ib_mix": "bottom",
+    "vdd": "top", "vss": "bottom", "ib_lo": "bottom", "ib_mix": "bottom", "long_select": "left",
+    "short_select": "right",
 }
 # The quad bases and RF inputs are reached by the level above, so their ports sit on the net.
 ON_NET = {"lobp", "lobn", "rfp", "rfn"}
@@ -653,7 +655,7 @@ def main():
     nets = {pin[0] for pin in pins}
     radio = ["xlo.basep", "xlo.basen", "lop", "lon", "xlo.emitterp", "xlo.emittern", "lobp", "lobn",
              "xlo.collectorp", "xlo.collectorn", "xmixer.quadp", "xmixer.quadn", "rfp", "rfn",
-             "xlo.tail", "xmixer.emitterp", "xmixer.emittern", "ifp", "ifn"]
+             "xlo.tail", "xmixer.emitterp", "xmixer.emittern", "xmixer.emittersp", "xmixer.emittersn", "ifp", "ifn"]
     supplies = ["vss", "vdd"]
     order = [net for net in radio if net in nets]
     order += sorted(net for net in nets if net not in radio and net not in supplies)
