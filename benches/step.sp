@@ -6,9 +6,10 @@ BERMIX range step, the whole chain's step as the product of an IF part and an RF
 * of bias, core and IF amplifier for each range. The quad bases get a floating 0.6 V through
 * 50 ohm, about the followers' output resistance, around their own bias.
 
-* 1 Gohm from every node to ground. Without it, gmin stepping from a cold start meets the HBTs'
-* self-heating NaN at ff, 3.63 V and 125 C, and the operating point is lost.
-.options rshunt=1e9
+* 1 Gohm from every node to ground, and a gmin ten times the default. Without them, gmin stepping
+* from a cold start meets the HBTs' self-heating NaN at ff, 3.63 V and 125 C, and the operating point
+* is lost. Neither moves the step in four digits at tt.
+.options rshunt=1e9 gmin=1e-10
 
 Vsupply vdd 0 {vdd}
 
