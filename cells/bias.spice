@@ -33,9 +33,13 @@ Xsource_stack stack_drain pmos_gate vdd vdd sg13_hv_pmos w=20u l=2u ng=4  ; 50 u
 Xsource_stack_cascode stack cascode_gate stack_drain vdd sg13_hv_pmos w=10u l=1u ng=2
 Xstack_upper stack stack stack_middle vss npn13G2 Nx=1
 Xstack_lower stack_middle stack_middle vss vss npn13G2 Nx=1
-Xvbe_resistor stack vbe_diode vss rppd w=0.5u l=46u  ; 24 kohm, about 31 uA
-Xvbe_diode vbe_diode vbe_diode vss vss npn13G2 Nx=1
-Xvbe_copy vbe_collector vbe_diode vss vss npn13G2 Nx=1
+Xvbe_resistor stack vbe_diode vss rppd w=0.5u l=44.5u  ; 23 kohm, about 31 uA
+* 1 kohm under each side of the VBE mirror. Without it, gmin stepping sends the copy deep into
+* saturation and the HBTs' self-heating to NaN, and the stability bench loses its operating point at tt.
+Xvbe_diode vbe_diode vbe_diode vbe_diode_emitter vss npn13G2 Nx=1
+Xvbe_diode_degeneration vbe_diode_emitter vss vss rppd w=0.5u l=2u
+Xvbe_copy vbe_collector vbe_diode vbe_copy_emitter vss npn13G2 Nx=1
+Xvbe_copy_degeneration vbe_copy_emitter vss vss rppd w=0.5u l=2u
 Xvbe_cascode ratio_gate stack vbe_collector vss sg13_hv_nmos w=40u l=0.5u ng=4
 Xsource_delta delta_drain pmos_gate vdd vdd sg13_hv_pmos w=10u l=2u ng=2  ; 25 uA
 Xsource_delta_cascode delta_diode cascode_gate delta_drain vdd sg13_hv_pmos w=10u l=1u ng=2
