@@ -1,10 +1,11 @@
 startup bench
 
-.options method=gear rshunt=1e9
+.options method=gear rshunt=1e9 gmin=1e-10
 
 * OPERATING POINT AIDS
 * The amplifier, mixer and bias together defeat gmin stepping from a cold start, mostly at ff_cold.
-* Starting values near the solution and 1 Gohm from each node to ground let it converge.
+* Starting values near the solution, 1 Gohm from each node to ground and a gmin ten times the
+* default let it converge, the gmin at ff, 3.63 V and 125 C.
 .nodeset v(out_long_p)={vdd/2} v(out_long_n)={vdd/2} v(out_short_p)={vdd/2} v(out_short_n)={vdd/2}
 .nodeset v(xlong.ifp)={vdd-0.48} v(xlong.ifn)={vdd-0.48} v(xlong.xamp.gate_p)={vdd-0.68} v(xlong.xamp.gate_n)={vdd-0.68} v(xlong.xamp.tail)={vdd-1.93}
 .nodeset v(xlong.xamp.first_p)={vdd-1.1} v(xlong.xamp.first_n)={vdd-1.1} v(xlong.xamp.load_gate)={vdd-1.1} v(xlong.xamp.sink_gate)=1.0
