@@ -40,13 +40,13 @@ Xvbe_diode vbe_diode vbe_diode vbe_diode_emitter vss npn13G2 Nx=1
 Xvbe_diode_degeneration vbe_diode_emitter vss vss rppd w=0.5u l=2u
 Xvbe_copy vbe_collector vbe_diode vbe_copy_emitter vss npn13G2 Nx=1
 Xvbe_copy_degeneration vbe_copy_emitter vss vss rppd w=0.5u l=2u
-Xvbe_cascode ratio_gate stack vbe_collector vss sg13_hv_nmos w=40u l=0.5u ng=4
+Xvbe_cascode ratio_gate stack vbe_collector vss sg13_hv_nmos w=160u l=0.5u ng=16
 Xsource_delta delta_drain pmos_gate vdd vdd sg13_hv_pmos w=10u l=2u ng=2  ; 25 uA
 Xsource_delta_cascode delta_diode cascode_gate delta_drain vdd sg13_hv_pmos w=10u l=1u ng=2
 Xdelta_diode delta_diode delta_diode vss vss npn13G2 Nx=1
 Xdelta_copy delta_collector delta_diode delta_emitter vss npn13G2 Nx=8
 Xdelta_resistor delta_emitter vss vss rppd w=0.5u l=6u  ; 3.1 kohm, about 19 uA
-Xdelta_cascode ratio_gate stack delta_collector vss sg13_hv_nmos w=40u l=0.5u ng=4
+Xdelta_cascode ratio_gate stack delta_collector vss sg13_hv_nmos w=160u l=0.5u ng=16
 Xratio_master ratio_drain ratio_gate vdd vdd sg13_hv_pmos w=20u l=2u ng=4
 Xratio_master_cascode ratio_gate cascode_gate ratio_drain vdd sg13_hv_pmos w=10u l=1u ng=2
 * The LO swing at 77 GHz is partly set by capacitance, so it grows with the rppd sheet only about as

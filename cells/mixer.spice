@@ -44,9 +44,9 @@ Xpassshort ib short_select gateshort vss sg13_hv_nmos w=2u l=1u ng=1
 Xoffshort gateshort long_select vss vss sg13_hv_nmos w=2u l=1u ng=1
 * 200 uA
 Xsinkquad quadlevel ib vss vss sg13_hv_nmos w=40u l=1u ng=4
-* 25 uA more in short range, so the quad bases sit 0.11 V lower. The short-range pair's higher VBE
+* 20 uA more in short range, so the quad bases sit 0.09 V lower. The short-range pair's higher VBE
 * would otherwise put its VCE that much above the long-range pair's.
-Xsinkquadshort quadlevel gateshort vss vss sg13_hv_nmos w=5u l=1u ng=1
+Xsinkquadshort quadlevel gateshort vss vss sg13_hv_nmos w=4u l=1u ng=1
 * 1 mA, so that the RF pair's base current (20 to 60 uA over the corners) moves the RF drop by
 * only a few percent. At 200 uA it moved it by 0.2 V and cut the RF pair VCE at ff_cold.
 Xsinkrf rflevel ib vss vss sg13_hv_nmos w=200u l=1u ng=4
@@ -62,7 +62,7 @@ Xprf rfcm feedgate vdd vdd sg13_hv_pmos w=40u l=1u ng=4
 * The quad VCE is then one VBE plus the small excess of this drop over the load drop, which keeps the rppd corners out of it.
 * The RF drop is 0.93 V above the quad drop, for 0.85 V of RF pair VCE at ff_cold.
 Xtopquad vdd vdd shiftquad vss npn13G2 Nx=1
-Xdropquad shiftquad quadlevel vss rppd w=1u l=18.1u
+Xdropquad shiftquad quadlevel vss rppd w=1u l=18.35u
 Xreplicaquad quadbias quadbias quadlevel vss npn13G2 Nx=1
 Xtoprf vdd vdd shiftrf vss npn13G2 Nx=1
 Xdroprf shiftrf rflevel vss rppd w=2u l=15.8u
