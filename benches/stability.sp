@@ -1,10 +1,11 @@
 stability bench
 
 * OPERATING POINT AIDS
-* 1 Gohm from every node to ground. The deck gives no starting values (.nodeset): the set that it
-* carried before sent the HBTs' self-heating to NaN at ff, 3.63 V and 125 C, where neither gmin nor
-* source stepping recovered, and without them gmin stepping converges at every crossed corner.
-.options method=gear rshunt=1e9
+* 1 Gohm from every node to ground and a gmin ten times the default, with no starting values
+* (.nodeset). The set that the deck carried before sent the HBTs' self-heating to NaN at ff, 3.63 V
+* and 125 C, where neither gmin nor source stepping recovered. With the ratio current in the bias
+* cell the default gmin met the same NaN there again; the larger gmin lets gmin stepping converge.
+.options method=gear rshunt=1e9 gmin=1e-10
 
 * IF CHANNEL WITH ITS MIXER AND BIAS
 .subckt channel outp outn fbp fbn range vdd
