@@ -55,3 +55,19 @@ cm_error_mv of 4.8e-7 mV at worst against the 50 mV row.
 With two runs at once, the twenty stability runs took 129 s of wall time and 245 s of CPU time
 (about 12 s a run), and the twenty start-up runs 228 s of wall time and 431 s of CPU time
 (about 22 s a run). The failing run had taken 222 s before it stopped.
+
+## The same failure with the ratio current
+
+After the bias cell gained the ratio current of the back end (commit 8cbc434 and those after it),
+`make crossed` on 3654ab2 lost the stability bench's operating point again at ff with bcs passives,
+3.63 V and 125 C, with the same log: the NaN message, failed gmin and source stepping, and
+"Transient op failed, timestep too small". The other nineteen combinations converged.
+
+Cause: the added ratio current (stacked HBT diodes and a Widlar pair with NMOS cascodes) gives
+gmin stepping a harder start from the default gmin, as it did in the step and start-up benches.
+Fix (commit f8c8e89): the deck's gmin is ten times the default (`.options gmin=1e-10`), as the
+step and start-up benches have. With it the failing run converged in 32 s and gives pm_long_deg
+71.983, pm_short_deg 67.353 and pm_cm_deg 76.161 (`signoff sim crossed/crossed.toml stability
+--corner ff_cold --at temp=125 --at vdd=3.63`). At tt, 2.97 V and -40 C the margins before and
+after are equal in every printed digit (68.686, 64.886 and 77.949 degrees). The margins at all
+twenty combinations are in the crossed table (doc/notes/crossed.md).
