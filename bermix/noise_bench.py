@@ -57,6 +57,13 @@ wrdata front_output.txt output_ohm
 .end
 """
 
+# OPERATING POINT AIDS OF THE BACK END
+# 1 Gohm from every node to ground and a gmin ten times the default, as in the step, stability and
+# start-up benches. With the ratio current in the bias cell, gmin stepping from the default gmin
+# met the HBTs' self-heating NaN at tt, 2.97 V, 125 C and at ff_cold, 3.63 V, 125 C, and the
+# operating point was lost.
+AIDS = ".options rshunt=1e9 gmin=1e-10"
+
 # MIXER AND IF AMPLIFIER, LONG RANGE
 # Both decks drive the RF pair from the balun's output resistance and load the IF amplifier
 # with 10 kohm and 2 pF a side. The held deck also takes the AC gain at the converting IF.
@@ -73,6 +80,7 @@ Cloadn outn 0 2p
 BACK = """BERMIX mixer and IF amplifier noise with the quad held
 {common}
 .options sparse
+{aids}
 {load}
 Vs source_p source_n dc 0 ac 1
 Xcore lop lon rfp rfn lobp lobn mixp mixn rfcm long_select short_select vdd 0 ib_lo ib_mix mixer_lo
@@ -94,6 +102,7 @@ wrdata back_convert_gain.txt held_convert_gain
 
 CONVERT = """BERMIX mixer and IF amplifier converting with the LO on
 {common}
+{aids}
 {load}
 Vs source_p source_n dc 0 sin(0 {rf_emf} {rf_hz})
 Xcore lop lon rfp rfn lobp lobn mixp mixn rfcm long_select short_select vdd 0 ib_lo ib_mix mixer_lo
@@ -145,7 +154,7 @@ def main():
 
     # BACK END HELD, FROM THE BALUN'S OUTPUT RESISTANCE
     load = BACK_LOAD.format(half_ohm=output_ohm / 2)
-    noise.run_deck(BACK.format(common=common, load=load, convert_if_hz=CONVERT_IF_HZ,
+    noise.run_deck(BACK.format(common=common, aids=AIDS, load=load, convert_if_hz=CONVERT_IF_HZ,
                                noise_run=NOISE_RUN.format(hz=IF_HZ, name="back")), folder, "back")
     back_noise = single(noise.read_table(folder / "back_noise.txt"), "inoise_spectrum")
     held_gain = single(noise.read_table(folder / "back_gain.txt"), "held_gain")
@@ -153,7 +162,7 @@ def main():
     factor_held = noise.noise_factor(back_noise, output_ohm)
 
     # BACK END CONVERTING, SAME SOURCE
-    noise.run_deck(CONVERT.format(common=common, load=load, rf_emf=RF_EMF, rf_hz=LO_HZ + CONVERT_IF_HZ,
+    noise.run_deck(CONVERT.format(common=common, aids=AIDS, load=load, rf_emf=RF_EMF, rf_hz=LO_HZ + CONVERT_IF_HZ,
                                   lo_emf=LO_EMF, lo_emf_n=-LO_EMF, lo_hz=LO_HZ, stop=SETTLE + WINDOW),
                    folder, "convert")
     convert_gain, lo_swing = converting_gain(raw.read_raw(folder / "convert.raw"))
