@@ -114,9 +114,15 @@ Two commands do all set-up on a fresh machine with the kit and tools of this pro
 
 Other targets: `make sim BENCH=step CORNER=ss_hot` runs one bench at one corner,
 `make tables` regenerates the device tables, `make gds` draws the core (KLayout with the kit's
-PCells), `make picture` renders doc/mixer_lo.png from it, `make compression` and
-`make crossed` run the sweeps that are too long for CI (tables in doc/notes/), and
-`make signoff` runs the sign-off on every configuration in signoff/.
+PCells), `make picture` renders doc/mixer_lo.png from it, and `make signoff` runs the sign-off
+on every configuration in signoff/. Three sweeps are too long for CI and write their tables
+into doc/notes/, with `JOBS=N` simulations at once:
+
+| Target | What it runs | Table |
+|---|---|---|
+| `make crossed` | the chain, the noise bench, the short-range chain at -40 and -28 dBm (15 ns), sparam, step, stability and start-up at the 20 combinations of tt, ss_hot, ff_cold and the two passive crossings of crossed/crossed.toml with 2.97 and 3.63 V and -40 and 125 C (160 runs); `CROSSED="--corners tt --output build/crossed.md"` runs a part | doc/notes/crossed.md |
+| `make compression` | the short-range chain at -40, -28 and -24 dBm at the four locked corners | doc/notes/compression.md |
+| `make sensitivity` | the LNA and balun gain at tt with the res, cap or hbt corner set alone at bcs and wcs | doc/notes/sensitivity.md |
 
 ## Sign-off
 
