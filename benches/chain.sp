@@ -3,6 +3,12 @@ BERMIX whole chain, long-range conversion gain and short-range headroom
 * the top level, the parameters of the run, a .save line for every HBT terminal of that netlist,
 * and the analyses.
 
+* OPERATING POINT AIDS
+* 1 Gohm from every node to ground and a gmin ten times the default, as in the step, stability,
+* start-up and noise benches. With the ratio current in the bias cell, the operating point at
+* ff, 3.63 V and 125 C met the HBTs' self-heating NaN even from the 27 C starting values.
+.options rshunt=1e9 gmin=1e-10
+
 * SUPPLY AND REFERENCE
 Vsupply vdd 0 {vdd}
 Iref vdd iref 50u
