@@ -141,12 +141,24 @@ def row_bounds(item, rows):
     return (row.get("min"), row.get("max"))
 
 
-def judged_at(item, rows, corner):
-    """Whether the item's row judges this corner; a row without a corner list judges every one."""
+def own_conditions(path=LIMITS[0]):
+    """Supply and temperature of each locked corner, by name."""
+    with open(runs.ROOT / path, "rb") as handle:
+        return {corner["name"]: (corner["vdd"], corner["temp"]) for corner in tomllib.load(handle).get("corner", [])}
+
+
+def judged_at(item, rows, combination):
+    """Whether the item's row judges this combination. A row without a corner list judges every one.
+    A row with one judges its corners at their own supply and temperature only: supply power is set
+    at the typical corner, tt at 3.3 V and 27 C, which no crossing is."""
     if not item.row:
         return True
     corners = rows[item.row].get("corners")
-    return corners is None or corner in corners
+    if corners is None:
+        return True
+    corner, supply, temperature = combination
+    own = own_conditions().get(corner)
+    return corner in corners and own is not None and (supply, temperature) == own
 
 
 def within(value, bounds):
@@ -242,7 +254,7 @@ def results_table(names, plan, figures, rows):
         for name in names:
             item = items[name]
             cells.append(cell(item, figures[combination][name], row_bounds(item, rows),
-                              judged_at(item, rows, corner)))
+                              judged_at(item, rows, combination)))
         lines.append("| " + " | ".join(cells) + " |")
     return lines
 
@@ -273,7 +285,7 @@ def summary(plan, figures, rows):
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for item in ITEMS:
         bounds = row_bounds(item, rows)
-        judged = [combination for combination in plan if judged_at(item, rows, combination[0])]
+        judged = [combination for combination in plan if judged_at(item, rows, combination)]
         entries = [(combination, figures[combination][item.name][1]) for combination in judged
                    if figures[combination][item.name][0] == "ran"]
         missing = len(judged) - len(entries)

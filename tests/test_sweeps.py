@@ -257,8 +257,9 @@ def test_crossed_summary_known_answer(order):
     assert lines["pm_short_deg (deg)"][3:7] == ["57.90", "ss_passive_bcs, 2.97 V, 125 C", "0", "1"]
     assert lines["compression at -28 dBm (dB)"][3:6] == ["3.10", "ff_passive_wcs, 3.63 V, -40 C", "1"]
     assert lines["vce_max_v, largest (V)"][3:5] == ["1.555", "ff_passive_wcs, 3.63 V, -40 C"]
-    # power is judged at tt alone, where 172 mW meets the row and misses the 170 mW target
-    assert lines["pdc_mw (mW) (1 judged)"][3:8] == ["172.0", "tt, 2.97 V, -40 C", "0", "1", "0"]
+    # power is judged at the typical corner alone, tt at 3.3 V and 27 C, which this plan does not hold
+    assert lines["pdc_mw (mW) (0 judged)"][3:8] == ["not judged", "the row judges none of these combinations",
+                                                    "0", "0", "0"]
     assert lines["nf_lna_db (dB)"][3:5] == ["5.00 to 5.00", "no limit"]
     assert crossed.spread(plan, figures) == (30.5, 47.0, pytest.approx(16.5), 0)
 
@@ -338,6 +339,15 @@ def test_crossed_power_is_judged_at_tt_alone():
     assert lines["pdc_mw (mW) (0 judged)"][3:5] == ["not judged", "the row judges none of these combinations"]
     table = crossed.results_table(crossed.TABLES["Long range, noise and power"], plan, figures, crossed.specs())
     assert table[2].endswith("| 199.5 |")
+
+
+def test_crossed_power_is_judged_at_the_typical_corner_only():
+    plan = [("tt", 3.3, 27), ("tt", 3.63, 125), ("tt", 2.97, -40)]
+    outcomes = {}
+    for combination, power in zip(plan, (172.0, 199.9, 137.8)):
+        outcomes.update(full_outcomes(combination, power=power))
+    lines, _ = summary_of(plan, outcomes)
+    assert lines["pdc_mw (mW) (1 judged)"][3:8] == ["172.0", "tt, 3.3 V, 27 C", "0", "1", "0"]
 
 
 def test_crossed_refuses_a_plan_over_its_bound():
