@@ -219,3 +219,135 @@ cell and the order of the next cut, was read once more by a reviewer who had no 
      - The noise bench takes the real conversion gain from a short transient with the LO on
        at that corner, and prints the held and the real gain.
      - nf_dsb at every corner.
+
+Review of the second cut and of the third plan
+----------------------------------------------
+
+The second cut was read as a design review, and the chain, the noise bench and the LNA's
+operating point were run outside CI at the crossings of passives against transistors and at
+single corner sets (E1 to E5). The plan for the next cut was then read by one reviewer who
+had no part in it (M1 to M8). No finding eases a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - Three rows failed at the crossings of passives against transistors: a DSB estimate of
+       10.98 dB at ss with bcs passives, 2.97 V and 125 C, and 3.05 dB of short-range
+       compression at -28 dBm with an RF pair at 1.555 V at ff with wcs passives, 3.63 V and
+       -40 C. The front end's gain followed absolute rppd and cap_cmim values.
+     - serious
+     - The LNA's stage currents are emitter ratios times a Widlar PTAT current (stage 1) and
+       a PTAT plus flat current (stage 2), so the slope that the gain needs stays, made from
+       a ratio; the damper and the small MIM tuning capacitors are gone, the tanks resonate
+       against device capacitance, and the stage currents at each locked corner are written
+       beside the bias devices. At tt, res alone now moves the LNA and balun gain by -0.50 dB
+       and cap alone by +0.74 dB between bcs and wcs (was +2.66 and +3.47 dB across the
+       same sets).
+     - ``make sensitivity`` (doc/notes/sensitivity.md) and ``make crossed``
+       (doc/notes/crossed.md).
+   * - E2
+     - Short-range linearity and long-range noise pulled on the same LNA gain: about 0.39 V
+       of drive on an RF pair linear to about 0.21 V at the second crossing.
+     - serious
+     - RANGE also picks the mixer's RF pair by its tail: Nx=4 with 14 ohm in long range,
+       Nx=1 with 47 ohm in short range, on the same bases and quad emitters, so no switch
+       sits on an RF node. At the locked corners the short range compresses 0.04 to 0.19 dB at
+       -28 dBm and at most 0.45 dB at -24 dBm (was 0.49 and about 1.6 dB at ss_cold and
+       ff_cold), so its P1dB on transistors is above -24 dBm. At the twenty combinations of
+       ``make crossed`` the compression at -28 dBm is 0.20 dB at worst and the largest VCE
+       1.454 V (was 3.05 dB and 1.555 V).
+     - ``make compression`` at the locked corners (doc/notes/compression.md) and the
+       compression columns of ``make crossed``.
+   * - E3
+     - make crossed ran only the chain, sparam and step, so the noise figure and the
+       short-range compression were never judged at the crossings, and the stability bench's
+       operating point failed at ff_cold, 3.63 V, 125 C.
+     - serious
+     - make crossed runs the chain, the noise bench, the short-range chain at -40 and
+       -28 dBm, sparam, step, stability and startup at all twenty combinations, and its table
+       gives every figure that a row judges with the row's limit and the design target.
+     - ``make crossed`` (doc/notes/crossed.md).
+   * - E4
+     - The layout script holds a general grid router, so the LO and RF wires' lengths and
+       symmetry are whatever the search found (quadp 8.13 fF against 5.63 fF on quadn).
+     - serious
+     - The core becomes a drawing: rows packed from the devices' extents, hand-listed wires,
+       the symmetric half mirrored, one explicit equal-length crossover. Not built yet.
+     - signoff/pending (layout_drawing).
+   * - E5
+     - make check stopped where python3 refuses pip installs (PEP 668), although numpy was
+       there.
+     - minor
+     - Setup installs only the packages that the interpreter cannot import, and names a
+       package that it cannot install.
+     - ``make check`` with the system interpreter and with the default one.
+   * - M1
+     - The step bench drove the RF pair's bases at 50 MHz, so a range action ahead of the
+       mixer was invisible to it.
+     - serious
+     - The step is the product of the held 50 MHz ratio between ranges from the quad's
+       emitters to the IF output and the 77 GHz ratio from RFIN to the quad's emitters, both
+       with the quad held. No switch sits on an RF node; the short-range pair stays on the
+       RF bases and quad emitters in long range, off, and every bench simulates it there.
+     - range_step at every locked corner and in ``make crossed``.
+   * - M2
+     - The LNA alone could not close the noise figure at the first crossing, because the back
+       end there read 20.6 dB.
+     - serious
+     - The mixer's tail, base strings and load drops run on a VBE/R plus dVBE/R current made
+       through rppd, so its drops do not move with the sheet, and the LO buffer takes half
+       this current and half a plain mirror, which keeps the swing near flat in the sheet.
+       The LO swing at 77 GHz on the extraction is 0.596, 0.447, 0.536 and 0.691 V at tt,
+       ss_hot, ss_cold and ff_cold (was 0.549, 0.427, 0.513 and 0.607 V). At ss with bcs passives, 2.97 V and 125 C the
+       back end now reads 18.48 dB and the DSB estimate 7.92 dB (was 20.6 and 10.98 dB).
+       The back end stays over its 16 dB floor at every 125 C combination (17.39 to
+       18.53 dB), listed in signoff/pending.
+     - the noise columns of ``make crossed``, with the back end's figure beside its 16 dB
+       floor.
+   * - M3
+     - A current held flat at its 27 C value would remove the LNA's temperature slope.
+     - serious
+     - Stage 1 runs 2.60, 4.53, 2.00 and 1.75 mA at tt, ss_hot, ss_cold and ff_cold (targets
+       in the LNA's cell). In the .ci/run of 270dd58 the DSB estimate is 7.85 dB at ss_hot
+       (LNA 5.91 dB), and ff_cold compresses 0.19 dB at -28 dBm and 0.45 dB at -24 dBm
+       (``make compression`` on 3654ab2, the same circuit).
+     - ``make compression``, nf_dsb at every corner, and the LNA's stage currents in its
+       note.
+   * - M4
+     - The model bench would take 10 to 18 CPU minutes a corner with converted transients on
+       the extracted core, and CI would reach about 33 minutes.
+     - serious
+     - Large-signal figures from short 77 GHz transients with the quad held, one converted
+       small-signal transient a range, timed at ff_cold first. Not built yet.
+     - signoff/pending (model_bench).
+   * - M5
+     - A mirrored drawing cannot wire the quad, because two of its three pairs of nets must
+       cross the axis.
+     - serious
+     - The LO nets stay on their own side, and the other two pairs cross once at the axis in
+       an explicit crossover of equal lengths. Not built yet.
+     - signoff/pending (layout_drawing).
+   * - M6
+     - Supply power would be judged at crossings where the specification does not set it.
+     - minor
+     - The crossed table reports supply power at every combination and judges it at tt only.
+     - ``make crossed``.
+   * - M7
+     - The 1 dB test belongs to the cascade, and a block that compresses 0.2 dB there cannot
+       be extrapolated.
+     - minor
+     - The solved P1dB must lie inside the levels that each compressing block's runs
+       covered, or the model bench fails. Not built yet.
+     - signoff/pending (model_bench).
+   * - M8
+     - A fixed position table would overlap a resized device.
+     - minor
+     - Rows are packed from the devices' extents. Not built yet.
+     - signoff/pending (layout_drawing).

@@ -28,79 +28,101 @@ impedance is 50 ohm (Nx=7, 51 ohm at 6.3 mA/um2 in the tt table). The emitter co
 
 ## Results
 
-The figures below come from the `signoff run signoff/bermix.toml` that .ci/run made on a clean
-clone of commit 3e92e19 on 2026-12-21. The drawn core mixer_lo (lo_buffer and mixer) was
-simulated as its Magic extraction, capacitance only, in every bench, and lna, balun, if_amp
-and bias as schematics. signoff's own table marks every row "schematic", because the blocks
-around the core are. The noise figure is an estimate from .noise (Friis, with the quad held
-switched and the back end referred to the conversion gain measured with the LO on), as
-ngspice has no periodic noise analysis.
+The figures below come from the `signoff run` of each configuration that .ci/run made on a
+clean clone of commit 270dd58 on 2026-12-21, with an empty HOME (green, 28 min 1 s of wall
+time). The drawn core mixer_lo (lo_buffer and mixer) was simulated as its Magic extraction,
+capacitance only, in every bench, and lna, balun, if_amp and bias as schematics. signoff's
+own table marks every row "schematic", because the blocks around the core are. The noise
+figure is an estimate from .noise (Friis, with the quad held switched and the back end
+referred to the conversion gain measured with the LO on), as ngspice has no periodic noise
+analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist of the core |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, long range (dB) | 28 min | 41.71 | 36.85 | 42.98 | 42.13 | chain | extracted |
-| Range step at 50 MHz (dB) | 14 to 18 | 15.69 | 15.74 | 15.72 | 15.69 | step | extracted |
-| S11, worst over 76 to 81 GHz (dB) | -8 max (-10 stretch) | -14.10 | -16.20 | -14.09 | -11.80 | sparam | extracted |
-| DSB noise figure at 77 GHz, estimate (dB) | 10 max (8 stretch at tt) | 4.66 | 8.37 | 4.24 | 3.02 | noise | extracted |
+| Conversion gain, long range (dB) | 28 min | 39.91 | 33.66 | 38.22 | 43.77 | chain | extracted |
+| Range step, whole chain (dB) | 14 to 18 | 16.88 | 14.80 | 16.42 | 17.85 | step | extracted |
+| S11, worst over 76 to 81 GHz (dB) | -8 max (-10 stretch) | -12.37 | -13.75 | -12.04 | -11.05 | sparam | none (LNA and balun) |
+| DSB noise figure at 77 GHz, estimate (dB) | 10 max (8 stretch at tt) | 4.64 | 7.85 | 4.76 | 2.83 | noise | extracted |
 | Input P1dB, short range (dBm) | -28 min | not built | | | | model | |
-| Phase margin, long range (deg) | 55 min | 72.3 | 77.9 | 73.1 | 66.3 | stability | extracted |
-| Phase margin, short range (deg) | 55 min | 70.4 | 69.4 | 63.2 | 65.3 | stability | extracted |
-| Phase margin, common mode (deg) | 55 min | 68.3 | 69.6 | 70.2 | 66.7 | stability | extracted |
-| Supply power (mW) | 175 max at tt | 169.2 | 150.9 | 142.3 | 186.6 (not judged) | chain | extracted |
-| Largest HBT VCE, both runs (V) | 1.5 max | 1.352 | 1.343 | 1.439 | 1.434 | chain | extracted |
+| Phase margin, long range (deg) | 55 min | 72.9 | 79.5 | 71.0 | 65.7 | stability | extracted |
+| Phase margin, short range (deg) | 55 min | 68.5 | 74.4 | 68.1 | 61.5 | stability | extracted |
+| Phase margin, common mode (deg) | 55 min | 78.3 | 81.2 | 80.5 | 75.3 | stability | extracted |
+| Supply power (mW) | 175 max at tt | 166.6 | 151.7 (not judged) | 133.1 (not judged) | 187.4 (not judged) | chain | extracted |
+| Largest HBT VCE, both runs (V) | 1.5 max | 1.319 | 1.280 | 1.387 | 1.450 | chain | extracted |
 | Model against transistors (dB) | 1 max | not built | | | | model | |
-| IF offset, sigma of 20 samples at tt (mV) | reported | 35.2 | | | | offset | extracted |
+| IF offset, sigma of 20 samples at tt (mV) | reported | 18.9 | | | | offset | extracted |
+
+The range step is the product of the step bench's two ratios between the ranges, each with
+the quad held: 50 MHz from the quad's emitters to the IF output, and 77 GHz from RFIN to the
+quad's emitters, because RANGE now also picks the mixer's RF pair.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| LNA and balun gain, 76 to 81 GHz against 77 GHz (dB) | -3 min | -0.50 | -0.93 | -0.50 | -0.46 | sparam |
-| Worst conversion gain plus worst band flatness (dB) | 28 min | 35.9 (goal over all corners) | | | | chain, sparam |
+| LNA and balun gain, 76 to 81 GHz against 77 GHz (dB) | -3 min | -0.26 | -0.65 | -0.16 | -0.31 | sparam |
+| Worst conversion gain plus worst band flatness (dB) | 28 min | 33.0 (goal over all corners) | | | | chain, sparam |
 | IF common mode after a supply ramp, against the operating point (mV) | 50 max | <0.001 | <0.001 | <0.001 | <0.001 | startup |
 
 The drawn core has its own configuration, signoff/mixer_lo.toml, whose run in the same
-.ci/run ended in SIGNOFF PASS: zero DRC errors, an LVS match and core_vce_max met at every corner
-on the extraction. The cell is 138.8 by 268.9 um (37,319 um2), drawn by layout/core.py.
+.ci/run ended in SIGNOFF PASS: zero DRC errors, an LVS match and core_vce_max met at every
+corner on the extraction. The cell is 138.8 by 313.6 um (43,528 um2), drawn by
+layout/core.py.
 
 ![mixer_lo, drawn core](doc/mixer_lo.png)
 
 | Core bench, extraction | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Largest HBT VCE of the core (V, row core_vce_max, 1.5 max) | 1.355 | 1.346 | 1.442 | 1.392 |
-| LO swing at the quad bases, 76, 77 and 81 GHz (V) | 0.542, 0.549, 0.519 | 0.435, 0.427, 0.396 | 0.520, 0.513, 0.493 | 0.603, 0.607, 0.525 |
-| Core gain, RF pair bases to core outputs at 77 GHz, short range (dB) | 3.72 | 2.84 | 3.62 | 4.06 |
+| Largest HBT VCE of the core (V, row core_vce_max, 1.5 max) | 1.320 | 1.282 | 1.389 | 1.384 |
+| LO swing at the quad bases, 76, 77 and 81 GHz (V) | 0.606, 0.596, 0.567 | 0.455, 0.447, 0.416 | 0.547, 0.536, 0.508 | 0.703, 0.691, 0.664 |
+| Core gain, RF pair bases to core outputs at 77 GHz, short-range pair (dB) | -1.97 | -2.81 | -2.27 | -1.64 |
 
 Other figures of the bermix run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| LNA NF at 77 GHz (dB) | 3.61 | 6.04 | 3.40 | 2.36 |
-| LNA and balun available gain (dB) | 18.4 | 12.8 | 17.4 | 21.2 |
-| Back end DSB NF, referred to the LO-on gain (dB) | 16.49 | 17.42 | 14.26 | 15.83 |
-| Switching efficiency, LO-on gain over held gain (2/pi is ideal) | 0.595 | 0.531 | 0.571 | 0.618 |
-| LNA and balun gain at 77 GHz (dB) | 23.8 | 20.6 | 25.3 | 23.6 |
-| Held gain, long and short range (dB) | 22.0, 6.3 | 21.4, 5.7 | 22.1, 6.4 | 22.3, 6.6 |
-| IF loop crossover, long and short range (MHz) | 263, 378 | 185, 329 | 293, 467 | 341, 431 |
-| Smallest DC VCE of any HBT (V) | 0.780 | 0.671 | 0.853 | 0.760 |
+| LNA NF at 77 GHz (dB) | 3.77 | 5.91 | 3.71 | 2.45 |
+| LNA and balun available gain (dB) | 18.4 | 14.7 | 16.6 | 21.7 |
+| Back end DSB NF, referred to the LO-on gain (dB) | 15.80 | 18.17 | 14.83 | 13.94 |
+| Switching efficiency, LO-on gain over held gain (2/pi is ideal) | 0.595 | 0.520 | 0.571 | 0.623 |
+| LNA and balun gain at 77 GHz (dB) | 25.2 | 21.3 | 24.0 | 27.2 |
+| Held gain from the quad's emitters, long and short range (dB) | 18.8, 1.8 | 17.8, 1.1 | 19.0, 1.4 | 19.6, 2.3 |
+| Step parts, IF and RF (dB) | 8.46, 8.43 | 8.66, 6.15 | 8.45, 7.96 | 8.63, 9.22 |
+| IF loop crossover, long and short range (MHz) | 308, 298 | 213, 221 | 366, 340 | 399, 386 |
+| Smallest DC VCE of a signal-path HBT that is on (V) | 0.782 | 0.677 | 0.852 | 0.800 |
 
-Every locked row that has a bench is met at every corner on the extraction of the core. The
-supply power has 5.8 mW of margin at tt. The budget's floors that the next cut still misses
-are listed in signoff/pending with their figures, from the same run or from the sweeps
-below:
+The smallest DC VCE leaves out the short-range RF pair, which is off in the long-range
+operating point, and the bias cell. The bias cell's ratio-current HBTs sit at 0.68, 0.51,
+0.73 and 0.80 V (lowest of the two copies, tt to ff_cold).
 
-- Short-range P1dB on transistors near -26.2 dBm at ff_cold and -26.1 dBm at ss_cold
-  (`make compression`), against the budget's -24 dBm floor. The specification's row is
-  -28 dBm, judged by the model once it exists.
-- The back end's DSB noise figure, 17.4 dB at ss_hot and 16.5 dB at tt, against its 16 dB
-  floor.
-- At ff with wcs resistors and capacitors, 3.63 V and -40 C, the RF pair reaches 1.555 V in
-  the short-range run (`make crossed`), and at ff_cold and -24 dBm a core HBT reaches 1.527 V
-  (`make compression`).
+Every locked row that has a bench is met at every corner on the extraction of the core, and
+the supply power has 8.4 mW of margin at tt. The twenty crossings of process, supply and
+temperature are run by `make crossed` (doc/notes/crossed.md on 270dd58, and
+doc/notes/crossed_ff_cold_hot.md on 81c1e06 for ff_cold at 3.63 V and 125 C, where the chain
+first lost its operating point). Every row that they judge is met at every crossing: long-range
+gain 32.96 to 44.07 dB, DSB noise estimate 7.92 dB at worst, short-range compression at
+-28 dBm 0.20 dB at worst, largest VCE 1.454 V, S11 -10.44 dB at worst, range step 14.80 to
+17.85 dB and phase margins 60.3 degrees and up. Supply power is judged at the typical corner
+only; that table's marks on tt at 3.63 V come from an older judging in the script and are
+explained in doc/notes/back_end_and_range.md. The budget's floors and design targets that are
+still missed are listed in signoff/pending with their figures:
 
-The next cut, its attempts and the design failures met on the way are in doc/notes/: the
-next cut of the LNA, mixer and IF amplifier, the LO swing on the extracted core, the layout,
-the noise referral, the offset, the crossed corners and compression, and the run times.
+- The back end's DSB noise figure against its 16 dB floor: 18.17 dB at ss_hot here, and over
+  16 dB at every 125 C crossing (17.39 to 18.53 dB).
+- The largest VCE at ff with wcs passives, 3.63 V and -40 C is 1.454 V, 4 mV over the 1.45 V
+  design target (the row, 1.5 V, is met).
+- At ff_cold and -24 dBm in short range the LNA's second cascode reaches 1.579 V
+  (`make compression`), over the specification's 1.5 V; at -28 dBm the largest VCE there is
+  1.450 V.
+
+The short-range P1dB on transistors is now above -24 dBm at every locked corner: the
+compression at -24 dBm is 0.45 dB at worst (ff_cold, doc/notes/compression.md). The
+specification's row is -28 dBm, judged by the model once it exists.
+
+The cuts, their attempts and the design failures met on the way are in doc/notes/: the LNA's
+bias from ratios, the back end set by ratios and RANGE ahead of the IF amplifier, the
+sensitivity table, the crossed corners and compression, the stability bench's operating
+point, and the run times, beside the notes of the earlier cuts.
 
 ## Getting started
 
@@ -150,8 +172,10 @@ failed is listed in signoff/pending, which CI prints.
 
 - The Python model and its bench (P1dB in short range, agreement with the chain), the circuit
   fault that moves a model figure, and the datasheet.
-- The conversion gain at 76 and 81 GHz is not a bench of CI. It was run once at ss_hot on the
-  extraction (36.7 and 35.5 dB, doc/notes/next_cut.md), not at the other corners.
+- The conversion gain at 76 and 81 GHz is not a bench of CI. It was run on the extraction at
+  the two lowest-gain crossings, ss with bcs passives and ss_hot, both at 2.97 V and 125 C
+  (33.02 and 32.21 dB, and 33.73 and 32.78 dB, at 76 and 81 GHz; doc/notes/back_end_and_range.md),
+  not at the others.
 - Mismatch was run only by the offset bench, 20 samples at tt. No mismatch sample of the core
   bench or of the chain.
 - Wire resistance of the core, antenna and density rules were not run (capacitance-only

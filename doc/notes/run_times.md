@@ -1,6 +1,32 @@
 # Run times
 
-## CI
+## CI, range-switched mixer and ratio bias
+
+The .ci/run on a clean clone of commit 270dd58 with an empty HOME took 28 min 1 s of wall
+time and 160 CPU minutes (user 159 min 47 s) on this project's 8-core machine, timed with
+`time`, with nothing else running. It is near the specification's aim of 30 minutes.
+
+| Step | Wall time |
+|---|---|
+| `make gds`, `make check` (92 tests) | under 1 min |
+| `signoff run signoff/bermix.toml` | 1014 s (993 s of it the spec check, 21 s the fault) |
+| `signoff run signoff/mixer_lo.toml` | 656 s (639 s of it the core bench at four corners) |
+
+The chain and core benches grew most. Single runs, one ngspice thread each, on 853d2da with
+other runs on the remaining cores and no core shared:
+
+| Bench | Netlist of the core | CPU time | Run |
+|---|---|---|---|
+| chain at tt (15 ns long range, 5 ns short range) | extracted | 10 min 56 s | `signoff sim signoff/bermix.toml chain --corner tt` |
+| core at tt (three LO frequencies) | extracted | 6 min 42 s | `signoff sim signoff/mixer_lo.toml core --corner tt` |
+| noise, one crossing | extracted | about 2 min | `signoff sim crossed/crossed.toml noise --corner tt --at temp=-40,125 --at vdd=2.97 -j 2` with the decks of b6d7e5e |
+
+The chain bench's time-out is now 25 minutes (it was 15): in a .ci/run made while
+`make crossed` ran beside it, on 6f4277f, every chain stopped at 15 minutes. Why the
+chain and the core bench take two to three times their second-cut CPU time was not searched
+for; both stay step-limited at 0.5 ps (11,269 points in 5 ns of short range at tt).
+
+## CI, second cut
 
 The .ci/run on a clean clone of commit 3e92e19 (next cut, drawn core simulated as its
 extraction) took 14 min 51 s of wall time and 71.5 CPU minutes on this project's 8-core
@@ -36,5 +62,9 @@ the plan asks. It stays within the chain bench's time-out of 15 minutes.
 
 | Target | Run | Wall time | CPU time |
 |---|---|---|---|
+| `make crossed JOBS=8` | 270dd58, extracted, 160 runs, eight at once, beside up to three other runs for its last 25 minutes | 73 min 55 s | 477 min |
+| `make crossed JOBS=2` for ff_cold, 3.63 V, 125 C alone | 81c1e06, extracted, 8 runs, beside the sweep above | 24 min 46 s | 27 min |
+| `make compression JOBS=2` | 3654ab2, extracted, 12 runs, beside other sweeps | not timed | not timed |
+| `make sensitivity JOBS=1` | 0da714b, 7 sparam runs | not timed | not timed |
 | `make crossed` | 3e92e19, extracted, 60 runs, three at once | 43 min 16 s | 115 min |
 | `make compression` | 3e92e19, extracted, 12 runs, two at once | 24 min 47 s | 45 min |
