@@ -62,7 +62,7 @@ the plan asks. It stays within the chain bench's time-out of 15 minutes.
 
 | Target | Run | Wall time | CPU time |
 |---|---|---|---|
-| `make crossed JOBS=8` | 270dd58, extracted, 160 runs, eight at once, beside up to three other runs for its last 25 minutes | 73 min 55 s | 477 min |
+| `make crossed JOBS=8` | 270dd58, extracted, 160 runs, eight at once, beside up to three other runs for its last half hour | 73 min 55 s | 477 min |
 | `make crossed JOBS=2` for ff_cold, 3.63 V, 125 C alone | 81c1e06, extracted, 8 runs, beside the sweep above | 24 min 46 s | 27 min |
 | `make compression JOBS=2` | 3654ab2, extracted, 12 runs, beside other sweeps | not timed | not timed |
 | `make sensitivity JOBS=1` | 0da714b, 7 sparam runs | not timed | not timed |
