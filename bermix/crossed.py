@@ -1,5 +1,6 @@
 import argparse
 import dataclasses
+import functools
 import itertools
 import pathlib
 import sys
@@ -141,6 +142,7 @@ def row_bounds(item, rows):
     return (row.get("min"), row.get("max"))
 
 
+@functools.cache
 def own_conditions(path=LIMITS[0]):
     """Supply and temperature of each locked corner, by name."""
     with open(runs.ROOT / path, "rb") as handle:
