@@ -89,11 +89,13 @@ Other figures of the bermix run:
 | Held gain from the quad's emitters, long and short range (dB) | 18.8, 1.8 | 17.8, 1.1 | 19.0, 1.4 | 19.6, 2.3 |
 | Step parts, IF and RF (dB) | 8.46, 8.43 | 8.66, 6.15 | 8.45, 7.96 | 8.63, 9.22 |
 | IF loop crossover, long and short range (MHz) | 308, 298 | 213, 221 | 366, 340 | 399, 386 |
-| Smallest DC VCE of a signal-path HBT that is on (V) | 0.782 | 0.677 | 0.852 | 0.800 |
+| Smallest DC VCE of a conducting HBT outside the bias cell (V) | 0.782 | 0.677 | 0.852 | 0.800 |
 
 The smallest DC VCE leaves out the short-range RF pair, which is off in the long-range
-operating point, and the bias cell. The bias cell's ratio-current HBTs sit at 0.68, 0.51,
-0.73 and 0.80 V (lowest of the two copies, tt to ff_cold).
+operating point, and the bias cell; at ss_hot it is the mixer's quad-bias replica. The bias
+cell's ratio-current copies (xvbe_copy, xdelta_copy) sit lowest at 0.68, 0.51 and 0.73 V at tt,
+ss_hot and ss_cold, and at 0.82 V at ff_cold (the last from the same chain at ff_cold, 3.63 V,
+-40 C in `make crossed` on 270dd58).
 
 Every locked row that has a bench is met at every corner on the extraction of the core, and
 the supply power has 8.4 mW of margin at tt. The twenty crossings of process, supply and
