@@ -29,7 +29,7 @@ impedance is 50 ohm (Nx=7, 51 ohm at 6.3 mA/um2 in the tt table). The emitter co
 ## Results
 
 The figures below come from the `signoff run` of each configuration that .ci/run made on a
-clean clone of commit 270dd58 on 2026-12-21, with an empty HOME (green, 28 min 1 s of wall
+clean clone of commit 94f9cc2 on 2026-12-21, with an empty HOME (green, 22 min 0 s of wall
 time). The drawn core mixer_lo (lo_buffer and mixer) was simulated as its Magic extraction,
 capacitance only, in every bench, and lna, balun, if_amp and bias as schematics. signoff's
 own table marks every row "schematic", because the blocks around the core are. The noise
@@ -39,7 +39,7 @@ analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist of the core |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, long range (dB) | 28 min | 39.91 | 33.66 | 38.22 | 43.77 | chain | extracted |
+| Conversion gain, long range (dB) | 28 min | 39.94 | 33.66 | 38.25 | 43.85 | chain | extracted |
 | Range step, whole chain (dB) | 14 to 18 | 16.88 | 14.80 | 16.42 | 17.85 | step | extracted |
 | S11, worst over 76 to 81 GHz (dB) | -8 max (-10 stretch) | -12.37 | -13.75 | -12.04 | -11.05 | sparam | none (LNA and balun) |
 | DSB noise figure at 77 GHz, estimate (dB) | 10 max (8 stretch at tt) | 4.64 | 7.85 | 4.76 | 2.83 | noise | extracted |
@@ -47,8 +47,8 @@ analysis.
 | Phase margin, long range (deg) | 55 min | 72.9 | 79.5 | 71.0 | 65.7 | stability | extracted |
 | Phase margin, short range (deg) | 55 min | 68.5 | 74.4 | 68.1 | 61.5 | stability | extracted |
 | Phase margin, common mode (deg) | 55 min | 78.3 | 81.2 | 80.5 | 75.3 | stability | extracted |
-| Supply power (mW) | 175 max at tt | 166.6 | 151.7 (not judged) | 133.1 (not judged) | 187.4 (not judged) | chain | extracted |
-| Largest HBT VCE, both runs (V) | 1.5 max | 1.319 | 1.280 | 1.387 | 1.450 | chain | extracted |
+| Supply power (mW) | 175 max at tt | 166.7 | 151.7 (not judged) | 133.2 (not judged) | 187.5 (not judged) | chain | extracted |
+| Largest HBT VCE, both runs (V) | 1.5 max | 1.319 | 1.280 | 1.387 | 1.452 | chain | extracted |
 | Model against transistors (dB) | 1 max | not built | | | | model | |
 | IF offset, sigma of 20 samples at tt (mV) | reported | 18.9 | | | | offset | extracted |
 
@@ -98,7 +98,7 @@ ss_hot and ss_cold, and at 0.82 V at ff_cold (the last from the same chain at ff
 -40 C in `make crossed` on 270dd58).
 
 Every locked row that has a bench is met at every corner on the extraction of the core, and
-the supply power has 8.4 mW of margin at tt. The twenty crossings of process, supply and
+the supply power has 8.3 mW of margin at tt. The twenty crossings of process, supply and
 temperature are run by `make crossed` (doc/notes/crossed.md on 270dd58, and
 doc/notes/crossed_ff_cold_hot.md on 81c1e06 for ff_cold at 3.63 V and 125 C, where the chain
 first lost its operating point). Every row that they judge is met at every crossing: long-range
@@ -112,7 +112,7 @@ still missed are listed in signoff/pending with their figures:
 - The back end's DSB noise figure against its 16 dB floor: 18.17 dB at ss_hot here, and over
   16 dB at every 125 C crossing (17.39 to 18.53 dB).
 - The largest VCE at ff with wcs passives, 3.63 V and -40 C is 1.454 V, 4 mV over the 1.45 V
-  design target (the row, 1.5 V, is met).
+  design target, and 1.452 V at ff_cold in this run (the row, 1.5 V, is met).
 - At ff_cold and -24 dBm in short range the LNA's second cascode reaches 1.579 V
   (`make compression`), over the specification's 1.5 V; at -28 dBm the largest VCE there is
   1.450 V.

@@ -2,6 +2,12 @@
 
 ## CI, range-switched mixer and ratio bias
 
+The last .ci/run, on a clean clone of commit 94f9cc2 with an empty HOME and nothing else
+running, took 22 min 0 s of wall time and 126 CPU minutes (user 126 min 5 s):
+`signoff run signoff/bermix.toml` 800 s (782 s the spec check, 17 s the fault) and
+`signoff run signoff/mixer_lo.toml` 509 s (497 s the core bench). Its chain bench has the
+operating-point aids of 81c1e06. The run before it, on 270dd58, is below.
+
 The .ci/run on a clean clone of commit 270dd58 with an empty HOME took 28 min 1 s of wall
 time and 160 CPU minutes (user 159 min 47 s) on this project's 8-core machine, timed with
 `time`, with nothing else running. It is near the specification's aim of 30 minutes.
