@@ -7,7 +7,7 @@ import sys
 import time
 import tomllib
 
-from bermix import runs
+from bermix import kit, runs
 
 CONFIG = "crossed/crossed.toml"
 LIMITS = ["signoff/bermix.limits.toml", "signoff/bermix.toml"]
@@ -143,10 +143,9 @@ def row_bounds(item, rows):
 
 
 @functools.cache
-def own_conditions(path=LIMITS[0]):
+def own_conditions():
     """Supply and temperature of each locked corner, by name."""
-    with open(runs.ROOT / path, "rb") as handle:
-        return {corner["name"]: (corner["vdd"], corner["temp"]) for corner in tomllib.load(handle).get("corner", [])}
+    return {name: (corner["vdd"], corner["temp"]) for name, corner in kit.corners().items()}
 
 
 def judged_at(item, rows, combination):
