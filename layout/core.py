@@ -1,5 +1,3 @@
-import heapq
-import math
 import os
 import pathlib
 import re
@@ -20,63 +18,43 @@ LAYERS = {
     "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
     "tgo": (44, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0), "via2": (29, 0),
     "metal3": (30, 0), "via3": (49, 0), "metal4": (50, 0), "via4": (66, 0), "metal5": (67, 0),
-    "topvia1": (125, 0), "topmetal1": (126, 0), "metal3pin": (30, 2), "boundary": (189, 4),
+    "topvia1": (125, 0), "topmetal1": (126, 0), "boundary": (189, 4),
 }
-
-# ROUTING GRID
-PITCH = 0.65
-WIRE = 0.24
+METALS = ["metal1", "metal2", "metal3", "metal4", "metal5", "topmetal1"]
+CUTS = ["via1", "via2", "via3", "via4", "topvia1"]
+PINS = {"metal3": (30, 2), "metal4": (50, 2), "metal5": (67, 2), "topmetal1": (126, 2)}
 PAD = 0.40
 VIA = 0.19
-SPACE = 0.21
-ROUTE_LAYERS = ("metal3", "metal4")
-PREFERRED = {"metal3": "x", "metal4": "y"}
-MARGIN = 4.0
-# Supplies are widened into the free room beside their routes, up to this width
-WIDE = {"vdd": 2.0, "vss": 2.0}
-WIDE_SPACE = 0.3
-RADIO_SPACE = 2.0  # widened supplies keep this far from the LO and RF nets
-# Nets of the left half whose twin on the right is routed as their mirror image
-TWINS = {
-    "xlo.basen": "xlo.basep", "lon": "lop", "xlo.emittern": "xlo.emitterp", "lobn": "lobp",
-    "xlo.collectorn": "xlo.collectorp", "rfn": "rfp", "xmixer.emittern": "xmixer.emitterp", "ifn": "ifp",
-    "xlo.sinkn": "xlo.sinkp", "xmixer.emittersn": "xmixer.emittersp",
-}
+GAP = 2.0
 
 # FLOORPLAN
-# Rows from the top of the cell; a name that no row holds is placed in the last rows. Devices
-# right of the axis are mirrored, so each p-side device and its n-side twin are drawn alike.
+# Rows from the top. Each entry is a device on the axis, or a left and a right device placed
+# outwards from the axis, the right one drawn as the mirror image of the left, and may name its
+# own orientation. The LO input n
+# side is on the left, so that each half of the LO buffer drives the quad bases on its own side.
 ROWS = [
-    ["xlo.xblockp", "xlo.xtermp", "xlo.xtapdecouple", "xlo.xraildecouple", "xlo.xtermn", "xlo.xblockn"],
-    ["xlo.xtail"],
-    ["xlo.xisolatep", "xlo.xfollowerp", "xlo.xloadp", "xlo.xpairp", "xlo.xpairn", "xlo.xloadn", "xlo.xfollowern", "xlo.xisolaten"],
-    ["xlo.xcouplep", "xlo.xcouplen"],
-    ["xmixer.xfilterp", "xmixer.xloadp", "xmixer.xbiasp", "xmixer.xquad1", "xmixer.xquad2", "xmixer.xbiasn", "xmixer.xloadn", "xmixer.xfiltern"],
-    ["xmixer.xquad4", "xmixer.xquad3"],
-    ["xmixer.xrfsp", "xmixer.xrfp", "xmixer.xrfn", "xmixer.xrfsn"],
-    ["xmixer.xdegenerationsp", "xmixer.xdegenerationp", "xmixer.xdegenerationn", "xmixer.xdegenerationsn"],
-    ["xmixer.xdecouplequad", "xmixer.xtail", "xmixer.xdecouplerf"],
-    ["xmixer.xtailshort"],
-    ["xmixer.xtopquad", "xmixer.xreplicaquad", "xmixer.xdropquad", "xmixer.xdroprf", "xmixer.xreplicarf", "xmixer.xtoprf"],
-    ["xmixer.xpdiode", "xmixer.xpquad", "xmixer.xprf", "xmixer.xfeed", "xmixer.xdiode", "xmixer.xsinkquad", "xmixer.xsinkrf", "xlo.xdiode", "xlo.xtapdrop", "xlo.xsinktap", "xlo.xrail"],
+    ("input", "R0", 3.0, [("xlo.xtapdecouple", "xlo.xraildecouple", "MX"), ("xlo.xblockn", "xlo.xblockp")]),
+    ("termination", "R0", 4.0, [("xlo.xtermn", "xlo.xtermp"), ("xlo.xtapdrop", "xlo.xrail"),
+                                ("xlo.xsinktap", "xlo.xdiode")]),
+    ("losinks", "R90", 4.0, [("xlo.xsinkp", "xlo.xsinkn")]),
+    ("lotail", "R90", 5.0, ["xlo.xtail"]),
+    ("lopair", "R0", 4.0, [("xlo.xpairn", "xlo.xpairp"), ("xlo.xfollowerp", "xlo.xfollowern"),
+                           ("xlo.xloadp", "xlo.xloadn"), ("xlo.xisolatep", "xlo.xisolaten")]),
+    ("coupling", "R0", 3.0, [("xlo.xcouplep", "xlo.xcouplen")]),
+    ("quad", "MX", 9.0, [("xmixer.xquad1", "xmixer.xquad4"), ("xmixer.xquad3", "xmixer.xquad2"),
+                         ("xmixer.xbiasp", "xmixer.xbiasn", "R0"), ("xmixer.xloadp", "xmixer.xloadn"),
+                         ("xmixer.xfilterp", "xmixer.xfiltern")]),
+    ("rf", "R0", 4.0, [("xmixer.xrfp", "xmixer.xrfn"), ("xmixer.xrfsp", "xmixer.xrfsn")]),
+    ("degeneration", "MX", 5.0, [("xmixer.xdegenerationp", "xmixer.xdegenerationn"),
+                                 ("xmixer.xdegenerationsp", "xmixer.xdegenerationsn")]),
+    ("tail", "R90", 5.0, ["xmixer.xtail", ("xmixer.xdecouplequad", "xmixer.xdecouplerf")]),
+    ("tailshort", "R90", 7.0, ["xmixer.xtailshort", ("xmixer.xdropquad", "xmixer.xdroprf")]),
+    ("bias", "R0", 6.0, [("xmixer.xreplicaquad", "xmixer.xreplicarf"), ("xmixer.xtopquad", "xmixer.xtoprf"),
+                         ("xmixer.xsinkquad", "xmixer.xsinkquadshort"), ("xmixer.xdiode", "xmixer.xfeed"),
+                         ("xmixer.xpquad", "xmixer.xprf"), ("xmixer.xpdiode", None)]),
+    ("switches", "R0", 4.0, [("xmixer.xpasslong", "xmixer.xpassshort"), ("xmixer.xofflong", "xmixer.xoffshort")]),
+    ("rfsink", "R90", 2.0, ["xmixer.xsinkrf"]),
 ]
-# Tall devices beside the rows, top-aligned with a row, clear of every row they pass
-SIDES = {"xlo.xsinkp": (2, "left"), "xlo.xsinkn": (2, "right")}
-# The tails lie across the axis next to the pair that they feed.
-TURNED = {"xlo.xtail", "xmixer.xtail", "xmixer.xtailshort"}
-GAP = 2.0
-ROW_GAP = 3.0
-TAIL_ROW_WIDTH = 100.0
-
-# PORTS
-# Cell side of each port pin, across from the centroid of its net
-PORT_SIDES = {
-    "lop": "top", "lon": "top", "ifp": "left", "ifn": "right", "rfcm": "right",
-    "vdd": "top", "vss": "bottom", "ib_lo": "bottom", "ib_mix": "bottom", "long_select": "left",
-    "short_select": "right",
-}
-# The quad bases and RF inputs are reached by the level above, so their ports sit on the net.
-ON_NET = {"lobp", "lobn", "rfp", "rfn"}
 
 
 def stop(message):
@@ -124,7 +102,7 @@ def flat_devices():
                 pairs = re.findall(r"(\w+)\s*=\s*(\S+)", line)
                 params[(owner, words[0].lower())] = {key.lower(): item for key, item in pairs}
     top = subcircuits[TOP]
-    devices = []
+    devices = {}
 
     def walk(cell, prefix, mapping):
         for instance in cell["instances"]:
@@ -133,35 +111,42 @@ def flat_devices():
                 child = subcircuits[instance["model"]]
                 walk(child, prefix + instance["name"] + ".", dict(zip(child["ports"], nodes)))
             else:
-                devices.append({
-                    "name": prefix + instance["name"],
-                    "model": instance["model"],
-                    "nodes": nodes,
-                    "params": params[(cell["name"], instance["name"])],
-                })
+                devices[prefix + instance["name"]] = {
+                    "name": prefix + instance["name"], "model": instance["model"], "nodes": nodes,
+                    "params": params[(cell["name"], instance["name"])]}
 
     walk(top, "", {port: port for port in top["ports"]})
     return top["ports"], devices
 
 
 # DEVICE CELLS
+# Each device lifts its terminals to Metal3 pads (a capacitor's to its Metal5 and TopMetal1
+# tabs) and names them: c b e for an HBT, d g s for a MOS, a b for a resistor, top and bottom
+# for a capacitor, and tie for the substrate or well tie.
+TERMINALS = {"npn13g2": "c b e tie", "rppd": "a b", "cap_cmim": "top bottom",
+             "sg13_hv_nmos": "d g s tie", "sg13_hv_pmos": "d g s tie"}
+
+
 class Device:
     def __init__(self, layout, spec):
         self.layout = layout
         self.spec = spec
         self.cell = layout.create_cell("dev_" + spec["name"].replace(".", "_"))
-        self.access = []
-        self.keepout = []
-        self.build()
+        self.pins = {}
+        names = TERMINALS.get(spec["model"])
+        if names is None:
+            stop(f"{spec['name']}: no layout for model {spec['model']}")
+        self.nets = dict(zip(names.split(), spec["nodes"]))
+        getattr(self, spec["model"])(spec["params"])
 
     def shape(self, layer, shape):
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
 
-    def pcell(self, name, params):
+    def pcell(self, name, params, at=pya.DTrans()):
         cell = self.layout.create_cell(name, "SG13_dev", params)
         if cell is None:
             stop(f"PCell {name} not found (KLAYOUT_PATH)")
-        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans()))
+        self.cell.insert(pya.DCellInstArray(cell.cell_index(), at))
         return cell
 
     def boxes(self, cell, layer):
@@ -170,24 +155,57 @@ class Device:
         return sorted((polygon.bbox().to_dtype(self.layout.dbu) for polygon in region.each()),
                       key=lambda item: (item.left, item.bottom))
 
-    def stack(self, x, y, bottom, net, top="metal3"):
-        """Vias from a pin on metal1 or metal2 up to a routing pad, which the router reaches."""
-        order = ["metal1", "metal2", "metal3"]
-        cuts = {"metal1": "via1", "metal2": "via2"}
-        for layer in order[order.index(bottom):order.index(top)]:
-            self.shape(cuts[layer], square(x, y, VIA))
-            self.shape(layer, square(x, y, PAD))
-            above = order[order.index(layer) + 1]
-            self.shape(above, square(x, y, PAD))
-        self.access.append((net, snap(x), snap(y), top))
+    def pin(self, name, x, y, bottom="metal1", top="metal3"):
+        stack(self.shape, x, y, bottom, top)
+        self.pins[name] = (snap(x), snap(y), top, top)
 
-    def mos_straps(self, cell, drain, gate, source):
+    def npn13g2(self, params):
+        cell = self.pcell("npn13G2", {"Nx": int(params.get("nx", 1))})
+        collector, base = sorted(self.boxes(cell, (8, 2)), key=lambda item: -item.center().y)
+        emitter = self.boxes(cell, (10, 2))[0]
+
+        # collector pad at the left end, base pad at the right end, emitter between
+        spots = {"c": (collector.left + 0.2, collector.center().y, -0.1, 0.36),
+                 "b": (base.right - 0.2, base.center().y, -0.36, 0.1),
+                 "e": (emitter.center().x, emitter.center().y, 0, 0)}
+        for name, (x, y, low, high) in spots.items():
+            if name != "e":
+                self.shape("via1", square(x, y, VIA))
+                self.shape("metal2", box(x - 0.2, y + low, x + 0.2, y + high))
+            self.shape("via2", square(x, y, VIA))
+            self.shape("metal3", square(x, y, PAD))
+            self.pins[name] = (snap(x), snap(y), "metal3", "metal3")
+        self.tap(self.cell.dbbox().left - 1.0, emitter.center().y)
+
+    def rppd(self, params):
+        cell = self.pcell("rppd", {"w": params["w"], "l": params["l"]})
+        heads = sorted(self.boxes(cell, (8, 2)), key=lambda item: item.center().y)
+        for name, head in zip("ab", heads):
+            self.pin(name, head.center().x, head.center().y)
+
+    def cap_cmim(self, params):
+        width, length = value(params["w"]) * 1e6, value(params["l"]) * 1e6
+        self.pcell("cmim", {"w": params["w"], "l": params["l"]})
+        centre = width / 2
+
+        # bottom plate: Metal5 tab below the plate
+        self.shape("metal5", box(centre - 0.6, -2.2, centre + 0.6, 0))
+        stack(self.shape, centre, -1.6, "metal4", "metal5")
+        self.pins["bottom"] = (centre, -1.6, "metal4", "metal5")
+
+        # top plate: TopMetal1 tab above the plate, down to a Metal4 pad
+        self.shape("topmetal1", box(centre - 0.82, length - 1.0, centre + 0.82, length + 3.4))
+        stack(self.shape, centre, length + 2.5, "metal4", "topmetal1")
+        self.pins["top"] = (centre, length + 2.5, "metal4", "topmetal1")
+
+    def sg13_hv_nmos(self, params, name="nmosHV"):
+        cell = self.pcell(name, {"w": params["w"], "l": params["l"], "ng": int(params.get("ng", 1))})
         fingers = self.boxes(cell, "metal1")
         gates = self.boxes(cell, "gatpoly")
         active = self.boxes(cell, "activ")[0]
         top, bottom = active.top, active.bottom
 
-        # drains on metal2 above the active, sources on metal1 below the gate bar
+        # drains on Metal2 above the active, sources on Metal1 below the gate bar
         for index, finger in enumerate(fingers):
             centre = finger.center().x
             self.shape("metal1", box(centre - 0.15, bottom, centre + 0.15, top))
@@ -195,8 +213,7 @@ class Device:
                 self.shape("metal2", box(centre - 0.15, bottom, centre + 0.15, top + 1.4))
                 count = max(2, int((top - bottom - 0.3) / 1.0))
                 for step in range(count):
-                    y = bottom + 0.25 + step * (top - bottom - 0.5) / (count - 1)
-                    self.shape("via1", square(centre, y, VIA))
+                    self.shape("via1", square(centre, bottom + 0.25 + step * (top - bottom - 0.5) / (count - 1), VIA))
             else:
                 self.shape("metal1", box(centre - 0.15, bottom - 2.8, centre + 0.15, top))
         left, right = fingers[0].center().x, fingers[-1].center().x
@@ -208,469 +225,458 @@ class Device:
         self.shape("gatpoly", box(gates[0].left, bottom - 1.05, gates[-1].right, bottom - 0.45))
         for item in gates:
             self.shape("gatpoly", box(item.left, bottom - 0.5, item.right, item.bottom + 0.01))
-            centre = item.center().x
-            self.shape("cont", square(centre, bottom - 0.75, 0.16))
-            self.shape("metal1", square(centre, bottom - 0.75, PAD))
-            self.shape("via1", square(centre, bottom - 0.75, VIA))
+            self.shape("cont", square(item.center().x, bottom - 0.75, 0.16))
+            self.shape("metal1", square(item.center().x, bottom - 0.75, PAD))
+            self.shape("via1", square(item.center().x, bottom - 0.75, VIA))
         self.shape("metal2", box(gates[0].center().x - 0.2, bottom - 0.95, gates[-1].center().x + 0.2, bottom - 0.55))
         self.shape("tgo", box(active.left - 0.62, bottom - 1.4, active.right + 0.62, top + 0.62))
 
-        middle = (left + right) / 2
-        self.stack(nearest(drains, middle), top + 1.1, "metal2", drain)
-        self.stack(nearest([item.center().x for item in gates], middle), bottom - 0.75, "metal2", gate)
-        self.stack(middle, bottom - 2.8, "metal1", source)
-
-    def build(self):
-        spec = self.spec
-        model = spec["model"]
-        params = spec["params"]
-        nodes = spec["nodes"]
-        if model == "npn13g2":
-            nx = int(params.get("nx", 1))
-            cell = self.pcell("npn13G2", {"Nx": nx})
-            pins = self.boxes(cell, (8, 2))
-            emitter = self.boxes(cell, (10, 2))[0]
-            collector = max(pins, key=lambda item: item.center().y)
-            base = min(pins, key=lambda item: item.center().y)
-            x = emitter.center().x
-            self.shape("via1", square(x, collector.center().y, VIA))
-            self.shape("metal2", box(x - 0.2, collector.center().y - 0.1, x + 0.2, collector.center().y + 0.36))
-            self.shape("via1", square(x, base.center().y, VIA))
-            self.shape("metal2", box(x - 0.2, base.center().y - 0.36, x + 0.2, base.center().y + 0.1))
-            for net, pin_y in ((nodes[0], collector.center().y), (nodes[1], base.center().y), (nodes[2], emitter.center().y)):
-                self.shape("via2", square(x, pin_y, VIA))
-                self.shape("metal3", square(x, pin_y, PAD))
-                self.access.append((net, snap(x), snap(pin_y), "metal3"))
-            self.tap(nodes[3], x, emitter.center().y)
-        elif model == "rppd":
-            cell = self.pcell("rppd", {"w": params["w"], "l": params["l"]})
-            heads = self.boxes(cell, (8, 2))
-            for net, head in zip(nodes[:2], sorted(heads, key=lambda item: item.center().y)):
-                self.stack(head.center().x, head.center().y, "metal1", net)
-        elif model == "cap_cmim":
-            width, length = value(params["w"]) * 1e6, value(params["l"]) * 1e6
-            self.pcell("cmim", {"w": params["w"], "l": params["l"]})
-            centre = width / 2
-            self.keepout.append((box(-1.1, -1.1, width + 1.1, length + 1.1), set(nodes[:2])))
-
-            # bottom plate: metal5 tab below the plate
-            self.shape("metal5", box(centre - 0.6, -2.2, centre + 0.6, 0))
-            self.shape("via4", square(centre, -1.6, VIA))
-            self.shape("metal4", square(centre, -1.6, PAD))
-            self.access.append((nodes[1], centre, -1.6, "metal4"))
-
-            # top plate: topmetal1 tab above the plate, down to a metal5 island
-            self.shape("topmetal1", box(centre - 0.82, length - 1.0, centre + 0.82, length + 3.4))
-            self.shape("topvia1", square(centre, length + 2.5, 0.42))
-            self.shape("metal5", square(centre, length + 2.5, 1.0))
-            self.shape("via4", square(centre, length + 2.5, VIA))
-            self.shape("metal4", square(centre, length + 2.5, PAD))
-            self.access.append((nodes[0], centre, length + 2.5, "metal4"))
-        elif model in ("sg13_hv_nmos", "sg13_hv_pmos"):
-            name = "nmosHV" if model == "sg13_hv_nmos" else "pmosHV"
-            cell = self.pcell(name, {"w": params["w"], "l": params["l"], "ng": int(params.get("ng", 1))})
-            self.mos_straps(cell, nodes[0], nodes[1], nodes[2])
-            active = self.boxes(cell, "activ")[0]
-            if model == "sg13_hv_pmos":
-                self.well_tap(nodes[3], active)
-            else:
-                self.tap(nodes[3], active.left - 1.6, active.bottom - 2.8)
+        # The drain pad sits at the first drain, so a turned sink offers it at its lower end.
+        self.pin("d", drains[0], top + 1.1, "metal2")
+        self.pin("g", gates[len(gates) // 2].center().x, bottom - 0.75, "metal2")
+        self.pin("s", fingers[::2][-1].center().x, bottom - 2.8)
+        if name == "pmosHV":
+            x, y = snap(active.right + 1.8, 0.01), snap((top + bottom) / 2, 0.01)
+            self.pcell("ntap1", {"w": "1u", "l": "1u"}, pya.DTrans(pya.DVector(x - 0.5, y - 0.5)))
+            self.shape("nwell", box(active.left - 0.62, bottom - 1.4, x + 1.12, top + 0.62))
+            self.pin("tie", x, y)
         else:
-            stop(f"{spec['name']}: no layout for model {model}")
+            self.tap(active.left - 1.6, bottom - 2.8)
 
-    def tap(self, net, x, y):
-        # substrate tie beside the transistor
-        bounds = self.cell.dbbox()
-        if self.spec["model"] == "npn13g2":
-            x, y = bounds.left - 1.0, y
+    def sg13_hv_pmos(self, params):
+        self.sg13_hv_nmos(params, "pmosHV")
+
+    def tap(self, x, y):
         x, y = snap(x, 0.01), snap(y, 0.01)
-        cell = self.layout.create_cell("ptap1", "SG13_dev", {"w": "0.78u", "l": "0.78u"})
-        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x - 0.39, y - 0.39))))
-        self.stack(x, y, "metal1", net)
-
-    def well_tap(self, net, active):
-        x = snap(active.right + 1.8, 0.01)
-        y = snap((active.top + active.bottom) / 2, 0.01)
-        cell = self.layout.create_cell("ntap1", "SG13_dev", {"w": "1u", "l": "1u"})
-        self.cell.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DVector(x - 0.5, y - 0.5))))
-        self.shape("nwell", box(active.left - 0.62, active.bottom - 1.4, x + 0.5 + 0.62, active.top + 0.62))
-        self.stack(x, y, "metal1", net)
+        self.pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, pya.DTrans(pya.DVector(x - 0.39, y - 0.39)))
+        self.pin("tie", x, y)
 
 
-def nearest(values, target):
-    return min(values, key=lambda item: abs(item - target))
+def stack(draw, x, y, bottom, top):
+    """Vias and landing pads at one point from one metal up to another."""
+    low, high = METALS.index(bottom), METALS.index(top)
+    for level in range(low, high):
+        cut = CUTS[level]
+        size, land = (0.42, (1.0, 1.64)) if cut == "topvia1" else (VIA, (PAD, PAD))
+        draw(cut, square(x, y, size))
+        draw(METALS[level], square(x, y, land[0]))
+        draw(METALS[level + 1], square(x, y, land[1]))
 
 
 # PLACEMENT
+ORIENTATIONS = {"R0": pya.DTrans.R0, "R90": pya.DTrans.R90, "MX": pya.DTrans.M0}
+
+
 def place(layout, top, devices):
-    built = {spec["name"]: Device(layout, spec) for spec in devices}
-    named = [name for row in ROWS for name in row] + list(SIDES)
-    rows = [[name for name in row if name in built] for row in ROWS]
-    spare = [name for name in built if name not in named]
-    while spare:
-        row, width = [], 0.0
-        while spare and (not row or width < TAIL_ROW_WIDTH):
-            name = spare.pop(0)
-            row.append(name)
-            width += built[name].cell.dbbox().width() + GAP
-        rows.append(row)
-
-    def footprint(name):
-        bounds = built[name].cell.dbbox()
-        return bounds.transformed(pya.DTrans(pya.DTrans.R90)) if name in TURNED else bounds
-
-    def put(name, left, middle):
-        bounds = footprint(name)
-        if name in TURNED:
-            rotation = pya.DTrans.R90
-        elif left + bounds.width() / 2 > 1e-6:
-            rotation = pya.DTrans.M90
-        else:
-            rotation = pya.DTrans.R0
-        probe = pya.DTrans(rotation, pya.DVector())
-        moved = built[name].cell.dbbox().transformed(probe)
-        shift = pya.DVector(snap(left - moved.left, 0.01), snap(middle - moved.center().y, 0.01))
-        trans = pya.DTrans(rotation, shift)
-        top.insert(pya.DCellInstArray(built[name].cell.cell_index(), trans))
-        placed[name] = (built[name], trans)
-
-    placed = {}
-    spans = []
+    """Packs every row outwards from the axis by the devices' own extents."""
+    placed, rows = {}, {}
     y = 0.0
-    for index, row in enumerate(rows):
-        if not row:
-            spans.append((y, y, 0.0))
-            continue
-        widths = [footprint(name).width() for name in row]
-        height = max(footprint(name).height() for name in row)
-        x = -(sum(widths) + GAP * (len(row) - 1)) / 2
-        for name, width in zip(row, widths):
-            put(name, x, y - height / 2)
-            x += width + GAP
-        spans.append((y, y - height, x - GAP))
-        y -= height + ROW_GAP
-
-    for name, (anchor, side) in SIDES.items():
-        if name not in built:
-            continue
-        bounds = footprint(name)
-        row_top = spans[anchor][0]
-        row_bottom = row_top - bounds.height()
-        clear = max(half for top_y, bottom_y, half in spans if bottom_y < row_top and top_y > row_bottom)
-        left = -clear - GAP - bounds.width() if side == "left" else clear + GAP
-        put(name, left, row_top - bounds.height() / 2)
-    return placed
-
-
-# ROUTER
-class Grid:
-    def __init__(self, bounds):
-        self.x0 = math.floor((bounds.left - MARGIN) / PITCH) * PITCH
-        self.y0 = math.floor((bounds.bottom - MARGIN) / PITCH) * PITCH
-        self.nx = int((bounds.right + MARGIN - self.x0) / PITCH) + 1
-        self.ny = int((bounds.top + MARGIN - self.y0) / PITCH) + 1
-        self.owner = {layer: {} for layer in ROUTE_LAYERS}
-        self.blocked = {layer: {} for layer in ROUTE_LAYERS}
-        self.stubs = {layer: [] for layer in ROUTE_LAYERS}
-
-    def point(self, i, j):
-        return snap(self.x0 + i * PITCH), snap(self.y0 + j * PITCH)
-
-    def limit(self, layer, node, nets):
-        current = self.blocked[layer].get(node)
-        self.blocked[layer][node] = set(nets) if current is None else current & set(nets)
-
-    def keep_out(self, area, nets):
-        """Only the given nets may route over this area, on every routing layer."""
-        for i in range(max(0, math.floor((area.left - self.x0) / PITCH)), min(self.nx, math.ceil((area.right - self.x0) / PITCH) + 1)):
-            for j in range(max(0, math.floor((area.bottom - self.y0) / PITCH)), min(self.ny, math.ceil((area.top - self.y0) / PITCH) + 1)):
-                if area.contains(pya.DPoint(*self.point(i, j))):
-                    for layer in ROUTE_LAYERS:
-                        self.limit(layer, (i, j), nets)
-
-    def free(self, layer, node, net):
-        owner = self.owner[layer].get(node)
-        if owner is not None and owner != net:
-            return False
-        allowed = self.blocked[layer].get(node)
-        return allowed is None or net in allowed
-
-    def attach(self, net, x, y, layer, extent):
-        """Join an off-grid pad to the nearest grid node that no other net can reach."""
-        ci, cj = round((x - self.x0) / PITCH), round((y - self.y0) / PITCH)
-        candidates = sorted(((i, j) for i in range(ci - 3, ci + 4) for j in range(cj - 3, cj + 4)),
-                            key=lambda node: math.hypot(self.point(*node)[0] - x, self.point(*node)[1] - y))
-        for node in candidates:
-            if not (0 <= node[0] < self.nx and 0 <= node[1] < self.ny):
-                continue
-            if not self.free(layer, node, net):
-                continue
-            nodex, nodey = self.point(*node)
-            stub = box(x, y, nodex, nodey).enlarged(extent / 2, extent / 2)
-            stub += square(nodex, nodey, PAD)
-            clear = all(other == net or not stub.enlarged(SPACE, SPACE).overlaps(shape)
-                        for other, shape in self.stubs[layer])
-            if not clear:
-                continue
-            self.stubs[layer].append((net, stub))
-            self.owner[layer][node] = net
-            halo = stub.enlarged(SPACE + PAD / 2 + 0.04, SPACE + PAD / 2 + 0.04)
-            for i in range(node[0] - 3, node[0] + 4):
-                for j in range(node[1] - 3, node[1] + 4):
-                    px, py = self.point(i, j)
-                    if self.owner[layer].get((i, j)) is not None:
-                        continue
-                    if halo.contains(pya.DPoint(px, py)):
-                        self.limit(layer, (i, j), {net})
-            return node, stub
-        stop(f"no grid node free for {net} at ({x:.2f}, {y:.2f}) on {layer}")
-
-    def crowded(self, layer, i, j, net):
-        for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-            owner = self.owner[layer].get((i + di, j + dj))
-            if owner is not None and owner != net:
-                return True
-        return False
-
-    def route(self, net, sources, targets, spaced=False):
-        """A* from the tree of the net to one more pin node."""
-        low_i = min(node[1] for node in targets)
-        high_i = max(node[1] for node in targets)
-        low_j = min(node[2] for node in targets)
-        high_j = max(node[2] for node in targets)
-
-        def estimate(node):
-            return max(low_i - node[1], 0, node[1] - high_i) + max(low_j - node[2], 0, node[2] - high_j)
-
-        queue = [(estimate(node), 0.0, node) for node in sources]
-        heapq.heapify(queue)
-        cost = {node: 0.0 for node in sources}
-        before = {}
-        targets = set(targets)
-        while queue:
-            _, spent, node = heapq.heappop(queue)
-            if node in targets:
-                path = [node]
-                while path[-1] in before:
-                    path.append(before[path[-1]])
-                return path
-            if spent > cost.get(node, math.inf):
-                continue
-            layer, i, j = node
-            steps = []
-            for di, dj in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-                along = "x" if di else "y"
-                steps.append(((layer, i + di, j + dj), 1.0 if PREFERRED[layer] == along else 4.0))
-            for other in ROUTE_LAYERS:
-                if other != layer:
-                    steps.append(((other, i, j), 3.0))
-            for after, step in steps:
-                _, ai, aj = after
-                if not (0 <= ai < self.nx and 0 <= aj < self.ny):
+    for row, orientation, gap, entries in ROWS:
+        base = pya.DTrans(ORIENTATIONS[orientation])
+        built = {}
+        for entry in entries:
+            for name in (entry,) if isinstance(entry, str) else entry[:2]:
+                if name is None:
                     continue
-                if not self.free(after[0], (ai, aj), net):
+                if name not in devices:
+                    stop(f"row {row}: {name} is no device of {TOP}")
+                built[name] = Device(layout, devices[name])
+        turns = {name: pya.DTrans(ORIENTATIONS[entry[2]]) for entry in entries if len(entry) == 3 for name in entry[:2]}
+        height = max(item.cell.dbbox().transformed(turns.get(name, base)).height() for name, item in built.items())
+        middle = y - height / 2
+        cursor = GAP / 2
+        for entry in entries:
+            if isinstance(entry, str):
+                bounds = built[entry].cell.dbbox().transformed(base)
+                placed[entry] = (built[entry], pya.DTrans(pya.DVector(snap(-bounds.center().x, 0.01), snap(middle - bounds.center().y, 0.01))) * base)
+                cursor = bounds.width() / 2 + GAP
+                continue
+            width = 0.0
+            for name, side in zip(entry[:2], (-1, 1)):
+                if name is None:
                     continue
-                if after[0] != layer and not self.free(layer, (i, j), net):
-                    continue
-                total = spent + step
-                if spaced and self.crowded(after[0], ai, aj, net):
-                    total += 2.0
-                if total < cost.get(after, math.inf):
-                    cost[after] = total
-                    before[after] = node
-                    heapq.heappush(queue, (total + estimate(after), total, after))
-        return None
+                turn = turns.get(name, base)
+                turn = turn if side > 0 else pya.DTrans(pya.DTrans.M90) * turn
+                bounds = built[name].cell.dbbox().transformed(turn)
+                edge = cursor if side > 0 else -cursor - bounds.width()
+                shift = pya.DVector(snap(edge - bounds.left, 0.01), snap(middle - bounds.center().y, 0.01))
+                placed[name] = (built[name], pya.DTrans(shift) * turn)
+                width = max(width, bounds.width())
+            cursor += width + GAP
+        rows[row] = (y, y - height)
+        y -= height + gap
+    missing = sorted(set(devices) - set(placed))
+    if missing:
+        stop(f"devices in no row: {', '.join(missing)}")
+    for item, trans in placed.values():
+        top.insert(pya.DCellInstArray(item.cell.cell_index(), trans))
+    return placed, rows
 
 
-def route_all(layout, top, pins, order, keepouts, radio):
-    grid = Grid(top.dbbox())
-    for area, nets in keepouts:
-        grid.keep_out(area, nets)
-    shapes = {}
+# DRAWING
+class Drawing:
+    def __init__(self, layout, top, placed, rows):
+        self.layout, self.top, self.placed, self.rows = layout, top, placed, rows
+        self.shapes = {}
+        self.lengths = {}
+        self.labels = []
 
-    def add(net, layer, item):
-        shapes.setdefault((net, layer), pya.Region()).insert(item.to_itype(layout.dbu))
+    def pin(self, ref):
+        name, terminal = ref.rsplit(".", 1)
+        if name not in self.placed or terminal not in self.placed[name][0].pins:
+            stop(f"no terminal {ref}")
+        device, trans = self.placed[name]
+        x, y, low, high = device.pins[terminal]
+        point = trans * pya.DPoint(x, y)
+        return snap(point.x), snap(point.y), low, high, device.nets[terminal]
 
-    terminals = {}
-    for net, x, y, layer, extent in pins:
-        node, stub = grid.attach(net, x, y, layer, extent)
-        add(net, layer, stub)
-        terminals.setdefault(net, []).append((layer,) + node)
+    def below(self, row, offset):
+        return self.rows[row][1] - offset
 
-    def draw(net, path):
-        for node in path:
-            grid.owner[node[0]][(node[1], node[2])] = net
-        for first, second in zip(path, path[1:]):
-            ax, ay = grid.point(first[1], first[2])
-            bx, by = grid.point(second[1], second[2])
-            if first[0] == second[0]:
-                add(net, first[0], box(ax, ay, bx, by).enlarged(WIRE / 2, WIRE / 2))
+    def above(self, row, offset):
+        return self.rows[row][0] + offset
+
+    def add(self, net, layer, shape, twin=None):
+        self.shapes.setdefault((net, layer), []).append(shape)
+        if twin:
+            mirrored = shape.transformed(pya.DTrans(pya.DTrans.M90))
+            self.shapes.setdefault((twin, layer), []).append(mirrored)
+
+    def point(self, net, item, layer, twin):
+        """A terminal reached on a layer gets its stack; a plain point is taken as it is."""
+        if isinstance(item, tuple):
+            return item
+        x, y, low, high, owner = self.pin(item)
+        if owner != net:
+            stop(f"{item} is on {owner}, not on {net}")
+        if not METALS.index(low) <= METALS.index(layer) <= METALS.index(high):
+            bottom, top = (layer, low) if METALS.index(layer) < METALS.index(low) else (high, layer)
+            stack(lambda cut, shape: self.add(net, cut, shape, twin), x, y, bottom, top)
+        return x, y
+
+    def wire(self, net, layer, width, *items, twin=None):
+        """A path of straight pieces on one layer, at 0, 45 or 90 degrees."""
+        points = [self.point(net, item, layer, twin) for item in items]
+        for (x1, y1), (x2, y2) in zip(points, points[1:]):
+            if abs(x1 - x2) > 1e-6 and abs(y1 - y2) > 1e-6:
+                if abs(abs(x1 - x2) - abs(y1 - y2)) > 1e-6:
+                    stop(f"{net}: piece ({x1}, {y1}) to ({x2}, {y2}) is neither straight nor at 45 degrees")
+                rise = snap(width / 2 * 2 ** 0.5)
+                polygon = pya.DPolygon([pya.DPoint(x1, y1 - rise), pya.DPoint(x2, y2 - rise),
+                                        pya.DPoint(x2, y2 + rise), pya.DPoint(x1, y1 + rise)])
+                self.add(net, layer, polygon, twin)
+                for x, y in ((x1, y1), (x2, y2)):
+                    self.add(net, layer, square(x, y, width + 0.2), twin)
             else:
-                add(net, "metal3", square(ax, ay, PAD))
-                add(net, "metal4", square(ax, ay, PAD))
-                add(net, "via3", square(ax, ay, VIA))
+                self.add(net, layer, box(x1, y1, x2, y2).enlarged(width / 2, width / 2), twin)
+            length = ((x1 - x2) ** 2 + (y1 - y2) ** 2) ** 0.5
+            for name in (net, twin):
+                if name:
+                    self.lengths.setdefault(name, []).append((layer, round(length, 3)))
 
-    # The grid is symmetric about the axis, so a net routed as the mirror image of its twin gets
-    # the same wiring. Nets that cross the axis (quad bases, pair collectors) cannot be mirrored,
-    # because both images would cross it at the same node, and are routed on their own.
-    mirror_i = round(-2 * grid.x0 / PITCH)
-    paths = {}
-    failed = []
-    for net in order:
-        nodes = terminals.get(net, [])
-        if len(nodes) < 2:
-            continue
-        twin = TWINS.get(net)
-        if twin in paths:
-            image = [[(layer, mirror_i - i, j) for layer, i, j in path] for path in paths[twin]]
-            flipped = {(layer, mirror_i - i, j) for layer, i, j in terminals[twin]}
-            usable = all(grid.free(layer, (i, j), net) for path in image for layer, i, j in path)
-            if flipped == set(nodes) and usable:
-                for path in image:
-                    draw(net, path)
-                paths[net] = image
+    def via(self, net, x, y, bottom, top, twin=None):
+        stack(lambda cut, shape: self.add(net, cut, shape, twin), x, y, bottom, top)
+
+    def bus(self, net, y, *refs, layer="metal3", width=0.4, riser="metal4", reach=(), twin=None):
+        """A straight bar at y, and a riser from each terminal onto it."""
+        xs = list(reach)
+        for ref in refs:
+            x, pin_y = self.pin(ref)[:2]
+            xs.append(x)
+            if abs(pin_y - y) < 1e-6:
+                self.wire(net, layer, width, ref, (x, y), twin=twin)
                 continue
-        start = nodes[0]
-        tree = {start}
-        paths[net] = []
-        remaining = sorted(nodes[1:], key=lambda item: abs(item[1] - start[1]) + abs(item[2] - start[2]))
-        for target in remaining:
-            if target in tree:
-                continue
-            path = grid.route(net, [target], list(tree), spaced=net in radio)
-            if path is None:
-                failed.append(net)
-                break
-            draw(net, path)
-            tree.update(path)
-            paths[net].append(path)
+            self.wire(net, riser, PAD, ref, (x, y), twin=twin)
+            low, high = sorted((riser, layer), key=METALS.index)
+            self.via(net, x, y, low, high, twin)
+        self.wire(net, layer, width, (min(xs), y), (max(xs), y), twin=twin)
 
-    # WIDE SUPPLIES
-    dbu = layout.dbu
-    added = {}
-    for net, width in WIDE.items():
-        forbidden = pya.Region()
-        for area, nets in keepouts:
-            if net not in nets:
-                forbidden.insert(area.to_itype(dbu))
-        for layer in ROUTE_LAYERS:
-            own = shapes.get((net, layer))
-            if own is None:
-                continue
-            others = pya.Region()
-            signals = pya.Region()
-            for (other, other_layer), region in list(shapes.items()) + list(added.items()):
-                if other != net and other_layer == layer:
-                    others += region
-                if other in radio and other_layer in ROUTE_LAYERS:
-                    signals += region
-            grow = int(round((width - WIRE) / 2 / dbu))
-            room = others.sized(int(round(WIDE_SPACE / dbu))) + signals.sized(int(round(RADIO_SPACE / dbu))) + forbidden
-            grown = (own.sized(grow) - room).sized(-110).sized(110).merged()
-            grown = grown.interacting(own).with_area(int(0.5 / dbu / dbu), None, False)
-            added[(net, layer)] = (grown - own).merged()
+    def label(self, net, layer, x, y):
+        self.labels.append((net, layer, snap(x), snap(y)))
 
-    # SAME-NET GAPS
-    # Slots under 0.21 um between a stub and a wire of one net are closed. Where the widening cut
-    # a neck, two pieces of a supply can face each other corner to corner closer than that, so
-    # the widening next to such a gap is dropped again, which leaves only the routed wire there.
-    notch = int(round(SPACE / 2 / dbu)) + 5
-    space = int(round(SPACE / dbu)) + 5
-    for key, own in shapes.items():
-        extra = added.get(key, pya.Region())
-        region = own.merged()
-        for _ in range(10):
-            if key[1] != "via3":
-                region = (own + extra).merged().sized(notch).sized(-notch)
-            gaps = region.space_check(space)
-            if gaps.is_empty() or extra.is_empty():
-                break
-            near = pya.Region([pair.bbox().enlarged(5, 5) for pair in gaps.each()])
-            extra = extra.not_interacting(near)
-        top.shapes(layout.layer(*LAYERS[key[1]])).insert(region.merged())
-    mirrored = [net for net in TWINS if paths.get(net) and paths[net] == [
-        [(layer, mirror_i - i, j) for layer, i, j in path] for path in paths.get(TWINS[net], [])]]
-    print("routed as mirror images: " + ", ".join(mirrored))
-    return failed
+    def write(self):
+        dbu = self.layout.dbu
+        for (net, layer), shapes in self.shapes.items():
+            region = pya.Region()
+            for shape in shapes:
+                region.insert(shape.to_itype(dbu))
+            self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(region.merged())
+        for net, layer, x, y in self.labels:
+            pin = self.layout.layer(*PINS[layer])
+            self.top.shapes(pin).insert(square(x, y, PAD))
+            self.top.shapes(pin).insert(pya.DText(net, pya.DTrans(pya.DVector(x, y))))
 
 
-# PORTS
-def port_pins(top, pins, ports):
-    bounds = top.dbbox()
-    found = []
-    for port in ports:
-        where = [(x, y) for net, x, y, _, _ in pins if net == port]
-        if not where:
-            stop(f"port {port} reaches no device")
-        cx = snap(sum(x for x, _ in where) / len(where))
-        cy = snap(sum(y for _, y in where) / len(where))
-        if port in ON_NET:
-            x, y = min(where, key=lambda item: abs(item[0] - cx) + abs(item[1] - cy))
-            found.append((port, x, y, None))
-            continue
-        side = PORT_SIDES.get(port, "bottom")
-        if side == "top":
-            x, y = cx, snap(bounds.top + 2.0)
-        elif side == "bottom":
-            x, y = cx, snap(bounds.bottom - 2.0)
-        elif side == "left":
-            x, y = snap(bounds.left - 2.0), cy
-        else:
-            x, y = snap(bounds.right + 2.0), cy
-        found.append((port, x, y, 1.0))
-    return found
+# NETS
+# LO and RF wires run on Metal5 and TopMetal1, supplies on wide Metal3 rails joined by edge
+# spines, and the bias nets on Metal3 bars with Metal4 risers. A net of the left half given a
+# twin is drawn once and mirrored onto the twin.
+def draw_lo(d):
+    # input: DC blocks down to the pair bases on Metal5, across the rails that span the cell
+    across = d.below("termination", 1.3)
+    block, base = d.pin("xlo.xblockn.bottom"), d.pin("xlo.xpairn.b")
+    d.wire("xlo.basen", "metal5", 1.0, "xlo.xblockn.bottom", (block[0], across), (base[0], across), "xlo.xpairn.b", twin="xlo.basep")
+    d.wire("xlo.basen", "metal5", 1.0, (base[0], across), (d.pin("xlo.xtermn.a")[0], across), "xlo.xtermn.a", twin="xlo.basep")
+    for net, ref in (("lon", "xlo.xblockn.top"), ("lop", "xlo.xblockp.top")):
+        d.label(net, "topmetal1", *d.pin(ref)[:2])
+
+    # termination tap, follower rail and their decoupling
+    track = d.above("termination", 1.5)
+    d.bus("xlo.tap", track, "xlo.xtermn.b", "xlo.xtermp.b", "xlo.xtapdecouple.top", "xlo.xsinktap.d")
+    joint = (d.pin("xlo.xtermn.b")[0], d.pin("xlo.xtapdrop.b")[1])
+    d.wire("xlo.tap", "metal3", 0.4, "xlo.xtapdrop.b", joint)
+    d.via("xlo.tap", *joint, "metal3", "metal4")
+
+    # The rail reaches both followers down two mirrored risers, clear of the pair-base wires.
+    top, rail_y = d.above("termination", 2.3), d.above("lopair", 2.2)
+    riser = (d.pin("xlo.xfollowern.c")[0] + d.pin("xlo.xrail.b")[0]) / 2
+    d.bus("xlo.rail", top, "xlo.xraildecouple.top", "xlo.xrail.b", reach=(-riser, riser))
+    d.bus("xlo.rail", rail_y, "xlo.xfollowerp.c", "xlo.xfollowern.c", width=1.0, reach=(-riser, riser))
+    d.wire("xlo.rail", "metal4", 1.0, (riser, top), (riser, rail_y), twin="xlo.rail")
+    for y in (top, rail_y):
+        d.via("xlo.rail", riser, y, "metal3", "metal4", twin="xlo.rail")
+
+    # reference mirror
+    d.bus("ib_lo", d.below("termination", 2.8), "xlo.xsinkp.g", "xlo.xsinkn.g", "xlo.xsinktap.g",
+          "xlo.xdiode.g", "xlo.xdiode.d", "xlo.xtail.g")
+    d.label("ib_lo", "metal3", d.pin("xlo.xdiode.g")[0], d.below("termination", 2.8))
+
+    # pair, tail and loads
+    d.bus("xlo.tail", d.above("lopair", 3.8), "xlo.xpairn.e", "xlo.xpairp.e", "xlo.xtail.d")
+    level = d.pin("xlo.xloadp.b")[1]
+    d.wire("xlo.collectorp", "metal3", 0.4, "xlo.xpairn.c", (d.pin("xlo.xpairn.c")[0], level),
+           (d.pin("xlo.xfollowerp.b")[0], level), "xlo.xfollowerp.b", twin="xlo.collectorn")
+    d.wire("xlo.collectorp", "metal3", 0.4, "xlo.xloadp.b", (d.pin("xlo.xfollowerp.b")[0], level), twin="xlo.collectorn")
+
+    # followers to the isolation resistors and their sinks
+    emitter = d.pin("xlo.xfollowerp.e")
+    isolate = d.pin("xlo.xisolatep.a")
+    d.wire("xlo.emitterp", "metal4", 0.4, "xlo.xfollowerp.e", (isolate[0], emitter[1]), "xlo.xisolatep.a", twin="xlo.emittern")
+    sink_y = d.below("losinks", 1.5)
+    d.wire("xlo.sinkp", "metal4", 0.4, "xlo.xsinkp.d", (d.pin("xlo.xsinkp.d")[0], sink_y), twin="xlo.sinkn")
+    d.via("xlo.sinkp", d.pin("xlo.xsinkp.d")[0], sink_y, "metal3", "metal4", twin="xlo.sinkn")
+    d.wire("xlo.sinkp", "metal3", 0.4, (d.pin("xlo.xsinkp.d")[0], sink_y), (isolate[0], sink_y), twin="xlo.sinkn")
+    d.via("xlo.sinkp", isolate[0], sink_y, "metal3", "metal4", twin="xlo.sinkn")
+    d.wire("xlo.sinkp", "metal4", 0.4, (isolate[0], sink_y), "xlo.xisolatep.b", twin="xlo.sinkn")
+
+    # follower emitters straight down to the coupling capacitors on TopMetal1
+    cap = d.pin("xlo.xcouplep.top")
+    turn = d.below("lopair", 2.0)
+    d.wire("xlo.emitterp", "topmetal1", 1.64, "xlo.xfollowerp.e", (emitter[0], turn), (cap[0], turn), "xlo.xcouplep.top", twin="xlo.emittern")
+
+    # coupling capacitors straight down to the quad bases on Metal5
+    bases = d.pin("xmixer.xquad1.b")[1]
+    d.wire("lobp", "metal5", 1.0, "xlo.xcouplep.bottom", (cap[0], bases), twin="lobn")
+    d.wire("lobp", "metal5", 1.0, "xmixer.xbiasp.b", (d.pin("xmixer.xbiasp.b")[0], bases), "xmixer.xquad3.b", "xmixer.xquad1.b", twin="lobn")
+    d.label("lobp", "metal5", cap[0], bases)
+    d.label("lobn", "metal5", -cap[0], bases)
 
 
-def label(layout, top, port, x, y, size, layer):
-    pin = layout.layer(*LAYERS[layer + "pin"])
-    top.shapes(pin).insert(square(x, y, size))
-    top.shapes(pin).insert(pya.DText(port, pya.DTrans(pya.DVector(x, y))))
+def draw_mixer(d):
+    # quad emitters: one crossover at the axis, quadp on Metal3 and quadn on Metal4
+    upper, lower = d.below("quad", 4.2), d.below("quad", 7.2)
+    step = (upper - lower) / 2
+    for net, inner, outer in (("xmixer.quadp", "xmixer.xquad1.e", "xmixer.xquad2.e"),
+                              ("xmixer.quadn", "xmixer.xquad4.e", "xmixer.xquad3.e")):
+        side = 1 if d.pin(inner)[0] > 0 else -1
+        d.wire(net, "metal4", PAD, inner, (d.pin(inner)[0], upper))
+        d.wire(net, "metal4", PAD, outer, (d.pin(outer)[0], lower))
+        d.via(net, d.pin(inner)[0], upper, "metal3", "metal4")
+        d.via(net, d.pin(outer)[0], lower, "metal3", "metal4")
+        d.wire(net, "metal3", 0.4, (d.pin(inner)[0], upper), (side * step, upper))
+        d.wire(net, "metal3", 0.4, (-side * step, lower), (d.pin(outer)[0], lower))
+    d.wire("xmixer.quadp", "metal3", 0.4, (-step, upper), (step, lower))
+    d.via("xmixer.quadn", step, upper, "metal3", "metal4")
+    d.via("xmixer.quadn", -step, lower, "metal3", "metal4")
+    d.wire("xmixer.quadn", "metal4", 0.4, (step, upper), (-step, lower))
+
+    # quad emitters down to both RF pairs
+    rf_y = d.above("rf", 2.5)
+    x = d.pin("xmixer.xrfp.c")[0]
+    d.wire("xmixer.quadp", "metal4", PAD, (x, upper), "xmixer.xrfp.c", twin="xmixer.quadn")
+    d.via("xmixer.quadp", x, upper, "metal3", "metal4", twin="xmixer.quadn")
+    d.bus("xmixer.quadp", rf_y, "xmixer.xrfsp.c", reach=(x,), twin="xmixer.quadn")
+    d.via("xmixer.quadp", x, rf_y, "metal3", "metal4", twin="xmixer.quadn")
+
+    # quad collectors: ifp and ifn change tracks in a second crossover at the axis, and ifp
+    # runs on to the mirror image of ifn's outer collector
+    upper, lower = d.below("quad", 1.2), d.below("quad", 2.4)
+    step = (upper - lower) / 2
+    outer = d.pin("xmixer.xquad2.c")[0]
+    d.bus("ifp", upper, "xmixer.xquad1.c", "xmixer.xloadp.b", "xmixer.xfilterp.top", reach=(-step,))
+    d.bus("ifp", lower, "xmixer.xquad4.c", reach=(step, outer))
+    d.bus("ifn", upper, "xmixer.xquad2.c", "xmixer.xloadn.b", "xmixer.xfiltern.top", reach=(step,))
+    d.bus("ifn", lower, "xmixer.xquad3.c", reach=(-step,))
+    d.wire("ifp", "metal3", 0.4, (-step, upper), (step, lower))
+    d.via("ifn", step, upper, "metal3", "metal4")
+    d.via("ifn", -step, lower, "metal3", "metal4")
+    d.wire("ifn", "metal4", 0.4, (step, upper), (-step, lower))
+    d.label("ifp", "metal3", d.pin("xmixer.xloadp.b")[0], upper)
+    d.label("ifn", "metal3", d.pin("xmixer.xloadn.b")[0], upper)
+
+    # RF inputs on Metal5, labelled on the bases
+    base = d.pin("xmixer.xrfp.b")
+    d.wire("rfp", "metal5", 1.0, "xmixer.xrfsp.b", "xmixer.xrfp.b", twin="rfn")
+    d.label("rfp", "metal5", base[0], base[1])
+    d.label("rfn", "metal5", -base[0], base[1])
+
+    # degeneration and tails
+    for emitter, resistor in (("xmixer.xrfp.e", "xmixer.xdegenerationp.a"), ("xmixer.xrfsp.e", "xmixer.xdegenerationsp.a")):
+        net = d.pin(emitter)[4]
+        twin = net[:-1] + "n"
+        end = (d.pin(emitter)[0], d.pin(resistor)[1])
+        d.wire(net, "metal4", PAD, emitter, end, twin=twin)
+        d.via(net, end[0], end[1], "metal3", "metal4", twin=twin)
+        d.wire(net, "metal3", 0.4, end, resistor, twin=twin)
+    d.bus("xmixer.tail", d.below("degeneration", 2.6), "xmixer.xdegenerationp.b", "xmixer.xdegenerationn.b", "xmixer.xtail.d")
+    drain = d.pin("xmixer.xtailshort.d")
+    beside = drain[0] - 1.3
+    d.wire("xmixer.tailshort", "metal3", 0.4, "xmixer.xtailshort.d", (beside, drain[1]))
+    d.bus("xmixer.tailshort", d.below("degeneration", 3.8), "xmixer.xdegenerationsp.b", "xmixer.xdegenerationsn.b", reach=(beside,))
+    d.via("xmixer.tailshort", beside, drain[1], "metal3", "metal4")
+    d.wire("xmixer.tailshort", "metal4", PAD, (beside, drain[1]), (beside, d.below("degeneration", 3.8)))
+    d.via("xmixer.tailshort", beside, d.below("degeneration", 3.8), "metal3", "metal4")
+
+    # quad bias: a Metal5 bar under the quad, down the left edge to its decoupling capacitor
+    bar = d.pin("xmixer.xquad1.c")[1] - 4.0
+    cap = d.pin("xmixer.xdecouplequad.top")
+    beside = cap[0] + 1.2
+    d.bus("xmixer.quadbias", bar, "xmixer.xbiasp.a", "xmixer.xbiasn.a", layer="metal5", width=1.0, reach=(beside,))
+    d.via("xmixer.quadbias", beside, bar, "metal4", "metal5")
+    d.wire("xmixer.quadbias", "metal4", PAD, (beside, bar), (beside, cap[1]), "xmixer.xdecouplequad.top")
 
 
+def draw_bias(d):
+    tracks = [d.below("tailshort", 0.9 + 0.85 * index) for index in range(6)]
+
+    # base-bias strings and their mirrors
+    d.bus("xmixer.quadlevel", tracks[0], "xmixer.xsinkquad.d", "xmixer.xsinkquadshort.d", "xmixer.xreplicaquad.e", "xmixer.xdropquad.b")
+    d.bus("xmixer.rflevel", tracks[1], "xmixer.xsinkrf.d", "xmixer.xdroprf.b", "xmixer.xreplicarf.e")
+    d.bus("xmixer.feedgate", tracks[2], "xmixer.xfeed.d", "xmixer.xpdiode.d", "xmixer.xpdiode.g", "xmixer.xpquad.g", "xmixer.xprf.g")
+    for net, shift, top, drop, pmos, replica, cap in (
+            ("xmixer.quadbias", "xmixer.shiftquad", "xtopquad", "xdropquad", "xpquad", "xreplicaquad", "xdecouplequad"),
+            ("rfcm", "xmixer.shiftrf", "xtoprf", "xdroprf", "xprf", "xreplicarf", "xdecouplerf")):
+        d.bus(shift, tracks[4], f"xmixer.{top}.e", f"xmixer.{drop}.a")
+        x, y = d.pin(f"xmixer.{cap}.top")[:2]
+        outside = x + (1.1 if x > 0 else -1.1)
+        d.bus(net, tracks[3], f"xmixer.{pmos}.d", f"xmixer.{replica}.c", f"xmixer.{replica}.b", reach=(outside,))
+        d.wire(net, "metal4", PAD, f"xmixer.{cap}.top", (outside, y), (outside, tracks[3]))
+        d.via(net, outside, tracks[3], "metal3", "metal4")
+    d.label("rfcm", "metal3", d.pin("xmixer.xprf.d")[0], tracks[3])
+
+    # reference mirror and range switches
+    lower = [d.below("bias", 0.95 + 0.9 * index) for index in range(3)]
+    d.wire("ib_mix", "metal3", 0.4, "xmixer.xdiode.g", "xmixer.xsinkquad.g")
+    d.bus("ib_mix", lower[0], "xmixer.xdiode.g", "xmixer.xdiode.d", "xmixer.xpasslong.d", "xmixer.xpassshort.d",
+          "xmixer.xfeed.g", "xmixer.xsinkrf.g")
+    d.label("ib_mix", "metal3", d.pin("xmixer.xpasslong.d")[0], lower[0])
+    gate = d.pin("xmixer.xtail.g")
+    beside = gate[0] + 3.5
+    d.wire("xmixer.gatelong", "metal3", 0.4, "xmixer.xtail.g", (beside, gate[1]))
+    d.via("xmixer.gatelong", beside, gate[1], "metal3", "metal4")
+    d.wire("xmixer.gatelong", "metal4", PAD, (beside, gate[1]), (beside, lower[1]))
+    d.via("xmixer.gatelong", beside, lower[1], "metal3", "metal4")
+    d.bus("xmixer.gatelong", lower[1], "xmixer.xofflong.d", "xmixer.xpasslong.s", reach=(beside,))
+    d.bus("xmixer.gateshort", lower[2], "xmixer.xtailshort.g", "xmixer.xoffshort.d", "xmixer.xpassshort.s", "xmixer.xsinkquadshort.g")
+
+    select = [d.below("switches", 1.3 + 1.0 * index) for index in range(2)]
+    d.bus("long_select", select[0], "xmixer.xpasslong.g", "xmixer.xoffshort.g")
+    d.bus("short_select", select[1], "xmixer.xofflong.g", "xmixer.xpassshort.g")
+    d.label("long_select", "metal3", d.pin("xmixer.xpasslong.g")[0], select[0])
+    d.label("short_select", "metal3", d.pin("xmixer.xpassshort.g")[0], select[1])
+
+
+# SUPPLIES
+# Every row has its own vss and vdd rails, 0.8 um Metal3, joined by 1.6 um spines at both cell
+# edges, vss on Metal4 and vdd on Metal5.
+def draw_supplies(d, half):
+    spines = {"vss": ("metal4", half + 1.0), "vdd": ("metal5", half + 3.2)}
+    ends = {"vss": [], "vdd": []}
+
+    def rail(net, y, *refs):
+        layer, x = spines[net]
+        d.bus(net, y, *refs, width=0.8, reach=(-x, x))
+        for side in (-x, x):
+            d.via(net, side, y, "metal3", layer)
+        ends[net].append(y)
+
+    def side(net, *refs):
+        """Terminals at the cell edge join the spine at their own height."""
+        layer, x = spines[net]
+        for ref in refs:
+            px, py, low = d.pin(ref)[:3]
+            edge = x if px > 0 else -x
+            d.wire(net, low if low != "metal5" else "metal4", 0.8 if low == "metal3" else PAD, ref, (edge, py))
+            d.via(net, edge, py, low if low != "metal5" else "metal4", layer)
+            ends[net].append(py)
+
+    rail("vss", d.above("input", 1.5), "xlo.xtapdecouple.bottom", "xlo.xraildecouple.bottom")
+    rail("vss", d.below("termination", 0.7), "xlo.xsinktap.s", "xlo.xsinktap.tie", "xlo.xdiode.s", "xlo.xdiode.tie")
+    rail("vdd", d.below("termination", 1.8), "xlo.xtapdrop.a", "xlo.xrail.a")
+    side("vss", "xlo.xsinkp.s", "xlo.xsinkp.tie", "xlo.xsinkn.s", "xlo.xsinkn.tie", "xlo.xtail.s", "xlo.xtail.tie")
+    rail("vss", d.below("lopair", 0.8), "xlo.xpairn.tie", "xlo.xpairp.tie", "xlo.xfollowerp.tie", "xlo.xfollowern.tie")
+    rail("vdd", d.below("lopair", 3.0), "xlo.xloadp.a", "xlo.xloadn.a")
+    rail("vss", d.above("quad", 2.1), "xmixer.xquad1.tie", "xmixer.xquad2.tie", "xmixer.xquad3.tie", "xmixer.xquad4.tie",
+         "xmixer.xfilterp.bottom", "xmixer.xfiltern.bottom")
+    rail("vdd", d.above("quad", 1.0), "xmixer.xloadp.a", "xmixer.xloadn.a")
+    rail("vss", d.below("rf", 1.0), "xmixer.xrfp.tie", "xmixer.xrfn.tie", "xmixer.xrfsp.tie", "xmixer.xrfsn.tie")
+    side("vss", "xmixer.xtail.s", "xmixer.xtail.tie", "xmixer.xtailshort.s", "xmixer.xtailshort.tie",
+         "xmixer.xdecouplequad.bottom", "xmixer.xdecouplerf.bottom", "xmixer.xsinkrf.s", "xmixer.xsinkrf.tie")
+    rail("vdd", d.below("bias", 3.7), "xmixer.xtopquad.c", "xmixer.xtopquad.b", "xmixer.xtoprf.c", "xmixer.xtoprf.b",
+         "xmixer.xpquad.s", "xmixer.xpquad.tie", "xmixer.xprf.s", "xmixer.xprf.tie", "xmixer.xpdiode.s", "xmixer.xpdiode.tie")
+    rail("vss", d.below("bias", 4.9), "xmixer.xreplicaquad.tie", "xmixer.xreplicarf.tie", "xmixer.xtopquad.tie",
+         "xmixer.xtoprf.tie", "xmixer.xsinkquad.s", "xmixer.xsinkquad.tie", "xmixer.xsinkquadshort.s",
+         "xmixer.xsinkquadshort.tie", "xmixer.xdiode.s", "xmixer.xdiode.tie", "xmixer.xfeed.s", "xmixer.xfeed.tie")
+    rail("vss", d.below("switches", 3.3), "xmixer.xpasslong.tie", "xmixer.xpassshort.tie", "xmixer.xofflong.s",
+         "xmixer.xofflong.tie", "xmixer.xoffshort.s", "xmixer.xoffshort.tie")
+
+    for net, (layer, x) in spines.items():
+        for edge in (-x, x):
+            d.wire(net, layer, 1.6, (edge, max(ends[net])), (edge, min(ends[net])))
+        d.label(net, layer, -x, max(ends[net]))
+
+
+# TOP
 def main():
     ports, devices = flat_devices()
     layout = pya.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
-    placed = place(layout, top, devices)
+    placed, rows = place(layout, top, devices)
+    half = max(abs(x) for item, trans in placed.values() for x in (item.cell.dbbox().transformed(trans).left, item.cell.dbbox().transformed(trans).right))
 
-    pins = []
-    keepouts = []
-    for name, (device, trans) in placed.items():
-        for net, x, y, layer in device.access:
-            point = trans * pya.DPoint(x, y)
-            pins.append((net, point.x, point.y, layer, PAD))
-        keepouts += [(area.transformed(trans), nets) for area, nets in device.keepout]
+    drawing = Drawing(layout, top, placed, rows)
+    draw_lo(drawing)
+    draw_mixer(drawing)
+    draw_bias(drawing)
+    draw_supplies(drawing, half)
+    check_crossover(drawing)
+    drawing.write()
 
-    # ports on the cell edge, or on the net itself
-    labels = []
-    for port, x, y, size in port_pins(top, pins, ports):
-        if size is None:
-            labels.append((port, x, y, PAD, "metal3"))
-            continue
-        top.shapes(layout.layer(*LAYERS["metal3"])).insert(square(x, y, size))
-        pins.append((port, x, y, "metal3", size))
-        labels.append((port, x, y, size, "metal3"))
-
-    nets = {pin[0] for pin in pins}
-    radio = ["xlo.basep", "xlo.basen", "lop", "lon", "xlo.emitterp", "xlo.emittern", "lobp", "lobn",
-             "xlo.collectorp", "xlo.collectorn", "xmixer.quadp", "xmixer.quadn", "rfp", "rfn",
-             "xlo.tail", "xmixer.emitterp", "xmixer.emittern", "xmixer.emittersp", "xmixer.emittersn", "ifp", "ifn"]
-    supplies = ["vss", "vdd"]
-    order = [net for net in radio if net in nets]
-    order += sorted(net for net in nets if net not in radio and net not in supplies)
-    order += [net for net in supplies if net in nets]
-    failed = route_all(layout, top, pins, order, keepouts, set(radio))
-    for port, x, y, size, layer in labels:
-        label(layout, top, port, x, y, size, layer)
-
+    labelled = {net for net, *_ in drawing.labels}
+    missing = [port for port in ports if port not in labelled]
+    if missing:
+        stop(f"ports without a label: {', '.join(missing)}")
     bounds = top.dbbox()
     top.shapes(layout.layer(*LAYERS["boundary"])).insert(bounds)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
-    print(f"{TOP}: {len(devices)} devices, {len(nets)} nets, {bounds.width():.1f} x {bounds.height():.1f} um")
-    if failed:
-        stop(f"unrouted nets: {', '.join(failed)}")
+    print(f"{TOP}: {len(devices)} devices, {bounds.width():.1f} x {bounds.height():.1f} um, {bounds.width() * bounds.height():.0f} um2")
 
 
-main()
+def check_crossover(d):
+    """The two branches of each pair that crosses the axis must match in length."""
+    for first, second in (("xmixer.quadp", "xmixer.quadn"), ("ifp", "ifn")):
+        totals = []
+        for net in (first, second):
+            sums = {}
+            for layer, length in d.lengths.get(net, []):
+                sums[layer] = round(sums.get(layer, 0.0) + length, 3)
+            totals.append(sums)
+        if sum(totals[0].values()) == 0 or abs(sum(totals[0].values()) - sum(totals[1].values())) > 0.01:
+            stop(f"{first} and {second} differ in length: {totals[0]} against {totals[1]}")
+        print(f"{first} and {second}: {sum(totals[0].values()):.2f} um each, {totals[0]} against {totals[1]}")
+
+
+if __name__ != "probe":
+    main()
