@@ -1,0 +1,157 @@
+# Drawn core mixer_lo
+
+layout/core.py draws mixer_lo (one lo_buffer and one mixer) from the kit's PCells as a fixed
+drawing. There is no router. The script reads every device and size from cells/mixer_lo.spice,
+cells/lo_buffer.spice and cells/mixer.spice, packs the devices in rows from their own extents, and
+draws each net as a short list of wire pieces between named device terminals. `make gds` writes
+build/gds/mixer_lo.gds and `make picture` writes doc/mixer_lo.png.
+
+![mixer_lo](../mixer_lo.png)
+
+## Floorplan
+
+The cell is symmetric about a vertical axis. Every row of the table ROWS is an ordered list of
+devices with its orientation, placed outwards from the axis. A pair entry puts the left device
+and its right twin at the same distance from the axis, the right one as the mirror image of the
+left, so a resized device moves the devices outside it and its twin moves with it. A device on
+the axis (the tails and the RF bias sink) is centred. A new device needs one entry in a row.
+
+The LO input's n side is on the left. lon drives the left pair device (xpairn), whose collector
+(collectorp) drives the left follower, coupling capacitor and the quad bases of lobp. The LO path
+therefore stays on its own side from the port to the quad, and the right side is its mirror.
+
+From the top:
+
+- DC blocks with lon and lop on their TopMetal1 tabs, and the tap and rail decoupling.
+- Terminations, tap and rail drops, the tap sink and the LO mirror diode.
+- The two follower sinks, turned, and the LO tail sink, turned, above the pair.
+- The LO row: pair at the axis, then followers, loads and isolation resistors.
+- The coupling capacitors, below the followers and above the quad.
+- The quad in one row, in the order quad3, quad1 | quad4, quad2, turned so that the bases face the
+  coupling capacitors. lobp joins quad3 and quad1 on the left and lobn quad4 and quad2 on the right.
+  The quad-base bias resistors, the mixer loads and the IF filter capacitors sit outwards.
+- The RF pairs (long-range pair inside, short-range pair outside) and their degeneration.
+- The two 1248 um tails, turned, with the base-bias decoupling capacitors and drop resistors.
+- The base-bias replicas, mirrors and feeds, the range switches and the RF bias sink.
+
+## Wires
+
+| Nets | Layer and width |
+|---|---|
+| Pair bases from the DC blocks, quad bases from the coupling capacitors, RF pair bases | Metal5, 1 um, straight |
+| Follower emitters to the coupling capacitors | TopMetal1, 1.64 um |
+| Quad emitters and collectors, LO and mixer tails, bias nets | Metal3 bars with Metal4 risers, 0.4 um |
+| Follower rail | Metal3 and Metal4, 1 um |
+| vss and vdd | 0.8 um Metal3 rails, one or two a row, and 1.6 um spines at both edges (vss on Metal4, vdd on Metal5) |
+
+A net drawn once on the left and mirrored onto its twin is matched by construction: the pair
+bases, pair collectors, follower emitters, follower sinks, quad bases (lobp and lobn), RF
+inputs, RF pair emitters and the two quad-emitter drops to the RF pairs. Whatever lies under a
+mirrored wire is itself mirrored, or is a rail that spans the cell.
+
+The quad cannot be mirrored as a whole, because lobp joins quads 1 and 3, quadp quads 1 and 2 and
+ifp quads 1 and 4. With lobp and lobn each on its own side, the quad emitters and the quad
+collectors both cross the axis. Each such pair crosses once, in a crossover at the axis: two
+tracks under the quad, the inner quads on one and the outer quads on the other, and two 45 degree
+branches between them, the first on Metal3 and the second on Metal4. quadp and quadn are then
+mirror images except for the branch's metal. ifp joins the two inner quads and ifn the two outer
+ones, so ifp's lower track runs on to the mirror image of ifn's outer quad to reach the same
+length. The script sums each net's pieces and stops with an error when quadp and quadn, or ifp
+and ifn, differ by more than 0.01 um (84.23 um and 91.29 um each now).
+
+## Results
+
+Both layouts below are on the same cells (those of commit fa9ff42, where the cells are as in
+94f9cc2). The routed layout is the grid-routed script of fa9ff42, drawn in a clone of that commit.
+The drawn layout is the script of 0b69e2b; commits 3d34a81 and later write the same GDS
+(`strmxor`, no differences). Capacitances come from `signoff extract signoff/mixer_lo.toml`
+(Magic, capacitance only) and are summed from its wiring capacitors: to ground is the capacitance
+to vss, and total is every wiring capacitor on the net.
+
+| Net pair | Routed, to ground (fF) | Routed, total (fF) | Drawn, to ground (fF) | Drawn, total (fF) |
+|---|---|---|---|---|
+| lobp, lobn | 7.87, 6.57 | 13.32, 14.42 | 7.09, 7.09 | 10.67, 10.67 |
+| quadp, quadn | 3.68, 3.27 | 9.58, 7.11 | 5.24, 5.22 | 13.98, 14.05 |
+| ifp, ifn | 10.77, 12.25 | 14.94, 16.00 | 8.80, 8.96 | 13.88, 13.83 |
+| LO pair bases (basep, basen) | 11.85, 11.16 | 16.77, 16.78 | 12.87, 12.84 | 18.83, 18.90 |
+| LO pair collectors (collectorp, collectorn) | 2.92, 2.99 | 8.99, 8.87 | 3.34, 3.49 | 6.19, 6.24 |
+| Follower emitters (emitterp, emittern) | 5.85, 5.70 | 11.76, 11.84 | 6.21, 6.22 | 11.06, 11.06 |
+| RF pair emitters (emitterp, emittern of the mixer) | 3.10, 3.15 | 6.48, 6.51 | 3.20, 3.20 | 5.59, 5.59 |
+
+The LO pair's emitters are one node (the LO tail), so the table gives the pair's bases instead.
+Every drawn pair is within 0.2 fF, the largest difference being 0.16 fF (ifp and ifn to ground)
+and 0.15 fF (the pair collectors to ground).
+
+| Coupling (fF) | Routed | Drawn |
+|---|---|---|
+| quadp to lobp, to lobn | 0.68, 1.35 | 0.38, 0.43 |
+| quadn to lobp, to lobn | 0.92, 0.46 | 0.43, 0.38 |
+
+LO swing at the quad bases (differential amplitude, V) from the core bench on the extraction.
+The routed figures are from the CI run of 94f9cc2. The drawn ones at tt are from `signoff sim
+signoff/mixer_lo.toml core --corner tt` on 0b69e2b, and the other corners from the
+`signoff run signoff/mixer_lo.toml` below.
+
+| Corner | Routed, 76, 77, 81 GHz | Drawn, 76, 77, 81 GHz |
+|---|---|---|
+| tt | 0.606, 0.596, 0.567 | 0.662, 0.652, 0.621 |
+| ss_hot | 0.455, 0.447, 0.416 | |
+| ss_cold | 0.547, 0.536, 0.508 | |
+| ff_cold | 0.703, 0.691, 0.664 | |
+
+DC offset of the IF output with no mismatch and the LO running: the mean of ifp - ifn over the
+chain's fit window (5 to 15 ns of the long-range run), read from long.raw of `signoff sim
+signoff/bermix.toml chain --corner CORNER` on the extraction. The routed runs are in the clone
+of fa9ff42, the drawn ones on 0b69e2b.
+
+| Figure | Routed | Drawn |
+|---|---|---|
+| DC offset at tt (mV) | -32.50 | -3.54 |
+| DC offset at ff_cold (mV) | -48.09 | -5.04 |
+| Long-range conversion gain at tt, ff_cold (dB, cg_long) | 39.94, 43.85 | 39.08, 43.16 |
+| LO swing in the chain at 77 GHz, tt and ff_cold (V) | 0.590, 0.680 | 0.646, 0.745 |
+| Largest HBT VCE of the chain at ff_cold (V, vce_max) | 1.452 | 1.445 |
+| Size (um) | 138.8 x 313.6 | 129.8 x 305.4 |
+| Area (um2) | 43,528 | 39,650 |
+
+The DC offset at tt is within the 5 mV aimed at. The drawn core gives 0.86 dB less long-range
+conversion gain at tt and 0.69 dB less at ff_cold, with more LO swing. We
+suspect the quad-emitter nodes, which carry 14 fF each against 7 and 10 fF routed, because the
+crossover and the two RF pairs' collectors sit 9 um below the quad and the emitters reach them
+through 13 to 16 um risers. No run has tested this, and the risers were not shortened. The
+long-range gain row (28 dB) keeps its margin.
+
+## Failures met
+
+- **45 degree branches.** The first crossover failed M3.a, M4.a and the acute-angle checks where
+  each branch, drawn as a parallelogram with vertical ends, met its track. A square of the
+  wire's width plus 0.2 um now covers each end of a 45 degree piece.
+- **Rails too close.** The vss and vdd rails under the termination row were 0.2 um apart (M3.b).
+  The vdd rail moved 0.1 um down.
+- **Metal4 notch.** Two risers of the tap net, 0.5 um apart, left a 0.1 um notch (M4.b). The tap
+  drop resistor now joins the tap by a Metal3 piece to the termination's riser.
+- **Via1 size.** Vias whose centres were off the 5 nm grid were snapped edge by edge and came out
+  0.185 or 0.195 um wide (V1.a). A square is now snapped at its centre.
+- **Termination left open.** A Metal5 stub to the termination resistor started on no wire after
+  the pair-base wire moved, and LVS found basep and basen split. The stub now leaves the
+  pair-base wire.
+- **Pair bases 2.3 fF apart.** The follower rail first ran down one riser at x = 11.6 um, 0.4 um
+  from the Metal5 wire of basep, and the horizontal run of the pair-base wires crossed the rail
+  and tap drop resistors, which are not twins. basep then had 2.58 fF to the rail against 0.11 fF
+  on basen. The rail now reaches the followers down two mirrored risers, and the pair-base wires
+  cross at the height of the rails that span the cell.
+- **IF outputs 0.66 fF apart.** ifp and ifn first ran on two nested bars of equal length, ifp on
+  the track nearer the quad, which left 0.66 fF between them to ground and 0.38 fF in total. They
+  now change tracks in a crossover of their own, and differ by 0.16 and 0.05 fF.
+
+## Layout fault
+
+The routed script's fault (tests/faults/swapped_mim_plates.patch) does not apply to the new
+script. Its replacement, tests/faults/crossover_one_layer.patch, leaves the crossover's second
+branch on Metal3, so it crosses the first branch on the same metal and shorts ifp to ifn and
+quadp to quadn. LVS reports ifp and ifn shorted. A plate swap in the new capacitor builder
+(the names of the Metal5 tab and the TopMetal1 stack exchanged) was also tried, in a scratch copy
+outside signoff's faults check. It fails LVS (ifp, ifn and rfcm shorted to vss) and DRC (Pin.g at
+the lon and lop pins). Exchanging the nets of the two plates instead stops the script itself,
+which checks that each terminal a wire reaches is on the wire's net. We kept the crossover slip,
+because it aims at the part of the drawing that matching depends on.
