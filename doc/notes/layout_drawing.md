@@ -46,8 +46,9 @@ From the top:
 
 A net drawn once on the left and mirrored onto its twin is matched by construction: the pair
 bases, pair collectors, follower emitters, follower sinks, quad bases (lobp and lobn), RF
-inputs, RF pair emitters and the two quad-emitter drops to the RF pairs. Whatever lies under a
-mirrored wire is itself mirrored, or is a rail that spans the cell.
+inputs, RF pair emitters and the two quad-emitter drops to the RF pairs. Their runs were chosen
+so that what lies beside or under them is mirrored too, or is a rail that spans the cell. The
+exceptions are the turned tail sinks, which are not symmetric inside, and the LO tail's bar.
 
 The quad cannot be mirrored as a whole, because lobp joins quads 1 and 3, quadp quads 1 and 2 and
 ifp quads 1 and 4. With lobp and lobn each on its own side, the quad emitters and the quad
@@ -60,6 +61,13 @@ length. The script sums each net's pieces and stops with an error when quadp and
 and ifn, differ by more than 0.01 um (84.23 um and 91.29 um each now).
 
 ## Results
+
+`signoff run signoff/mixer_lo.toml` on 402cacb ended in SIGNOFF PASS: zero DRC errors in the
+kit's KLayout deck, an LVS match, core_vce_max met at the four corners on the extraction (1.4093 V
+at worst, ss_cold), and the layout fault caught by LVS. The cell is 129.8 by 305.4 um
+(mixer_lo.area_um2 39,650) and its extraction holds 1639 fF of wiring capacitance
+(mixer_lo.wiring_fF). The routed cell's extraction, from `signoff extract` in the clone below,
+holds 1658 fF.
 
 Both layouts below are on the same cells (those of commit fa9ff42, where the cells are as in
 94f9cc2). The routed layout is the grid-routed script of fa9ff42, drawn in a clone of that commit.
@@ -88,16 +96,20 @@ and 0.15 fF (the pair collectors to ground).
 | quadn to lobp, to lobn | 0.92, 0.46 | 0.43, 0.38 |
 
 LO swing at the quad bases (differential amplitude, V) from the core bench on the extraction.
-The routed figures are from the CI run of 94f9cc2. The drawn ones at tt are from `signoff sim
-signoff/mixer_lo.toml core --corner tt` on 0b69e2b, and the other corners from the
-`signoff run signoff/mixer_lo.toml` below.
+The routed figures are from the CI run of 94f9cc2. The drawn ones are from the whole `signoff
+run signoff/mixer_lo.toml` on 402cacb, whose figures at tt and ff_cold equal those of `signoff sim
+signoff/mixer_lo.toml core --corner tt` (and `--corner ff_cold`) on the same drawing. The drawn
+core gives more LO swing at every frequency and corner. Its largest core VCE is 1.340, 1.298,
+1.409 and 1.394 V at tt, ss_hot, ss_cold and ff_cold (routed: 1.320, 1.282, 1.389 and 1.384 V),
+and its core gain at 77 GHz -2.13, -3.25, -2.66 and -1.65 dB (routed: -1.97, -2.81, -2.27 and
+-1.64 dB).
 
 | Corner | Routed, 76, 77, 81 GHz | Drawn, 76, 77, 81 GHz |
 |---|---|---|
 | tt | 0.606, 0.596, 0.567 | 0.662, 0.652, 0.621 |
-| ss_hot | 0.455, 0.447, 0.416 | |
-| ss_cold | 0.547, 0.536, 0.508 | |
-| ff_cold | 0.703, 0.691, 0.664 | |
+| ss_hot | 0.455, 0.447, 0.416 | 0.496, 0.488, 0.454 |
+| ss_cold | 0.547, 0.536, 0.508 | 0.601, 0.590, 0.560 |
+| ff_cold | 0.703, 0.691, 0.664 | 0.769, 0.757, 0.730 |
 
 DC offset of the IF output with no mismatch and the LO running: the mean of ifp - ifn over the
 chain's fit window (5 to 15 ns of the long-range run), read from long.raw of `signoff sim
@@ -120,6 +132,18 @@ suspect the quad-emitter nodes, which carry 14 fF each against 7 and 10 fF route
 crossover and the two RF pairs' collectors sit 9 um below the quad and the emitters reach them
 through 13 to 16 um risers. No run has tested this, and the risers were not shortened. The
 long-range gain row (28 dB) keeps its margin.
+
+## Resizes
+
+A scratch copy with the RF pairs at Nx=6 and Nx=2, the short-range degeneration at 12 by 2.2 um
+and the RF bias sink in 8 fingers was drawn by the same script with no edit. It passed DRC and
+LVS (`signoff run signoff/mixer_lo.toml --only drc,lvs`), at 129.8 by 311.6 um. With the
+long-range tail in 16 fingers instead of 24 it passed DRC but failed LVS, with the quad bias
+shorted to vss. The turned tail grows to 82.6 um, which moves the quad-bias decoupling
+capacitor outwards, and the Metal5 quad-bias bar under the quad, which runs out to that
+capacitor's riser, then reaches the bottom plate of the IF filter capacitor. The bar and its
+riser should stay inside the quad's loads and reach the capacitor on Metal3. This was not done,
+because it changes the drawing that every figure above was taken on.
 
 ## Failures met
 
