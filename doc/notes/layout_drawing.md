@@ -114,7 +114,7 @@ and its core gain at 77 GHz -2.13, -3.25, -2.66 and -1.65 dB (routed: -1.97, -2.
 DC offset of the IF output with no mismatch and the LO running: the mean of ifp - ifn over the
 chain's fit window (5 to 15 ns of the long-range run), read from long.raw of `signoff sim
 signoff/bermix.toml chain --corner CORNER` on the extraction. The routed runs are in the clone
-of fa9ff42, the drawn ones on 0b69e2b.
+of fa9ff42, the drawn ones on 0b69e2b (tt) and 3d34a81 (ff_cold), which write the same GDS.
 
 | Figure | Routed | Drawn |
 |---|---|---|
@@ -127,8 +127,7 @@ of fa9ff42, the drawn ones on 0b69e2b.
 | Area (um2) | 43,528 | 39,650 |
 
 The DC offset at tt is within the 5 mV aimed at. The drawn core gives 0.86 dB less long-range
-conversion gain at tt and 0.69 dB less at ff_cold, with more LO swing. We
-suspect the quad-emitter nodes, which carry 14 fF each against 7 and 10 fF routed, because the
+conversion gain at tt and 0.69 dB less at ff_cold, with more LO swing. We suspect the quad-emitter nodes, which carry 14 fF each against 7 and 10 fF routed, because the
 crossover and the two RF pairs' collectors sit 9 um below the quad and the emitters reach them
 through 13 to 16 um risers. No run has tested this, and the risers were not shortened. The
 long-range gain row (28 dB) keeps its margin.
