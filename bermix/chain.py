@@ -14,12 +14,14 @@ TOP = ROOT / "cells" / "bermix.spice"
 IF_HZ = 100e6
 LONG_NS = 15.0
 FIT_NS = 10.0
+EDGE_GHZ = (76.0, 81.0)
+EDGE_NS = 2.5
 STEP = "0.5p"
 SUPPLY = "i(vsupply)"
 FIXED_NODES = ["v(ifp)", "v(ifn)", "v(rfsrc)", "i(vsupply)", "v(xchip.lobp)", "v(xchip.lobn)"]
 
 # run parameters, overridden by signoff sim ... --at NAME=VALUE
-DEFAULTS = {"long": 1.0, "long_dbm": -40.0, "short_dbm": -28.0, "short_ns": 5.0, "lo_ghz": 77.0}
+DEFAULTS = {"long": 1.0, "long_dbm": -40.0, "short_dbm": -28.0, "short_ns": 5.0, "lo_ghz": 77.0, "edges": None}
 
 
 def parameters(environment):
@@ -28,9 +30,20 @@ def parameters(environment):
         text = environment.get(f"SIGNOFF_{name.upper()}", environment.get(f"SIGNOFF_{name}"))
         if text is not None:
             values[name] = float(text)
+    # The band-edge runs go with the long-range run unless asked for, so that the short-range
+    # sweeps (long=0) keep one VCE a run.
+    if values["edges"] is None:
+        values["edges"] = values["long"]
     if values["short_ns"] <= 0 or values["lo_ghz"] <= 0:
         raise SystemExit(f"chain: bad parameters {values}")
     return values
+
+
+def edge_runs(values):
+    """(name, LO frequency in GHz) of each band-edge run."""
+    if not values["edges"]:
+        return []
+    return [(f"edge{frequency:g}", frequency) for frequency in EDGE_GHZ]
 
 
 def circuit():
@@ -56,10 +69,13 @@ def write_deck(folder, header, cells, values, vdd, nodesets=()):
     hbts = deck_hbts(body, [cells.read_text(), TOP.read_text()])
     control = ["set filetype=binary", "op", "write op.raw"]
     if values["long"]:
-        control += [f"tran {STEP} {LONG_NS:g}n 0 {STEP}", "write long.raw"]
+        control += [f"tran {STEP} {LONG_NS:g}n 0 {STEP}", "write long.raw", "rusage all"]
     short_emf = measure.dbm_to_emf(values["short_dbm"])
     control += [f"alterparam rf_emf={short_emf:.6e}", "alterparam range_level=0", "reset",
-                f"tran {STEP} {values['short_ns']:g}n 0 {STEP}", "write short.raw"]
+                f"tran {STEP} {values['short_ns']:g}n 0 {STEP}", "write short.raw", "rusage all"]
+    for name, frequency in edge_runs(values):
+        control += [f"alterparam lo_hz={frequency * 1e9:.6e}", f"alterparam rf_hz={frequency * 1e9 + IF_HZ:.6e}",
+                    "reset", f"tran {STEP} {EDGE_NS:g}n 0 {STEP}", f"write {name}.raw", "rusage all"]
     lines = circuit_lines(header, cells, values, vdd) + list(nodesets) + netlist.save_lines(FIXED_NODES, hbts)
     (folder / "chain.sp").write_text("\n".join(lines + [".control", *control, ".endc", ".end", ""]))
     return hbts
@@ -102,6 +118,12 @@ def starting_values(folder, header, cells, values, vdd):
              if "#" not in name and "(" not in name and name != "0"}
     pairs = [f"v({name})={value:.6g}" for name, value in nodes.items()]
     return [".nodeset " + " ".join(pairs[start:start + 6]) for start in range(0, len(pairs), 6)]
+
+
+def dc_offset(time, positive, negative, start, stop):
+    """Mean of the differential IF output over the fit window, which holds whole IF periods."""
+    difference = np.asarray(positive, dtype=float) - np.asarray(negative, dtype=float)
+    return float(measure.tone(time, difference, IF_HZ, start, stop)[1].real)
 
 
 def vce(vectors, hbts):
@@ -153,6 +175,7 @@ def report(folder, hbts, values, vdd):
         window = (time >= start) & (time <= stop)
         current = np.trapezoid(-run[SUPPLY][window], time[window]) / (time[window][-1] - time[window][0])
         print(f"pdc_mw = {1e3 * vdd * current:.2f}")
+        print(f"if_dc_offset_mv = {1e3 * dc_offset(time, run['ifp'], run['ifn'], start, stop):.3f}")
         path, peak = worst(vce(run, hbts))
         print(f"largest VCE in long range: {path}")
         print(f"vce_max_v = {peak:.4f}")
@@ -167,6 +190,12 @@ def report(folder, hbts, values, vdd):
     path, peak = worst(vce(run, hbts))
     print(f"largest VCE in short range at {values['short_dbm']:g} dBm: {path}")
     print(f"vce_max_v = {peak:.4f}")
+
+    # BAND EDGES
+    for name, frequency in edge_runs(values):
+        path, peak = worst(vce(raw.read_raw(folder / f"{name}.raw"), hbts))
+        print(f"largest VCE in short range at {values['short_dbm']:g} dBm, LO {frequency:g} GHz: {path}")
+        print(f"vce_max_v = {peak:.4f}")
 
 
 def main():
