@@ -28,7 +28,8 @@ TEMPERATURES = [-40, 125]
 # One signoff sim each, shortest first, so that a broken set-up shows before the chain's long
 # runs. Each names its bench, the parameters it adds to supply and temperature, and how many
 # values of each figure a run must print (the default chain prints vce_max_v for its long-range
-# and its short-range run).
+# run, its short-range run at 77 GHz and its two band-edge runs, in that order; the short-range
+# sweep has no band-edge runs).
 REFERENCE_DBM = -40
 COMPRESSION_DBM = -28
 SWEEPS = {
@@ -39,8 +40,10 @@ SWEEPS = {
     "noise": ("noise", {}, {"nf_dsb_db": 1, "nf_back_dsb_db": 1, "nf_lna_db": 1, "gav_lna_db": 1}),
     "short": ("chain", {"long": [0], "short_ns": [15], "short_dbm": [REFERENCE_DBM, COMPRESSION_DBM]},
               {"cg_short_db": 1, "vce_max_v": 1}),
-    "chain": ("chain", {}, {"cg_long_db": 1, "pdc_mw": 1, "vce_max_v": 2}),
+    "chain": ("chain", {}, {"cg_long_db": 1, "pdc_mw": 1, "if_dc_offset_mv": 1, "vce_max_v": 4}),
 }
+CHAIN_VCE_RUNS = ("long", "short", "edge76", "edge81")
+EDGE_GHZ = {"edge76": 76, "edge81": 81}
 
 # rows of the long-range run, which the short-range sweep turns off
 LONG_ROWS = ("chain_typical", "cg_long", "power")
@@ -65,11 +68,14 @@ ITEMS = [
     Item("nf_lna_db", "nf_lna_db", "dB", ".2f"),
     Item("gav_lna_db", "gav_lna_db", "dB", ".2f"),
     Item("pdc_mw", "pdc_mw", "mW", ".1f", "power", target=(None, 170)),
+    Item("if_dc_offset_mv", "if_dc_offset_mv", "mV", ".2f"),
     Item("cg_short_reference", f"cg_short_db at {REFERENCE_DBM} dBm", "dB", ".2f"),
     Item("cg_short_compression", f"cg_short_db at {COMPRESSION_DBM} dBm", "dB", ".2f"),
     Item("compression_db", f"compression at {COMPRESSION_DBM} dBm", "dB", ".2f", "p1db_short",
          limit=(None, 1.0), target=(None, 1.0)),
     Item("vce_max_v", "vce_max_v, largest", "V", ".3f", "vce_max", target=(None, 1.45)),
+    *[Item(f"vce_{run}_v", f"vce_max_v, LO {frequency} GHz at {COMPRESSION_DBM} dBm", "V", ".3f", "vce_max",
+           target=(None, 1.45)) for run, frequency in EDGE_GHZ.items()],
     Item("s11_max_db", "s11_max_db", "dB", ".2f", "s11", target=(None, -9)),
     Item("gain_rel_min_db", "gain_rel_min_db", "dB", ".2f", "band_flatness"),
     Item("range_step_db", "range_step_db", "dB", ".2f", "range_step", target=(14, 18)),
@@ -81,7 +87,7 @@ ITEMS = [
 
 # figures read straight from one run of a sweep
 DIRECT = {
-    "cg_long_db": "chain", "pdc_mw": "chain",
+    "cg_long_db": "chain", "pdc_mw": "chain", "if_dc_offset_mv": "chain",
     "nf_dsb_db": "noise", "nf_back_dsb_db": "noise", "nf_lna_db": "noise", "gav_lna_db": "noise",
     "s11_max_db": "sparam", "gain_rel_min_db": "sparam", "range_step_db": "step",
     "pm_long_deg": "stability", "pm_short_deg": "stability", "pm_cm_deg": "stability",
@@ -90,8 +96,9 @@ DIRECT = {
 
 TABLES = {
     "Long range, noise and power": ["cg_long_db", "nf_dsb_db", "nf_back_dsb_db", "nf_lna_db", "gav_lna_db",
-                                    "pdc_mw"],
-    "Short range and headroom": ["cg_short_reference", "cg_short_compression", "compression_db", "vce_max_v"],
+                                    "pdc_mw", "if_dc_offset_mv"],
+    "Short range and headroom": ["cg_short_reference", "cg_short_compression", "compression_db",
+                                 *[f"vce_{run}_v" for run in EDGE_GHZ], "vce_max_v"],
     "RF input and IF amplifier": ["s11_max_db", "gain_rel_min_db", "range_step_db", "pm_long_deg",
                                   "pm_short_deg", "pm_cm_deg", "cm_error_mv"],
 }
@@ -178,6 +185,22 @@ def bounds_text(bounds, unit):
     return f"{low:g} to {high:g} {unit}"
 
 
+def step_method(config="signoff/bermix.toml"):
+    """How the step bench of the configuration takes range_step_db, for the note.
+
+    The deck holds the quad switched in both ranges. The command bench runs the whole chain with
+    the LO running, so its step is labelled as such.
+    """
+    with open(runs.ROOT / config, "rb") as handle:
+        benches = {bench["name"]: bench for bench in tomllib.load(handle).get("bench", [])}
+    bench = benches.get("step")
+    if bench is None:
+        raise ValueError(f"{config} has no step bench")
+    if "command" in bench:
+        return f"taken with the LO running (`{bench['command']}`)"
+    return f"taken with the quad held switched in both ranges ({bench['deck']})"
+
+
 # VALUES AT ONE COMBINATION
 def lookup(outcomes, sweep, combination, name, values=None):
     """('ran', the figure's values) or (status, reason) for one figure of one run."""
@@ -209,8 +232,12 @@ def figures_at(outcomes, combination):
     found["compression_db"] = combine(list(gains.values()),
                                       lambda values: values[0] - values[1])
 
-    # largest VCE of every chain run
-    parts = [lookup(outcomes, "chain", combination, "vce_max_v")]
+    # band edges, then the largest VCE of every chain run
+    chain_vce = lookup(outcomes, "chain", combination, "vce_max_v")
+    for run in EDGE_GHZ:
+        found[f"vce_{run}_v"] = (("ran", chain_vce[1][CHAIN_VCE_RUNS.index(run)]) if chain_vce[0] == "ran"
+                                 else chain_vce)
+    parts = [chain_vce]
     parts += [lookup(outcomes, "short", combination, "vce_max_v", short_point(level))
               for level in (REFERENCE_DBM, COMPRESSION_DBM)]
     found["vce_max_v"] = combine(parts, lambda values: max(max(value) for value in values))
@@ -369,14 +396,17 @@ def note(plan, sweeps, outcomes, records, commit, rows, complete):
         "",
         "## Figures",
         "",
-        "The long-range gain, power and one VCE come from the chain's default run (15 ns long range "
-        "at -40 dBm, then 5 ns short range at -28 dBm). The short-range gains come from two more chain "
+        "The long-range gain, power, IF DC offset and three VCEs come from the chain's default run "
+        "(15 ns long range at -40 dBm, then 5 ns short range at -28 dBm, then 2.5 ns each in short range "
+        "at -28 dBm with the LO at 76 and 81 GHz and the RF 100 MHz above it). The DC offset is the mean "
+        "of ifp - ifn over the long-range fit window, and no row judges it. The short-range gains come from two more chain "
         f"runs of 15 ns in short range only, at {REFERENCE_DBM} and {COMPRESSION_DBM} dBm, and the "
         f"compression is the gain at {REFERENCE_DBM} dBm less the gain at {COMPRESSION_DBM} dBm. The "
         f"P1dB row asks for {COMPRESSION_DBM} dBm or more, so the compression at that level must be 1 dB "
         "or less. The largest VCE is the highest vce_max_v of all chain runs at the combination. "
         "Supply power is reported everywhere and judged at the tt process only, as the specification "
-        "sets it. The noise figures are the noise bench's Friis estimate. The targets are the design "
+        f"sets it. The range step is {step_method()}. The noise figures are the noise bench's Friis "
+        "estimate. The targets are the design "
         "targets of the BERMIX architecture (Budgets, Status of the second cut) and of the design review "
         "(findings on the second cut).",
         "",

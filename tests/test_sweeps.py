@@ -110,18 +110,20 @@ def crossed_run(sweep, text):
     return runs.outcome(run_of(text), crossed.SWEEPS[sweep][2])
 
 
-def chain_text(gain, power, vce_long, vce_short):
-    return f"cg_long_db = {gain}\npdc_mw = {power}\nvce_max_v = {vce_long}\nvce_max_v = {vce_short}\n"
+def chain_text(gain, power, vce_long, vce_short, vce_76=1.30, vce_81=1.31, offset=-4.2):
+    return (f"cg_long_db = {gain}\npdc_mw = {power}\nif_dc_offset_mv = {offset}\nvce_max_v = {vce_long}\n"
+            f"vce_max_v = {vce_short}\nvce_max_v = {vce_76}\nvce_max_v = {vce_81}\n")
 
 
 def short_text(gain, vce):
     return f"cg_short_db = {gain}\nvce_max_v = {vce}\n"
 
 
-def full_outcomes(combination, gain=40.0, vce=(1.30, 1.35, 1.32, 1.38), shorts=(30.0, 29.4), power=165.0,
-                  s11=-12.0, step=15.7, margins=(65.0, 62.0, 66.0), noise=(7.5, 14.0, 5.0, 15.0)):
+def full_outcomes(combination, gain=40.0, vce=(1.30, 1.35, 1.33, 1.34, 1.32, 1.38), shorts=(30.0, 29.4),
+                  power=165.0, s11=-12.0, step=15.7, margins=(65.0, 62.0, 66.0), noise=(7.5, 14.0, 5.0, 15.0),
+                  offset=-4.2):
     outcomes = {
-        crossed.key("chain", combination): crossed_run("chain", chain_text(gain, power, vce[0], vce[1])),
+        crossed.key("chain", combination): crossed_run("chain", chain_text(gain, power, *vce[:4], offset)),
         crossed.key("sparam", combination): crossed_run("sparam", f"s11_max_db = {s11}\ngain_rel_min_db = -1.2\n"),
         crossed.key("step", combination): crossed_run("step", f"range_step_db = {step}\n"),
         crossed.key("stability", combination): crossed_run(
@@ -130,7 +132,7 @@ def full_outcomes(combination, gain=40.0, vce=(1.30, 1.35, 1.32, 1.38), shorts=(
         crossed.key("noise", combination): crossed_run(
             "noise", "nf_dsb_db = {}\nnf_back_dsb_db = {}\nnf_lna_db = {}\ngav_lna_db = {}\n".format(*noise)),
     }
-    for level, gain_short, vce_short in zip((-40, -28), shorts, vce[2:]):
+    for level, gain_short, vce_short in zip((-40, -28), shorts, vce[4:]):
         outcomes[crossed.key("short", combination, crossed.short_point(level))] = crossed_run(
             "short", short_text(gain_short, vce_short))
     return outcomes
@@ -166,17 +168,23 @@ def test_crossed_rows_are_the_signoff_rows():
 
 
 def test_crossed_outcome_of_a_chain_run():
-    run = crossed_run("chain", (CASES / "chain_post.log").read_text())
+    # the chain with its band-edge runs at tt, extraction
+    run = crossed_run("chain", (CASES / "chain_edges.log").read_text())
     assert run["status"] == "ran"
-    assert run["found"] == {"cg_long_db": [44.695], "pdc_mw": [114.59], "vce_max_v": [1.2731, 1.3653]}
+    assert run["found"] == {"cg_long_db": [39.983], "pdc_mw": [166.62], "if_dc_offset_mv": [-32.224],
+                            "vce_max_v": [1.3165, 1.3174, 1.3206, 1.31]}
+    assert crossed_run("chain", (CASES / "chain_post.log").read_text())["reason"] == (
+        "no if_dc_offset_mv; 2 values of vce_max_v, expected 4")
 
 
 def test_crossed_failed_and_garbled_runs():
     run = crossed_run("chain", (CASES / "chain_op_failed.log").read_text())
     assert run["status"] == "failed"
     assert run["reason"].startswith("The temperature limiting function received NaN.")
-    assert crossed_run("chain", "cg_long_db = 40\npdc_mw = 150\nvce_max_v = 1.3\n")["reason"] == (
-        "1 values of vce_max_v, expected 2")
+    assert crossed_run("chain", "cg_long_db = 40\npdc_mw = 150\nif_dc_offset_mv = 1\nvce_max_v = 1.3\n")[
+        "reason"] == "1 values of vce_max_v, expected 4"
+    assert crossed_run("chain", chain_text(40, 150, 1.3, 1.4).replace("if_dc", "dc"))["reason"] == (
+        "no if_dc_offset_mv")
     assert crossed_run("chain", chain_text("nan", 150, 1.3, 1.4))["reason"] == "cg_long_db is not finite"
     assert crossed_run("chain", chain_text("4O.2", 150, 1.3, 1.4))["reason"] == "no cg_long_db"
     assert crossed_run("step", "range_step_db = 15.7\nrange_step_db = 15.6\n")["status"] == "failed"
@@ -201,7 +209,9 @@ def test_crossed_known_figures():
     assert figures["nf_back_dsb_db"] == ("ran", 14.0)
 
 
-@pytest.mark.parametrize("vce", [(1.52, 1.31, 1.40, 1.44), (1.31, 1.40, 1.44, 1.52), (1.40, 1.31, 1.52, 1.44)])
+@pytest.mark.parametrize("vce", [(1.52, 1.31, 1.30, 1.33, 1.40, 1.44), (1.31, 1.40, 1.30, 1.33, 1.44, 1.52),
+                                 (1.40, 1.31, 1.30, 1.33, 1.52, 1.44), (1.40, 1.31, 1.30, 1.52, 1.33, 1.44),
+                                 (1.40, 1.31, 1.52, 1.30, 1.33, 1.44)])
 def test_crossed_largest_vce_of_every_chain_run(vce):
     combination = ("ff_passive_wcs", 3.63, -40)
     figures = crossed.figures_at(full_outcomes(combination, vce=vce), combination)
@@ -243,7 +253,7 @@ def test_crossed_summary_known_answer(order):
     settings = [dict(gain=40.0, s11=-12.0, step=15.7, margins=(66.0, 60.0, 65.0), power=172.0),
                 dict(gain=30.5, s11=-8.5, step=14.2, margins=(67.0, 57.9, 64.0), power=150.0),
                 dict(gain=47.0, s11=-7.9, step=17.9, margins=(68.0, 61.0, 63.0), power=199.5,
-                     shorts=(34.1, 31.0), vce=(1.40, 1.45, 1.50, 1.555))]
+                     shorts=(34.1, 31.0), vce=(1.40, 1.45, 1.42, 1.47, 1.50, 1.555))]
     if order:
         plan, settings = plan[::-1], settings[::-1]
     outcomes = {}
@@ -282,7 +292,7 @@ def test_crossed_failed_figure_is_never_met():
     assert all(line.count("|") == table[0].count("|") for line in table)
     failures = crossed.failures(outcomes, plan, ["stability", "chain"])
     assert failures[0].startswith("stability at ff_cold, 3.63 V, 125 C: The temperature limiting function")
-    assert failures[1] == "chain at ff_cold, 3.63 V, 125 C: no pdc_mw; no vce_max_v"
+    assert failures[1] == "chain at ff_cold, 3.63 V, 125 C: no pdc_mw; no if_dc_offset_mv; no vce_max_v"
 
     outcomes = {name: value for name, value in outcomes.items() if name[1] != plan[0]}
     lines, _ = summary_of(plan[1:], outcomes)
@@ -338,7 +348,7 @@ def test_crossed_power_is_judged_at_tt_alone():
     lines, figures = summary_of(plan, full_outcomes(plan[0], power=199.5))
     assert lines["pdc_mw (mW) (0 judged)"][3:5] == ["not judged", "the row judges none of these combinations"]
     table = crossed.results_table(crossed.TABLES["Long range, noise and power"], plan, figures, crossed.specs())
-    assert table[2].endswith("| 199.5 |")
+    assert table[2].endswith("| 199.5 | -4.20 |")
 
 
 def test_crossed_power_is_judged_at_the_typical_corner_only():
@@ -355,3 +365,50 @@ def test_crossed_refuses_a_plan_over_its_bound():
         crossed.main(["--max-runs", "159"])
     with pytest.raises(SystemExit, match="unknown bench or corner ss_cold"):
         crossed.main(["--corners", "ss_cold"])
+
+
+def test_crossed_band_edge_vce_follows_its_run():
+    combination = ("ff_passive_wcs", 3.63, -40)
+    figures = crossed.figures_at(full_outcomes(combination, vce=(1.30, 1.35, 1.41, 1.50, 1.32, 1.38)), combination)
+    assert figures["vce_edge76_v"] == ("ran", 1.41)
+    assert figures["vce_edge81_v"] == ("ran", 1.50)
+    assert figures["vce_max_v"] == ("ran", 1.50)
+    figures = crossed.figures_at(full_outcomes(combination, vce=(1.30, 1.35, 1.50, 1.41, 1.32, 1.38)), combination)
+    assert figures["vce_edge76_v"] == ("ran", 1.50)
+    assert figures["vce_edge81_v"] == ("ran", 1.41)
+    rows = crossed.specs()
+    table = crossed.results_table(crossed.TABLES["Short range and headroom"], [combination], {combination: figures},
+                                  rows)
+    assert "vce_max_v, LO 81 GHz at -28 dBm (V); row 1.5 V max" in table[0]
+    assert table[2].split(" | ")[6:8] == ["1.500 misses target", "1.410"]
+
+
+def test_crossed_band_edges_fail_with_their_chain_run():
+    combination = ("ff_cold", 3.63, -40)
+    outcomes = full_outcomes(combination)
+    outcomes[crossed.key("chain", combination)] = crossed_run("chain", chain_text(40, 150, 1.3, 1.4) + "vce_max_v = 1.2\n")
+    figures = crossed.figures_at(outcomes, combination)
+    assert figures["vce_edge81_v"] == ("failed", "5 values of vce_max_v, expected 4")
+    assert figures["vce_max_v"][0] == "failed"
+
+
+def test_crossed_dc_offset_is_tabulated():
+    combination = ("tt", 2.97, 125)
+    figures = crossed.figures_at(full_outcomes(combination, offset=-12.5), combination)
+    assert figures["if_dc_offset_mv"] == ("ran", -12.5)
+    table = crossed.results_table(crossed.TABLES["Long range, noise and power"], [combination],
+                                  {combination: figures}, crossed.specs())
+    assert table[2].endswith("| -12.50 |")
+
+
+def test_step_method_follows_the_bench(tmp_path):
+    deck = tmp_path / "deck.toml"
+    deck.write_text('[[bench]]\nname = "step"\ndeck = "benches/step.sp"\n')
+    assert crossed.step_method(deck) == "taken with the quad held switched in both ranges (benches/step.sp)"
+    command = tmp_path / "command.toml"
+    command.write_text('[[bench]]\nname = "step"\ncommand = "python3 -m bermix.step"\n')
+    assert crossed.step_method(command) == "taken with the LO running (`python3 -m bermix.step`)"
+    none = tmp_path / "none.toml"
+    none.write_text('[[bench]]\nname = "chain"\ndeck = "benches/chain.sp"\n')
+    with pytest.raises(ValueError):
+        crossed.step_method(none)
