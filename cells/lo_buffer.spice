@@ -39,12 +39,13 @@ Xcouplen emittern lobn cap_cmim w=18u l=18u
 * SINKS
 * The kit's subcircuit computes as, ad, ps and pd from w and ng, so they are left at zero here and in the mixer.
 Xdiode ib ib vss vss sg13_hv_nmos w=10u l=1u ng=2
-* 8.8 mA. Few wide fingers keep the extraction small; they carry about 5% less current a micron than
-* the diode's 5 um fingers, hence the extra width.
-Xtail tail ib vss vss sg13_hv_nmos w=928u l=1u ng=16
+* 8.8 mA. Every drawn finger is one extracted device that each time point evaluates, so the sinks
+* have few wide fingers. A wide finger carries less current a micron than the diode's 5 um fingers,
+* so each sink's width is trimmed on the extraction to the current of the narrower fingers.
+Xtail tail ib vss vss sg13_hv_nmos w=945.44u l=1u ng=8
 * 6 mA each
-Xsinkp sinkp ib vss vss sg13_hv_nmos w=633u l=1u ng=12
-Xsinkn sinkn ib vss vss sg13_hv_nmos w=633u l=1u ng=12
+Xsinkp sinkp ib vss vss sg13_hv_nmos w=645.3u l=1u ng=6
+Xsinkn sinkn ib vss vss sg13_hv_nmos w=645.3u l=1u ng=6
 * 200 uA
 Xsinktap tap ib vss vss sg13_hv_nmos w=20u l=1u ng=4
 

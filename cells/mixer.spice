@@ -34,9 +34,10 @@ Xdegenerationsn emittersn tailshort vss rppd w=10u l=1.54u
 
 * TAILS AND MIRROR
 Xdiode ib ib vss vss sg13_hv_nmos w=20u l=1u ng=2
-* 6 mA each, long channel for output resistance, few wide fingers for a small extraction
-Xtail tail gatelong vss vss sg13_hv_nmos w=1248u l=1u ng=24
-Xtailshort tailshort gateshort vss vss sg13_hv_nmos w=1248u l=1u ng=24
+* 6 mA each, long channel for output resistance. Few wide fingers keep the extraction small, and the
+* widths of these and of the other sinks are trimmed on the extraction as in the LO buffer.
+Xtail tail gatelong vss vss sg13_hv_nmos w=1280.52u l=1u ng=12
+Xtailshort tailshort gateshort vss vss sg13_hv_nmos w=1280.52u l=1u ng=12
 * The off tail's gate is pulled to vss, so its pair carries no current.
 Xpasslong ib long_select gatelong vss sg13_hv_nmos w=2u l=1u ng=1
 Xofflong gatelong short_select vss vss sg13_hv_nmos w=2u l=1u ng=1
@@ -49,13 +50,13 @@ Xsinkquad quadlevel ib vss vss sg13_hv_nmos w=40u l=1u ng=4
 Xsinkquadshort quadlevel gateshort vss vss sg13_hv_nmos w=4u l=1u ng=1
 * 1 mA, so that the RF pair's base current (20 to 60 uA over the corners) moves the RF drop by
 * only a few percent. At 200 uA it moved it by 0.2 V and cut the RF pair VCE at ff_cold.
-Xsinkrf rflevel ib vss vss sg13_hv_nmos w=200u l=1u ng=4
+Xsinkrf rflevel ib vss vss sg13_hv_nmos w=205.36u l=1u ng=2
 * 50 uA
 Xfeed feedgate ib vss vss sg13_hv_nmos w=10u l=1u ng=1
 Xpdiode feedgate feedgate vdd vdd sg13_hv_pmos w=10u l=1u ng=2
 * 80 uA and 200 uA, each above the base current it must carry at 125 C, where beta is lowest
-Xpquad quadbias feedgate vdd vdd sg13_hv_pmos w=16u l=1u ng=4
-Xprf rfcm feedgate vdd vdd sg13_hv_pmos w=40u l=1u ng=4
+Xpquad quadbias feedgate vdd vdd sg13_hv_pmos w=16.41u l=1u ng=1
+Xprf rfcm feedgate vdd vdd sg13_hv_pmos w=40.42u l=1u ng=1
 
 * BASE BIAS
 * Each diode pair cancels its VBE, so a base bias sits one resistor drop below vdd at low impedance.
