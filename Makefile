@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(ENVIRONMENT)/bin:$(PATH)
 RUN_PYTHON = $$([ -x $(ENVIRONMENT)/bin/python ] && echo $(ENVIRONMENT)/bin/python || echo $(PYTHON))
 MISSING = -c 'import importlib.util, sys; print(" ".join(name for name in sys.argv[1:] if importlib.util.find_spec(name) is None))' $$(cat requirements.txt)
 
-.PHONY: setup chain check tables signoff sim gds picture compression crossed sensitivity clean
+.PHONY: setup chain check tables signoff sim gds picture compression step-direct crossed sensitivity clean
 
 # requirements.txt names each package as it is imported
 setup:
@@ -54,6 +54,12 @@ picture: gds
 # chain in short range at three levels and every locked corner, into doc/notes/compression.md
 compression: setup gds
 	@python=$(RUN_PYTHON); echo "$$python -m bermix.compression --jobs $(JOBS)"; $$python -m bermix.compression --jobs $(JOBS)
+
+# range step from direct 50 MHz runs with the LO against the step bench, at tt, ss_hot and ff_cold,
+# into doc/notes/step_direct.md; STEP="--schematic" simulates the drawn core as its schematic
+step-direct: setup gds
+	@python=$(RUN_PYTHON); echo "$$python -m bermix.step_direct --jobs $(JOBS) $(STEP)"; \
+	$$python -m bermix.step_direct --jobs $(JOBS) $(STEP)
 
 # every bench that a row judges, at the 20 crossed combinations (160 runs), into doc/notes/crossed.md;
 # a part of the plan for a trial: make crossed CROSSED="--corners tt --output build/crossed.md"
