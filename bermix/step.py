@@ -92,7 +92,7 @@ def chain_deck(folder, header, cells, values, vdd):
                "alterparam range_level=0", "reset", tran, "write short.raw", "rusage all"]
     lines = chain.circuit_lines(header, cells, run, vdd) + nodesets + [".save " + " ".join(SAVED)]
     (folder / "step_chain.sp").write_text("\n".join(lines + [".control", *control, ".endc", ".end", ""]))
-    return lo_hz + if_hz, if_hz
+    return lo_hz + if_hz
 
 
 def gain_db(path, if_hz, rf_hz, values):
@@ -120,7 +120,7 @@ def main():
     if_hz = values["if_mhz"] * 1e6
     try:
         noise.run_deck(held_deck(header, cells, if_hz), folder, "held")
-        rf_hz, _ = chain_deck(folder, header, cells, values, vdd)
+        rf_hz = chain_deck(folder, header, cells, values, vdd)
         noise.run_deck((folder / "step_chain.sp").read_text(), folder, "step_chain")
     except RuntimeError as failure:
         raise SystemExit(f"step: {failure}")

@@ -13,20 +13,28 @@ WANTED = {"cg_long_if_db": 1, "cg_short_if_db": 1, "step_lo_on_db": 1, "carry_db
 OUTPUT = runs.ROOT / "doc" / "notes" / "step_direct.md"
 
 
-def simulate(corners, at, jobs, schematic):
-    command = ["signoff", "sim", CONFIG, "step", "--corner", ",".join(corners)]
+def command_line(config, corners, at, jobs, schematic):
+    command = ["signoff", "sim", config, "step", "--corner", ",".join(corners)]
     for name, value in at.items():
         command += ["--at", f"{name}={value:g}"]
-    command += ["-j", str(jobs)] + (["--schematic"] if schematic else [])
-    result = subprocess.run(command, cwd=runs.ROOT, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    match = runs.FOLDER.search(output)
-    folder = runs.ROOT / (match.group(1) if match else "build/signoff/bermix.sim.step/spec") / "step"
+    return command + ["-j", str(jobs)] + (["--schematic"] if schematic else [])
+
+
+def read(folder, corners, at):
     found = {}
     for corner in corners:
         name = runs.folder_name(corner, at) if at else corner
         found[corner] = runs.outcome(runs.read_run(folder / name), WANTED)
-    return " ".join(command), output, found
+    return found
+
+
+def simulate(config, corners, at, jobs, schematic):
+    command = command_line(config, corners, at, jobs, schematic)
+    result = subprocess.run(command, cwd=runs.ROOT, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    match = runs.FOLDER.search(output)
+    folder = runs.ROOT / (match.group(1) if match else f"build/signoff/{pathlib.Path(config).stem}.sim.step/spec")
+    return " ".join(command), output, read(folder / "step", corners, at)
 
 
 def compare(direct, split):
@@ -83,20 +91,33 @@ def main(argv=None):
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--schematic", action="store_true", help="simulate the drawn core as its schematic")
     parser.add_argument("--output", default=str(OUTPUT))
+    parser.add_argument("--split-config", default=CONFIG, help="configuration for the split runs")
+    parser.add_argument("--read", action="store_true",
+                        help="read both sets of runs from their run folders instead of simulating")
     arguments = parser.parse_args(argv)
     corners = arguments.corners.split(",")
+    schematic = arguments.schematic
 
-    direct_command, direct_output, direct = simulate(corners, DIRECT, arguments.jobs, arguments.schematic)
-    print(direct_output)
-    split_command, split_output, split = simulate(corners, {}, arguments.jobs, arguments.schematic)
-    print(split_output)
+    if arguments.read:
+        direct_command = " ".join(command_line(CONFIG, corners, DIRECT, arguments.jobs, schematic))
+        split_command = " ".join(command_line(arguments.split_config, corners, {}, arguments.jobs, schematic))
+        direct = read(runs.ROOT / "build/signoff/bermix.sim.step/spec/step", corners, DIRECT)
+        stem = pathlib.Path(arguments.split_config).stem
+        split = read(runs.ROOT / f"build/signoff/{stem}.sim.step/spec/step", corners, {})
+        netlists = ("Both were read from their run folders, and the core was its schematic (--schematic)."
+                    if schematic else "Both were read from their run folders, with the core extracted.")
+    else:
+        direct_command, direct_output, direct = simulate(CONFIG, corners, DIRECT, arguments.jobs, schematic)
+        print(direct_output)
+        split_command, _, split = simulate(arguments.split_config, corners, {}, arguments.jobs, schematic)
+        netlists = runs.netlists(direct_output)
 
     rows = compare(direct, split)
     failed = [row for row in rows if "failed" in row or not row["within"]]
     verdict = ("The split matches every direct run within 0.1 dB." if not failed else
                "The split does not stand: " + ", ".join(row["corner"] for row in failed)
                + " failed or differ by more than 0.1 dB.")
-    text = note(table(rows), [direct_command, split_command], runs.commit(), runs.netlists(direct_output), verdict)
+    text = note(table(rows), [direct_command, split_command], runs.commit(), netlists, verdict)
     pathlib.Path(arguments.output).write_text(text)
     print(text)
     return 1 if failed else 0

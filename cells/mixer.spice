@@ -27,10 +27,16 @@ Xrfp quadp rfp emitterp vss npn13G2 Nx=4
 Xrfn quadn rfn emittern vss npn13G2 Nx=4
 Xdegenerationp emitterp tail vss rppd w=14u l=0.5u  ; 14 ohm
 Xdegenerationn emittern tail vss rppd w=14u l=0.5u
-Xrfsp quadp rfp emittersp vss npn13G2 Nx=1  ; off in long range, a quarter of the long pair's junctions
-Xrfsn quadn rfn emittersn vss npn13G2 Nx=1
-Xdegenerationsp emittersp tailshort vss rppd w=10u l=1.54u  ; 47 ohm
-Xdegenerationsn emittersn tailshort vss rppd w=10u l=1.54u
+* At 77 GHz the pairs' current gain is only fT/f (3 to 6 over the corners), and it acts on the
+* long pair through its small emitter impedance, so the step follows fT. The base resistors give
+* the short pair a larger share of base impedance, so it follows fT more closely too. They cost
+* about 0.3 dB of long-range gain, through the off pair's junctions.
+Xrfsp quadp basesp emittersp vss npn13G2 Nx=1  ; off in long range, a quarter of the long pair's junctions
+Xrfsn quadn basesn emittersn vss npn13G2 Nx=1
+Xbasesp rfp basesp vss rppd w=2.3u l=0.5u  ; 85 ohm
+Xbasesn rfn basesn vss rppd w=2.3u l=0.5u
+Xdegenerationsp emittersp tailshort vss rppd w=10u l=1.12u  ; 36 ohm
+Xdegenerationsn emittersn tailshort vss rppd w=10u l=1.12u
 
 * TAILS AND MIRROR
 Xdiode ib ib vss vss sg13_hv_nmos w=20u l=1u ng=2

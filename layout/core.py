@@ -40,7 +40,7 @@ RADIO_SPACE = 2.0  # widened supplies keep this far from the LO and RF nets
 TWINS = {
     "xlo.basen": "xlo.basep", "lon": "lop", "xlo.emittern": "xlo.emitterp", "lobn": "lobp",
     "xlo.collectorn": "xlo.collectorp", "rfn": "rfp", "xmixer.emittern": "xmixer.emitterp", "ifn": "ifp",
-    "xlo.sinkn": "xlo.sinkp", "xmixer.emittersn": "xmixer.emittersp",
+    "xlo.sinkn": "xlo.sinkp", "xmixer.emittersn": "xmixer.emittersp", "xmixer.basesn": "xmixer.basesp",
 }
 
 # FLOORPLAN
@@ -53,7 +53,7 @@ ROWS = [
     ["xlo.xcouplep", "xlo.xcouplen"],
     ["xmixer.xfilterp", "xmixer.xloadp", "xmixer.xbiasp", "xmixer.xquad1", "xmixer.xquad2", "xmixer.xbiasn", "xmixer.xloadn", "xmixer.xfiltern"],
     ["xmixer.xquad4", "xmixer.xquad3"],
-    ["xmixer.xrfsp", "xmixer.xrfp", "xmixer.xrfn", "xmixer.xrfsn"],
+    ["xmixer.xbasesp", "xmixer.xrfsp", "xmixer.xrfp", "xmixer.xrfn", "xmixer.xrfsn", "xmixer.xbasesn"],
     ["xmixer.xdegenerationsp", "xmixer.xdegenerationp", "xmixer.xdegenerationn", "xmixer.xdegenerationsn"],
     ["xmixer.xdecouplequad", "xmixer.xtail", "xmixer.xdecouplerf"],
     ["xmixer.xtailshort"],
