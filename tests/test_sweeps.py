@@ -147,7 +147,7 @@ def test_crossed_plan_size():
 
 
 def test_crossed_figures_are_printed_by_their_benches():
-    sources = {"chain": "bermix/chain.py", "noise": "bermix/noise_bench.py"}
+    sources = {"chain": "bermix/chain.py", "noise": "bermix/noise_bench.py", "step": "bermix/step.py"}
     for bench, _, wanted in crossed.SWEEPS.values():
         text = (runs.ROOT / sources.get(bench, f"benches/{bench}.sp")).read_text()
         for name in wanted:
