@@ -42,7 +42,7 @@ Xoutputblock output2 rfout cap_cmim w=36.5u l=36.5u
 * LOCAL RAIL
 * 22 ohm and one VBE. The VBE is larger cold, so the rail sits lower at ff_cold, where the output
 * swings, and higher at ss_hot. The divider below bleeds 2.0 mA from the rail and narrows its
-* spread over supply, which holds the stages' DC VCE between 0.89 V (ss_cold) and 1.35 V (ff_cold).
+* spread over supply, which holds the stages' DC VCE between 0.85 V (ss_cold) and 1.40 V (3.63 V, -40 C).
 Xdrop vdd raildrop vss rppd w=10u l=0.6u
 * Nx=10 for its 11 mA at ss_hot. The resistor sits above it because this order finds its operating
 * point at 3.63 V and 125 C, where the other one met the self-heating NaN.
@@ -50,11 +50,12 @@ Xraildiode raildrop raildrop rail vss npn13G2 Nx=10
 Xraildecouple rail vss cap_cmim w=36.5u l=36.5u
 
 * CASCODE BASES
-* The bases sit one VBE above 52% of the rail. The gain devices get the larger share, because the
-* cascodes also carry the output swing.
-* 528 and 572 ohm
-Xupper rail half vss rppd w=3u l=5.85u
-Xlower half vss vss rppd w=3u l=6.35u
+* The bases sit one VBE above 54% of the rail. The gain devices get the larger share, because the
+* second cascode also carries the output swing, which peaks at 81 GHz at 3.63 V and -40 C. The split
+* balances the two peaks there, and leaves the cascodes 0.85 V at 2.97 V and -40 C.
+* 506 and 594 ohm
+Xupper rail half vss rppd w=3u l=5.6u
+Xlower half vss vss rppd w=3u l=6.6u
 Xhalfdecouple half vss cap_cmim w=11.55u l=11.55u
 Xlevel cascodebias cascodebias half vss npn13G2 Nx=1
 * 12 kohm, 100 uA, so that the cascode base currents at 125 C do not starve it
