@@ -30,6 +30,9 @@ sparam bench at the four locked corners (extracted) reads S11 of -12.37, -13.78,
 -11.05 dB and an LNA and balun gain at 77 GHz of 25.27, 21.31, 24.00 and 27.32 dB (tt, ss_hot,
 ss_cold, ff_cold), against -12.37, -13.75, -12.04 and -11.05 dB and 25.2, 21.3, 24.0 and
 27.2 dB in the .ci/run of 94f9cc2.
+The noise bench (`signoff sim signoff/bermix.toml noise --corner tt,ss_hot -j 2`, extracted)
+gives an LNA noise figure of 3.76 and 5.90 dB and a DSB estimate of 4.63 and 7.82 dB at tt and
+ss_hot, against 3.77 and 5.91 dB and 4.64 and 7.85 dB in that run.
 
 The second cascode still misses the 1.45 V design target by 5 mV at 81 GHz at this crossing,
 while the specification's 1.5 V is met with 45 mV to spare. It stays in signoff/pending with
