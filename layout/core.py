@@ -39,7 +39,8 @@ ROWS = [
     ("quad", "MX", 9.0, [("xmixer.xquad1", "xmixer.xquad4"), ("xmixer.xquad3", "xmixer.xquad2"),
                          ("xmixer.xbiasp", "xmixer.xbiasn", "R0"), ("xmixer.xloadp", "xmixer.xloadn"),
                          ("xmixer.xfilterp", "xmixer.xfiltern")]),
-    ("rf", "R0", 4.0, [("xmixer.xrfp", "xmixer.xrfn"), ("xmixer.xrfsp", "xmixer.xrfsn")]),
+    ("rf", "R0", 4.0, [("xmixer.xrfp", "xmixer.xrfn"), ("xmixer.xrfsp", "xmixer.xrfsn"),
+                       ("xmixer.xbasesp", "xmixer.xbasesn", "R90")]),
     ("degeneration", "MX", 5.0, [("xmixer.xdegenerationp", "xmixer.xdegenerationn"),
                                  ("xmixer.xdegenerationsp", "xmixer.xdegenerationsn")]),
     ("tail", "R90", 5.0, ["xmixer.xtail", ("xmixer.xdecouplequad", "xmixer.xdecouplerf")]),
@@ -383,7 +384,7 @@ def draw_lo(d):
     d.bus("ib_lo", d.at("termination", -2.8), "xlo.xsinkp.g", "xlo.xsinkn.g", "xlo.xsinktap.g", "xlo.xdiode.g",
           "xlo.xdiode.d", "xlo.xtail.g")
     d.label("ib_lo", "metal3", d.pin("xlo.xdiode.g")[0], d.at("termination", -2.8))
-    d.bus("xlo.tail", d.at("lopair", 3.8), "xlo.xpairn.e", "xlo.xpairp.e", "xlo.xtail.d")
+    d.bus("xlo.tail", d.at("lopair", 3.8), "xlo.xpairn.e", "xlo.xpairp.e", "xlo.xtail.d", reach=(-d.pin("xlo.xtail.d")[0],))
     level, collector, base = d.pin("xlo.xloadp.b")[1], d.pin("xlo.xpairn.c")[0], d.pin("xlo.xfollowerp.b")[0]
     d.path("xlo.collectorp", "metal3", "xlo.xpairn.c", (collector, level), (base, level), "xlo.xfollowerp.b", twin="xlo.collectorn")
     d.path("xlo.collectorp", "metal3", "xlo.xloadp.b", (base, level), twin="xlo.collectorn")
@@ -438,7 +439,10 @@ def draw_mixer(d):
 
     # RF inputs on Metal5, labelled on the bases
     base = d.pin("xmixer.xrfp.b")
-    d.path("rfp", "metal5", "xmixer.xrfsp.b", "xmixer.xrfp.b", twin="rfn")
+    head = d.pin("xmixer.xbasesp.a")
+    d.path("rfp", "metal5", "xmixer.xrfp.b", (head[0], base[1]), "metal3", "xmixer.xbasesp.a", twin="rfn")
+    d.path("xmixer.basesp", "metal3", "xmixer.xrfsp.b", (d.pin("xmixer.xbasesp.b")[0], base[1]), "xmixer.xbasesp.b",
+           twin="xmixer.basesn")
     d.label("rfp", "metal5", base[0], base[1])
     d.label("rfn", "metal5", -base[0], base[1])
 
@@ -453,11 +457,12 @@ def draw_mixer(d):
     d.path("xmixer.tailshort", "metal3", "xmixer.xtailshort.d", (beside, drain[1]), "metal4", (beside, track), "metal3")
     d.bus("xmixer.tailshort", track, "xmixer.xdegenerationsp.b", "xmixer.xdegenerationsn.b", reach=(beside,))
 
-    # quad bias: a Metal5 bar under the quad, down the left side to its decoupling capacitor
-    bar, cap = d.pin("xmixer.xquad1.c")[1] - 4.0, d.pin("xmixer.xdecouplequad.top")
-    beside = cap[0] + 1.2
-    d.bus("xmixer.quadbias", bar, "xmixer.xbiasp.a", "xmixer.xbiasn.a", layer="metal5", width=1.0, reach=(beside,))
-    d.path("xmixer.quadbias", "metal5", (beside, bar), "metal4", (beside, cap[1]), "xmixer.xdecouplequad.top")
+    # quad bias: a Metal5 bar between the bias resistors, out to its decoupling capacitor on Metal3
+    bar, track, cap = d.pin("xmixer.xquad1.c")[1] - 4.0, d.at("quad", -5.6), d.pin("xmixer.xdecouplequad.top")
+    d.bus("xmixer.quadbias", bar, "xmixer.xbiasp.a", "xmixer.xbiasn.a", layer="metal5", width=1.0)
+    x = d.pin("xmixer.xbiasp.a")[0]
+    d.path("xmixer.quadbias", "metal5", (x, bar), "metal4", (x, track), "metal3", (cap[0], track), twin="xmixer.quadbias")
+    d.path("xmixer.quadbias", "metal3", (cap[0], track), "metal4", "xmixer.xdecouplequad.top")
 
 
 def draw_bias(d):
