@@ -30,8 +30,9 @@ From the top:
 - The quad in one row, in the order quad3, quad1 | quad4, quad2, turned so that the bases face the
   coupling capacitors. lobp joins quad3 and quad1 on the left and lobn quad4 and quad2 on the right.
   The quad-base bias resistors, the mixer loads and the IF filter capacitors sit outwards.
-- The RF pairs (long-range pair inside, short-range pair outside) and their degeneration.
-- The two 1248 um tails, turned, with the base-bias decoupling capacitors and drop resistors.
+- The RF pairs (long-range pair inside, short-range pair outside), the short-range pair's base
+  resistors, turned, outside them, and the degeneration.
+- The two tails, turned, with the base-bias decoupling capacitors and drop resistors.
 - The base-bias replicas, mirrors and feeds, the range switches and the RF bias sink.
 
 ## Wires
@@ -46,9 +47,11 @@ From the top:
 
 A net drawn once on the left and mirrored onto its twin is matched by construction: the pair
 bases, pair collectors, follower emitters, follower sinks, quad bases (lobp and lobn), RF
-inputs, RF pair emitters and the two quad-emitter drops to the RF pairs. Their runs were chosen
+inputs, the short-range pair's bases (basesp and basesn), RF pair emitters and the two
+quad-emitter drops to the RF pairs. Their runs were chosen
 so that what lies beside or under them is mirrored too, or is a rail that spans the cell. The
-exceptions are the turned tail sinks, which are not symmetric inside, and the LO tail's bar.
+exception is the turned tail sinks, which are not symmetric inside. The LO tail's bar runs out
+to the mirror image of the tail's drain, so it is symmetric too.
 
 The quad cannot be mirrored as a whole, because lobp joins quads 1 and 3, quadp quads 1 and 2 and
 ifp quads 1 and 4. With lobp and lobn each on its own side, the quad emitters and the quad
@@ -141,8 +144,76 @@ long-range tail in 16 fingers instead of 24 it passed DRC but failed LVS, with t
 shorted to vss. The turned tail grows to 82.6 um, which moves the quad-bias decoupling
 capacitor outwards, and the Metal5 quad-bias bar under the quad, which runs out to that
 capacitor's riser, then reaches the bottom plate of the IF filter capacitor. The bar and its
-riser should stay inside the quad's loads and reach the capacitor on Metal3. This was not done,
-because it changes the drawing that every figure above was taken on.
+riser should stay inside the quad's loads and reach the capacitor on Metal3. This is done in the
+drawing on the merged cells below.
+
+## Merged cells
+
+The cells now have fewer and wider MOS fingers (LO tail 8, follower sinks 6, mixer tails 12, RF
+bias sink 2), 85 ohm base resistors (xbasesp, xbasesn) between rfp and rfn and the short-range
+pair's bases, and 36 ohm short-range degeneration. Commit e649d35 draws them with three changes:
+
+- The base resistors are turned and placed as a mirrored pair outside the short-range pair in
+  the RF row. rfp runs straight along the bases on Metal5, over the short pair's base pad, to
+  above the resistor's outer head, and drops onto it with a 1.4 um Metal3 piece. An L-shaped
+  Metal3 piece joins the short pair's base to the inner head. rfn and basesn are the mirror
+  images.
+- The quad-bias bar on Metal5 ends at the two quad-base bias resistors, inside the loads. A Metal4
+  riser at the left bias resistor drops to a Metal3 track 5.6 um below the quad row, which runs
+  out to the decoupling capacitor's riser. The track is drawn on both sides, so ifp and ifn see the
+  same quad-bias metal. A wider or narrower tail only moves the capacitor's riser along the track.
+- The LO tail's bar runs out to the mirror image of the tail's drain, which now sits 61 um from
+  the axis.
+
+`signoff run signoff/mixer_lo.toml --only drc,lvs,pex` on e649d35 gave zero DRC errors and an LVS
+match. Scratch copies of e649d35 with the long-range tail in 8 and in 24 fingers (the cell
+otherwise unchanged) also passed DRC and LVS (`--only drc,lvs`), at 237.9 by 286.8 um and
+234.3 by 296.7 um.
+
+Capacitances from `signoff extract signoff/mixer_lo.toml` on e649d35 (extraction), summed as in
+the table above:
+
+| Net pair | To ground (fF) | Total (fF) |
+|---|---|---|
+| lobp, lobn | 7.09, 7.09 | 10.67, 10.67 |
+| quadp, quadn | 5.11, 5.09 | 13.91, 13.98 |
+| ifp, ifn | 8.52, 8.57 | 13.69, 13.75 |
+| LO pair bases (basep, basen) | 12.23, 12.21 | 17.40, 17.45 |
+| LO pair collectors (collectorp, collectorn) | 3.29, 3.29 | 6.17, 6.17 |
+| Follower emitters (emitterp, emittern) | 6.21, 6.21 | 11.06, 11.06 |
+| RF pair emitters (emitterp, emittern of the mixer) | 3.19, 3.19 | 5.58, 5.58 |
+| Short pair bases (basesp, basesn) | 0.87, 0.87 | 1.59, 1.59 |
+| Short pair emitters (emittersp, emittersn) | 2.24, 2.24 | 3.51, 3.50 |
+
+The largest difference is 0.07 fF (quadp and quadn in total). quadp couples 0.38 fF to lobp and
+0.43 fF to lobn, and quadn the reverse.
+
+The core bench on the extraction (`signoff sim signoff/mixer_lo.toml core --corner tt` on
+e649d35) gives an LO swing at the quad of 0.664, 0.654 and 0.623 V at 76, 77 and 81 GHz, a core
+gain of -1.69 dB and a largest core VCE of 1.339 V.
+
+The whole `signoff run signoff/mixer_lo.toml` on 115b395 (the drawing of e649d35 and its
+picture) ended in SIGNOFF PASS: zero DRC errors, an LVS match of 65 devices and 15 ports,
+core_vce_max met at the four corners (1.4102 V at worst, ss_cold), and the layout fault caught by
+LVS (ifp and ifn shorted). Its extraction holds 1778 fF of wiring capacitance
+(mixer_lo.wiring_fF, 1639 fF before the merge). Its core bench, on the extraction:
+
+| Corner | LO swing at 76, 77, 81 GHz (V) | Core gain at 77 GHz (dB) | Largest core VCE (V) |
+|---|---|---|---|
+| tt | 0.664, 0.654, 0.623 | -1.69 | 1.339 |
+| ss_hot | 0.499, 0.491, 0.457 | -3.09 | 1.300 |
+| ss_cold | 0.600, 0.590, 0.559 | -2.23 | 1.410 |
+| ff_cold | 0.765, 0.754, 0.728 | -0.98 | 1.389 |
+
+Against the drawing before the merge, the LO swing is 2 to 3 mV higher at tt and ss_hot, 0 to 1 mV
+lower at ss_cold and 2 to 4 mV lower at ff_cold. The core gain is 0.16 to 0.67 dB higher at every
+corner. Both changes come with the cell changes, and no run separates them from the drawing's.
+
+The cell is 234.3 by 286.8 um (67,209 um2, against 39,650 um2 before the merge). Its width is set
+by the two follower sinks, which are turned so that each of their 6 fingers of 107.5 um lies along
+the row, and come to 112 um each. The LO tail (8 fingers of 118 um) is 123 um wide and the mixer
+tails and the RF bias sink 107 to 111 um. Left unturned, each sink would stand about 108 um
+tall instead (not drawn). The area can come back only with more and shorter fingers in the cells.
 
 ## Failures met
 
@@ -166,6 +237,12 @@ because it changes the drawing that every figure above was taken on.
 - **IF outputs 0.66 fF apart.** ifp and ifn first ran on two nested bars of equal length, ifp on
   the track nearer the quad, which left 0.66 fF between them to ground and 0.38 fF in total. They
   now change tracks in a crossover of their own, and differ by 0.16 and 0.05 fF.
+- **IF outputs 0.44 fF apart.** The quad-bias track to the decoupling capacitor was first drawn on
+  the left only, and shielded ifp from the substrate (8.52 fF to ground against 8.96 fF on ifn,
+  0.67 against 0.36 fF to the quad bias). The track is now mirrored on the right.
+- **LO collectors 0.21 fF apart.** With the LO tail's drain 61 um to the left, the tail's bar ran
+  over the left half only, and collectorp had 0.21 fF more to ground than collectorn. The bar
+  now reaches the mirror image of the drain too.
 
 ## Layout fault
 
