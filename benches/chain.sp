@@ -9,6 +9,12 @@ BERMIX whole chain, long-range conversion gain and short-range headroom
 * ff, 3.63 V and 125 C met the HBTs' self-heating NaN even from the 27 C starting values.
 .options rshunt=1e9 gmin=1e-10
 
+* STEP CONTROL
+* The truncation-error tolerance is ten times the default, so the 0.4 ps maximum step that
+* bermix/chain.py gives every run sets the step and no point is rejected. With the default, a
+* third of the points were rejected (doc/notes/run_times.md).
+.options trtol=70
+
 * SUPPLY AND REFERENCE
 Vsupply vdd 0 {vdd}
 Iref vdd iref 50u

@@ -16,7 +16,7 @@ LONG_NS = 15.0
 FIT_NS = 10.0
 EDGE_GHZ = (76.0, 81.0)
 EDGE_NS = 2.5
-STEP = "0.5p"
+STEP = "0.4p"
 SUPPLY = "i(vsupply)"
 FIXED_NODES = ["v(ifp)", "v(ifn)", "v(rfsrc)", "i(vsupply)", "v(xchip.lobp)", "v(xchip.lobn)"]
 
