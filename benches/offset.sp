@@ -34,10 +34,11 @@ Cloadn outn 0 2p
 
 .control
 * The operating point has the quad balanced, where the offset is about ten times larger. It
-* decays within about 1 ns of the LO starting, so only the last 3 ns are averaged.
-tran 0.5p 10n 0 0.5p
+* decays within about 1 ns of the LO starting and has settled to 0.3 mV by 4 ns, so 4 to 7 ns
+* are averaged.
+tran 0.5p 7n 0 0.5p
 let difference = v(outp) - v(outn)
-meas tran offset_v avg difference from=7n to=10n
+meas tran offset_v avg difference from=4n to=7n
 let if_offset_mv = 1000*offset_v
 echo "if_offset_mv = $&if_offset_mv"
 .endc

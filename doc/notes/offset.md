@@ -4,8 +4,9 @@ The mixer output is DC-coupled to the IF amplifier, so the IF output carries the
 the quad, the RF pair, the loads and the IF amplifier's input pair. The offset bench
 (benches/offset.sp) holds bias, mixer_lo and if_amp in long range with its 10 kohm and 2 pF
 load. The LO runs at 0 dBm from 100 ohm differential at 77 GHz, and the RF pair's inputs are
-terminated with 25 ohm a side to rfcm. The bench runs a 10 ns transient and prints the mean
-of the IF differential output over the last 3 ns as if_offset_mv.
+terminated with 25 ohm a side to rfcm. The bench runs a 7 ns transient and prints the mean
+of the IF differential output from 4 to 7 ns as if_offset_mv. Until the run-time cut it ran
+10 ns and averaged the last 3 ns (doc/notes/run_times.md), as in the figures below.
 
 ## Mismatch samples
 
