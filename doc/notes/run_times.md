@@ -1,5 +1,170 @@
 # Run times
 
+## Where the extracted chain's time goes
+
+The chain bench now ends each transient with `rusage all`, so its chain.log holds ngspice's own
+statistics. The figures below are from `signoff sim signoff/bermix.toml chain --corner tt` on
+fa9ff42 (the chain as it was, extraction of mixer_lo), run beside four to six simulations of
+other worktrees on the 8-core machine, so its times are longer than in CI.
+
+| Run | Accepted points | Rejected points | Newton iterations | Analysis | Device load | Factor and solve |
+|---|---|---|---|---|---|---|
+| 15 ns long range | 48,173 | 21,070 | 254,589 | 772 s | 623 s | 109 s |
+| 5 ns short range | 11,246 | 1,949 | 53,147 | 137 s | 111 s | 18 s |
+
+The circuit has 2,104 equations. Its netlist holds 194 sg13_hv instances, 120 of them in the
+extracted core (110 sg13_hv_nmos and 10 sg13_hv_pmos), where the core's schematic has 20. Magic
+extracts every drawn finger as its own device, so the two mixer tails (24 fingers each), the LO
+tail (16) and the two follower sinks (12 each) alone gave 88 PSP instances. The core also brings
+371 capacitors and 16 npn13G2.
+
+Two causes stand out:
+
+- Device load is four fifths of the time. A deck of the operating point and 2 ns of long range
+  at tt took 110 s on the extraction and 48 s with the core as its schematic (1,379 equations),
+  with the same number of time points, so the extraction's cost is its extra MOS fingers.
+- The step is set by the truncation error, not by the 0.5 ps maximum step. At reltol 1e-4 and
+  the default trtol of 7 the accepted points come about 0.31 ps apart, and a third of all points
+  are rejected and computed again.
+
+## The cut
+
+Two changes, in the cells and in the chain deck:
+
+- **Fewer, wider sink fingers.** The large sinks of the core are drawn with half their fingers
+  or fewer. A wide finger carries less current a micron than a narrow one, so each width was
+  trimmed on the extraction until every sink's current in the chain's operating point matched
+  the old one. The diodes and the small sinks (the LO tap sink and the quad-level sink) keep
+  their fingers, because wider single fingers there moved their currents by 2.9% and 1.4% at
+  ff_cold after the trim at tt.
+- **Truncation-error tolerance.** The chain deck sets `.options trtol=70`, ten times the
+  default, and its maximum step is 0.4 ps (it was 0.5 ps). The maximum step then sets every
+  step, and no point is rejected.
+
+| Sink | Before | After |
+|---|---|---|
+| xlo.xtail (8.8 mA) | 928 um in 16 fingers | 945.44 um in 8 |
+| xlo.xsinkp, xlo.xsinkn (6 mA each) | 633 um in 12 | 645.3 um in 6 |
+| xmixer.xtail, xmixer.xtailshort (6 mA each) | 1248 um in 24 | 1280.52 um in 12 |
+| xmixer.xsinkrf (1 mA) | 200 um in 4 | 205.36 um in 2 |
+| xmixer.xpquad, xmixer.xprf (80 and 200 uA, PMOS) | 16 and 40 um in 4 | 16.41 and 40.42 um in 1 |
+
+The core now extracts to 68 sg13_hv fingers (was 120) and the chain to 1,698 equations. The cell
+grew from 138.8 by 313.6 um to 199.2 by 333.2 um (66,364 um2), because the layout script turns
+the tails across the axis and their fingers are now 107 um long. It passes DRC and LVS in
+`signoff run signoff/mixer_lo.toml --only drc,lvs` on the cut.
+
+Sink currents in the chain's operating point, extraction, before and after (a deck of the
+chain's operating point with a 0 V probe in every MOS drain of the core):
+
+| Sink | tt before (mA) | tt after | ff_cold before | ff_cold after |
+|---|---|---|---|---|
+| xlo.xtail | 9.622 | 9.622 | 9.877 | 9.842 |
+| xlo.xsinkp | 6.250 | 6.248 | 6.453 | 6.427 |
+| xmixer.xtail (long range) | 5.897 | 5.893 | 6.458 | 6.433 |
+| xmixer.xtailshort (short range, tt) | 5.792 | 5.788 | | |
+| xmixer.xsinkrf | 0.953 | 0.953 | 1.043 | 1.039 |
+| xmixer.xsinkquad | 0.211 | 0.211 | 0.234 | 0.234 |
+| xlo.xsinktap | 0.227 | 0.227 | 0.243 | 0.243 |
+| xmixer.xpquad | 0.085 | 0.085 | 0.095 | 0.094 |
+
+Every sink holds its current within 0.12% at tt and 0.53% at ff_cold.
+
+## Check of the step control
+
+The change of step control was checked on the extraction of the old cells, at ff_cold, by
+running the deck of `signoff sim signoff/bermix.toml chain --corner ff_cold` on fa9ff42 (with
+the band-edge runs of this cut) once as it was and once with trtol=70 and a 0.4 ps maximum step,
+so that only the step control differs. A first try with trtol=70 and the old 0.5 ps maximum step
+read 0.052 dB more gain and 2.1 mV less LO swing there, just outside the 0.05 dB and 2 mV allowed,
+so the maximum step was lowered to 0.4 ps.
+
+| Figure at ff_cold | Default step control, 0.5 ps | trtol=70, 0.5 ps | trtol=70, 0.4 ps |
+|---|---|---|---|
+| cg_long_db | 43.848 | 43.900 | 43.867 |
+| lo_swing_v | 0.6796 | 0.6775 | 0.6789 |
+| pdc_mw | 187.48 | 187.48 | 187.48 |
+| if_dc_offset_mv | -48.107 | -47.813 | -47.920 |
+| vce_max_v, long range | 1.3826 | 1.3816 | 1.3818 |
+| vce_max_v, short range, 77 GHz | 1.4522 | 1.4528 | 1.4511 |
+| vce_max_v, 76 GHz | 1.4471 | 1.4481 | 1.4471 |
+| vce_max_v, 81 GHz | 1.4852 | 1.4859 | 1.4837 |
+
+The whole cut (new cells, trtol=70, 0.4 ps) against today's chain at both corners, extraction,
+from `signoff sim signoff/bermix.toml chain` on fa9ff42 (today's; its tt run has no band-edge
+runs, and its ff_cold run has them) and on the cut (cbb5f5b's chain and cells, ff_cold through a
+scratch configuration that includes signoff/bermix.toml). At tt the step control alone was not
+run apart from the new cells, and the whole cut stays within 0.023 dB and 1.4 mV of today. At
+ff_cold the step control alone moves no figure by more than 0.02 dB or 1.5 mV (table above). The rest comes from the new cells and their larger
+layout: 2.3 mV less LO swing at ff_cold, and the RF-level sink carries 0.37% less at ff_cold after
+its trim at tt, which lowers the RF pairs' DC VCE by 9 mV there.
+
+| Figure | tt today | tt cut | ff_cold today | ff_cold cut |
+|---|---|---|---|---|
+| cg_long_db | 39.938 | 39.961 | 43.848 | 43.813 |
+| lo_swing_v | 0.5895 | 0.5892 | 0.6796 | 0.6773 |
+| pdc_mw | 166.65 | 166.62 | 187.48 | 187.09 |
+| if_dc_offset_mv | not run | -32.424 | -48.107 | -47.648 |
+| vce_max_v, long range | 1.3185 | 1.3197 | 1.3826 | 1.3834 |
+| vce_max_v, short range, 77 GHz | 1.3189 | 1.3203 | 1.4522 | 1.4511 |
+| vce_max_v, 76 GHz | not run | 1.3220 | 1.4471 | 1.4472 |
+| vce_max_v, 81 GHz | not run | 1.3090 | 1.4852 | 1.4838 |
+| vce_dc_min_v | 0.6074 | 0.6064 | 0.6677 | 0.6592 |
+
+At ff_cold the band-edge run at 81 GHz puts 1.484 V on the LNA's second cascode, under the row's
+1.5 V and over the 1.45 V design target. It is the largest VCE of the chain at that corner.
+
+## Time after the cut
+
+Each pair below was timed side by side in one call of a timing harness that runs the two decks
+in turn (one run each, whole ngspice process, CPU seconds), on the 8-core machine beside four to
+six simulations of other worktrees. Only the ratios carry over to CI.
+
+| Bench, tt, extraction | Today (fa9ff42) | Cut (cbb5f5b) | Ratio |
+|---|---|---|---|
+| chain, whole deck (today 20 ns; cut 25 ns with the band-edge runs) | 1033 s | 467 s | 0.45 |
+| chain, 15 ns long range alone (ngspice's analysis time in the same pair) | 838 s | 268 s | 0.32 |
+| chain, first try (62 fingers, trtol=70, 0.5 ps), whole deck | 1034 s | 421 s | 0.41 |
+| offset, sample 1 (today 10 ns; cut 7 ns) | 261 s and 208 s | 138 s and 127 s | 0.53 and 0.61 |
+
+The second offset pair ran a deck with trtol=70 as well. It gave the same offset to 0.1 uV, because
+that bench's step is already set by its 0.5 ps maximum, so the offset deck keeps the default.
+
+Scaled by these ratios, the CI run of 94f9cc2 (in CPU minutes over the four corners: offset 45.8,
+chain 41.2, core 28.4, noise 10.1) becomes about:
+
+| Bench | Before (CI, 94f9cc2) | After, estimated | Budget |
+|---|---|---|---|
+| chain | 41.2 | about 19 (tt's ratio at every corner) | 20 |
+| offset (20 samples) | 45.8 | 24 to 28 | 20 |
+| core | 28.4 | about 23, not timed side by side | 16 |
+| noise | 10.1 | about 7.5, from tt alone | 10 |
+
+The long-range run alone took 4.5 CPU minutes at tt here. Today's chain took 15.2 CPU
+minutes at tt here, against 10.3 a corner on average in CI, so this machine ran about 1.5 times
+slower than CI. That would put the 15 ns run near 3 minutes in CI, an estimate that no CI
+run has confirmed yet.
+
+The core bench of the cut (`signoff sim signoff/mixer_lo.toml core --corner tt,ff_cold -j 1`,
+extraction) took 17 min 26 s of CPU for both corners on this loaded machine, about 8.7 a corner
+against 7.1 in CI for today's. It was not timed side by side with today's, its deck keeps the
+default step control, and at this machine's 1.5 times CI's time it would come to about 23 CPU
+minutes over four corners, over its 16. Its figures move by 3 mV at most:
+
+| Core figure | tt, CI on 94f9cc2 | tt, cut | ff_cold, CI on 94f9cc2 | ff_cold, cut |
+|---|---|---|---|---|
+| LO swing at 76, 77 and 81 GHz (V) | 0.606, 0.596, 0.567 | 0.607, 0.596, 0.567 | 0.703, 0.691, 0.664 | 0.700, 0.689, 0.662 |
+| Core gain (dB) | -1.97 | -1.97 | -1.64 | -1.65 |
+| core_vce_max (V) | 1.320 | 1.321 | 1.384 | 1.386 |
+
+The noise bench of the cut at tt (`signoff sim signoff/bermix.toml noise --corner tt`,
+extraction) took 2 min 47 s of CPU on this loaded machine, about 1.9 minutes at CI's speed, and
+gave nf_dsb_db 4.642 (CI on 94f9cc2: 4.64), nf_back_dsb_db 15.805 (15.80) and nf_lna_db 3.765
+(3.77). It was not timed side by side, and not run at the other corners.
+
+The offset bench misses its 20 minutes. Its 20 samples of 7 ns remain the largest single cost.
+A 6 ns run averaged from 3 to 6 ns, or fewer samples, were not tried.
+
 ## CI, range-switched mixer and ratio bias
 
 The last .ci/run, on a clean clone of commit 94f9cc2 with an empty HOME and nothing else
