@@ -31,7 +31,6 @@ PAD, VIA, GAP = 0.40, 0.19, 2.0
 ROWS = [
     ("input", "R0", 3.0, [("xlo.xtapdecouple", "xlo.xraildecouple", "MX"), ("xlo.xblockn", "xlo.xblockp")]),
     ("termination", "R0", 4.0, [("xlo.xtermn", "xlo.xtermp"), ("xlo.xtapdrop", "xlo.xrail"), ("xlo.xsinktap", "xlo.xdiode")]),
-    ("losinks", "R90", 4.0, [("xlo.xsinkp", "xlo.xsinkn")]),
     ("lotail", "R90", 5.0, ["xlo.xtail"]),
     ("lopair", "R0", 4.0, [("xlo.xpairn", "xlo.xpairp"), ("xlo.xfollowerp", "xlo.xfollowern"), ("xlo.xloadp", "xlo.xloadn"),
                            ("xlo.xisolatep", "xlo.xisolaten")]),
@@ -43,15 +42,21 @@ ROWS = [
                        ("xmixer.xbasesp", "xmixer.xbasesn", "R90")]),
     ("degeneration", "MX", 5.0, [("xmixer.xdegenerationp", "xmixer.xdegenerationn"),
                                  ("xmixer.xdegenerationsp", "xmixer.xdegenerationsn")]),
-    ("tail", "R90", 5.0, ["xmixer.xtail", ("xmixer.xdecouplequad", "xmixer.xdecouplerf")]),
-    ("tailshort", "R90", 7.0, ["xmixer.xtailshort", ("xmixer.xdropquad", "xmixer.xdroprf")]),
+    ("tail", "R270", 5.0, [("xmixer.xdecouplequad", "xmixer.xdecouplerf")]),
+    ("tailshort", "R90", 7.0, [("xmixer.xdropquad", "xmixer.xdroprf")]),
     ("bias", "R0", 6.0, [("xmixer.xreplicaquad", "xmixer.xreplicarf"), ("xmixer.xtopquad", "xmixer.xtoprf"),
                          ("xmixer.xsinkquad", "xmixer.xsinkquadshort"), ("xmixer.xdiode", "xmixer.xfeed"),
                          ("xmixer.xpquad", "xmixer.xprf"), ("xmixer.xpdiode", None)]),
     ("switches", "R0", 4.0, [("xmixer.xpasslong", "xmixer.xpassshort"), ("xmixer.xofflong", "xmixer.xoffshort")]),
     ("rfsink", "R90", 2.0, ["xmixer.xsinkrf"]),
 ]
-ORIENTATIONS = {"R0": pya.DTrans.R0, "R90": pya.DTrans.R90, "MX": pya.DTrans.M0}
+# Long sinks stand upright in a column at each side, the left one mirrored, next to the rows
+# that they feed. A column starts at the top of its row, or below the column above it.
+COLUMNS = [
+    ("losinks", "input", ("xlo.xsinkp", "xlo.xsinkn")),
+    ("tails", None, ("xmixer.xtail", "xmixer.xtailshort")),
+]
+ORIENTATIONS = {"R0": pya.DTrans.R0, "R90": pya.DTrans.R90, "R270": pya.DTrans.R270, "MX": pya.DTrans.M0}
 
 
 def stop(message):
@@ -259,6 +264,25 @@ def place(layout, top, devices):
             cursor += max(widths) + GAP
         rows[row] = (y, y - height, list(turns))
         y -= height + gap
+
+    # columns outside every row beside them
+    below = None
+    for column, start, pair in COLUMNS:
+        built = {name: Device(layout, devices[name]) for name in pair}
+        height = max(built[name].cell.dbbox().height() for name in pair)
+        top_y = rows[start][0] if start else below - GAP
+        bottom_y = top_y - height
+        beside = [bounds for bounds in (item.cell.dbbox().transformed(trans) for item, trans in placed.values())
+                  if bounds.bottom < top_y and bounds.top > bottom_y]
+        inner = max(max(-bounds.left, bounds.right) for bounds in beside) + GAP
+        for name, side in zip(pair, (-1, 1)):
+            turn = pya.DTrans(pya.DTrans.M90) if side < 0 else pya.DTrans()
+            bounds = built[name].cell.dbbox().transformed(turn)
+            left = -inner - bounds.width() if side < 0 else inner
+            shift = pya.DVector(snap(left - bounds.left, 0.01), snap(top_y - bounds.top, 0.01))
+            placed[name] = (built[name], pya.DTrans(shift) * turn)
+        rows[column] = (top_y, bottom_y, list(pair))
+        below = bottom_y
     if set(devices) - set(placed):
         stop(f"devices in no row: {', '.join(sorted(set(devices) - set(placed)))}")
     for item, trans in placed.values():
@@ -392,9 +416,8 @@ def draw_lo(d):
     # followers to their isolation resistors and sinks
     emitter, isolate, drain = d.pin("xlo.xfollowerp.e"), d.pin("xlo.xisolatep.a"), d.pin("xlo.xsinkp.d")
     d.path("xlo.emitterp", "metal4", "xlo.xfollowerp.e", (isolate[0], emitter[1]), "xlo.xisolatep.a", twin="xlo.emittern")
-    track = d.at("losinks", -1.5)
-    d.path("xlo.sinkp", "metal4", "xlo.xsinkp.d", (drain[0], track), "metal3", (isolate[0], track), "metal4",
-           "xlo.xisolatep.b", twin="xlo.sinkn")
+    head = d.pin("xlo.xisolatep.b")
+    d.path("xlo.sinkp", "metal4", "xlo.xsinkp.d", (drain[0], head[1]), "metal3", "xlo.xisolatep.b", twin="xlo.sinkn")
 
     # follower emitters to the coupling capacitors on TopMetal1, and on to the quad bases on Metal5
     cap, turn, bases = d.pin("xlo.xcouplep.top")[0], d.at("lopair", -2.0), d.pin("xmixer.xquad1.b")[1]
@@ -451,11 +474,12 @@ def draw_mixer(d):
                                    ("xmixer.emittersp", "xmixer.xrfsp.e", "xmixer.xdegenerationsp.a")):
         end = (d.pin(emitter)[0], d.pin(resistor)[1])
         d.path(net, "metal4", emitter, end, "metal3", resistor, twin=net[:-1] + "n")
-    d.bus("xmixer.tail", d.at("degeneration", -2.6), "xmixer.xdegenerationp.b", "xmixer.xdegenerationn.b", "xmixer.xtail.d")
-    drain, track = d.pin("xmixer.xtailshort.d"), d.at("degeneration", -3.8)
-    beside = drain[0] - 1.3
-    d.path("xmixer.tailshort", "metal3", "xmixer.xtailshort.d", (beside, drain[1]), "metal4", (beside, track), "metal3")
-    d.bus("xmixer.tailshort", track, "xmixer.xdegenerationsp.b", "xmixer.xdegenerationsn.b", reach=(beside,))
+    # Each tail's bar runs out to the mirror image of the other tail's drain, so both bars span alike.
+    drain, short = d.pin("xmixer.xtail.d")[0], d.pin("xmixer.xtailshort.d")[0]
+    d.bus("xmixer.tail", d.at("degeneration", -2.6), "xmixer.xdegenerationp.b", "xmixer.xdegenerationn.b", "xmixer.xtail.d",
+          reach=(-drain,))
+    d.bus("xmixer.tailshort", d.at("degeneration", -3.8), "xmixer.xdegenerationsp.b", "xmixer.xdegenerationsn.b",
+          "xmixer.xtailshort.d", reach=(-short,))
 
     # quad bias: a Metal5 bar between the bias resistors, out to its decoupling capacitor on Metal3
     bar, track, cap = d.pin("xmixer.xquad1.c")[1] - 4.0, d.at("quad", -5.6), d.pin("xmixer.xdecouplequad.top")
@@ -486,10 +510,7 @@ def draw_bias(d):
     d.bus("ib_mix", lower[0], "xmixer.xdiode.g", "xmixer.xdiode.d", "xmixer.xpasslong.d", "xmixer.xpassshort.d",
           "xmixer.xfeed.g", "xmixer.xsinkrf.g")
     d.label("ib_mix", "metal3", d.pin("xmixer.xpasslong.d")[0], lower[0])
-    gate = d.pin("xmixer.xtail.g")
-    beside = gate[0] + 3.5
-    d.path("xmixer.gatelong", "metal3", "xmixer.xtail.g", (beside, gate[1]), "metal4", (beside, lower[1]), "metal3")
-    d.bus("xmixer.gatelong", lower[1], "xmixer.xofflong.d", "xmixer.xpasslong.s", reach=(beside,))
+    d.bus("xmixer.gatelong", lower[1], "xmixer.xofflong.d", "xmixer.xpasslong.s", "xmixer.xtail.g")
     d.bus("xmixer.gateshort", lower[2], "xmixer.xtailshort.g", "xmixer.xoffshort.d", "xmixer.xpassshort.s",
           "xmixer.xsinkquadshort.g")
     select = [d.at("switches", -1.3 - 1.0 * index) for index in range(2)]
@@ -505,7 +526,7 @@ def draw_bias(d):
 # edges, vss on Metal4 and vdd on Metal5.
 RAILS = [("vss", "input", 1.5), ("vss", "termination", -0.7), ("vdd", "termination", -1.8), ("vss", "losinks", None),
          ("vss", "lotail", None), ("vss", "lopair", -0.8), ("vdd", "lopair", -3.0), ("vss", "quad", 2.1),
-         ("vdd", "quad", 1.0), ("vss", "rf", -1.0), ("vss", "tail", None), ("vss", "tailshort", None),
+         ("vdd", "quad", 1.0), ("vss", "rf", -1.0), ("vss", "tail", -1.0), ("vss", "tails", None),
          ("vdd", "bias", -3.7), ("vss", "bias", -4.9), ("vss", "switches", -3.3), ("vss", "rfsink", None)]
 
 
