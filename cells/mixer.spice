@@ -21,7 +21,7 @@ Xbiasn quadbias lobn vss rppd w=1u l=3.6u
 
 * RF PAIRS
 * RANGE picks one pair by its tail, so no switch sits on an RF node. The long-range pair has little
-* degeneration for its noise, and the short-range pair takes about three times the drive before it clips.
+* degeneration for its noise.
 * Both run at 6 mA, so the loads, the quad and the IF amplifier see one operating point in both ranges.
 Xrfp quadp rfp emitterp vss npn13G2 Nx=4
 Xrfn quadn rfn emittern vss npn13G2 Nx=4
@@ -35,8 +35,8 @@ Xrfsp quadp basesp emittersp vss npn13G2 Nx=1  ; off in long range, a quarter of
 Xrfsn quadn basesn emittersn vss npn13G2 Nx=1
 Xbasesp rfp basesp vss rppd w=2.3u l=0.5u  ; 85 ohm
 Xbasesn rfn basesn vss rppd w=2.3u l=0.5u
-Xdegenerationsp emittersp tailshort vss rppd w=10u l=1.12u  ; 36 ohm
-Xdegenerationsn emittersn tailshort vss rppd w=10u l=1.12u
+Xdegenerationsp emittersp tailshort vss rppd w=10u l=0.86u  ; 29 ohm
+Xdegenerationsn emittersn tailshort vss rppd w=10u l=0.86u
 
 * TAILS AND MIRROR
 Xdiode ib ib vss vss sg13_hv_nmos w=20u l=1u ng=2
