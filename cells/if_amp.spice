@@ -1,14 +1,16 @@
 .subckt if_amp inp inn outp outn fbp fbn range long_select short_select vdd vss ib
 
 * FEEDBACK STRINGS
-* 175, 190 and 423 ohm. The input resistor matches the mixer's 175 ohm load instead of the first
+* 175, 201 and 412 ohm. The input resistor matches the mixer's 175 ohm load instead of the first
 * cut's 862 ohm, because its noise and the amplifier's own noise are referred through that load.
+* The short-range tap sets the IF share of the range step, 9.0 dB at ff_cold with the quad held,
+* which centres the whole chain's LO-on step in its row.
 Xinput_p inp tap_long_p vss rppd w=4u l=2.43u
-Xmiddle_p tap_long_p tap_short_p vss rppd w=2u l=1.2u
-Xfeedback_p tap_short_p fbn vss rppd w=2u l=2.99u
+Xmiddle_p tap_long_p tap_short_p vss rppd w=2u l=1.28u
+Xfeedback_p tap_short_p fbn vss rppd w=2u l=2.91u
 Xinput_n inn tap_long_n vss rppd w=4u l=2.43u
-Xmiddle_n tap_long_n tap_short_n vss rppd w=2u l=1.2u
-Xfeedback_n tap_short_n fbp vss rppd w=2u l=2.99u
+Xmiddle_n tap_long_n tap_short_n vss rppd w=2u l=1.28u
+Xfeedback_n tap_short_n fbp vss rppd w=2u l=2.91u
 
 * RANGE CONTROL
 Xpullup range vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1  ; about 5 uA into a low pin

@@ -279,8 +279,10 @@ had no part in it (M1 to M8). No finding eases a row.
        symmetry are whatever the search found (quadp 8.13 fF against 5.63 fF on quadn).
      - serious
      - The core becomes a drawing: rows packed from the devices' extents, hand-listed wires,
-       the symmetric half mirrored, one explicit equal-length crossover. Not built yet.
-     - signoff/pending (layout_drawing).
+       the symmetric half mirrored, one explicit equal-length crossover. Every matched pair
+       of nets is now within 0.07 fF, and quadp couples 0.38 and 0.43 fF to lobp and lobn.
+     - DRC, LVS and the core bench in ``signoff run signoff/mixer_lo.toml``, and the
+       routed-against-drawn table in doc/notes/layout_drawing.md.
    * - E5
      - make check stopped where python3 refuses pip installs (PEP 668), although numpy was
        there.
@@ -332,8 +334,10 @@ had no part in it (M1 to M8). No finding eases a row.
        cross the axis.
      - serious
      - The LO nets stay on their own side, and the other two pairs cross once at the axis in
-       an explicit crossover of equal lengths. Not built yet.
-     - signoff/pending (layout_drawing).
+       an explicit crossover of equal lengths. The script stops when the two branches of a
+       pair differ by more than 0.01 um.
+     - LVS, the layout fault (the crossover's second branch left on Metal3), and the chain's
+       IF DC offset at tt and ff_cold (doc/notes/layout_drawing.md).
    * - M6
      - Supply power would be judged at crossings where the specification does not set it.
      - minor
@@ -349,5 +353,105 @@ had no part in it (M1 to M8). No finding eases a row.
    * - M8
      - A fixed position table would overlap a resized device.
      - minor
-     - Rows are packed from the devices' extents. Not built yet.
-     - signoff/pending (layout_drawing).
+     - Rows are packed from the devices' extents. Resized sinks and RF pairs were drawn with
+       no edit of the script.
+     - DRC and LVS in ``signoff run signoff/mixer_lo.toml``, and the resize trials in
+       doc/notes/layout_drawing.md.
+
+Review of the third cut and of the fourth plan
+----------------------------------------------
+
+The third cut was read as a design review, with the whole chain run outside CI at a 50 MHz IF
+with the LO running, with the core as its schematic, and with the LO at 76 and 81 GHz at the
+high-gain crossing (F1 to F4). The plan for the fourth cut was then read by one reviewer who had
+no part in it (N1 to N7). No finding eases a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With the LO running, the whole chain's step at 50 MHz is 18.33 dB at ff_cold and
+       14.54 dB at ss_hot, while the held step bench read 17.85 and 14.80 dB.
+     - serious
+     - The step bench takes the step with the LO running (N1, N2). At 77 GHz the pairs' current
+       gain is only fT/f, which acts on the long pair through its small emitter impedance, so
+       the step followed the HBT corner and temperature. The short pair gets 85 ohm base
+       resistors and 29 ohm of degeneration, so its gain follows fT too.
+     - range_step at every corner in CI on the LO-on bench, ``make step-direct`` at tt,
+       ss_hot and ff_cold, and the step at every crossing of ``make crossed``
+       (doc/notes/range_step.md).
+   * - F2
+     - The routed core puts -32.5 mV (tt) and -48.1 mV (ff_cold) of DC offset on the IF
+       output with no mismatch and the LO running, through unequal LO couplings.
+     - serious
+     - The core is drawn with a mirrored half and one equal-length crossover (E4, M5). The
+       chain prints its IF DC offset over its fit window, and the offset row has a mean
+       beside its sigma.
+     - if_dc_offset_mv of the chain at every corner, the offset rows, and the
+       routed-against-drawn table in doc/notes/layout_drawing.md.
+   * - F3
+     - At ff with wcs passives, 3.63 V and -40 C, with the LO at 81 GHz and short range at
+       -28 dBm, the LNA's second cascode reaches 1.5011 V.
+     - serious
+     - The chain adds two 2.5 ns short-range runs with the LO at 76 and 81 GHz, and the LNA's
+       cascode bases move from 52% to 54% of its rail. Three attempts at a short-range gain
+       step in the LNA were dropped, because their ratio moved 0.8 to 1.6 dB over the corners
+       (doc/notes/band_edge_vce.md).
+     - vce_max at every corner on all four chain runs, and the band-edge columns of
+       ``make crossed``.
+   * - F4
+     - The extracted chain took about 9 CPU minutes at tt, and with the model and its fault
+       CI would need about 220 CPU minutes.
+     - serious
+     - The chain's step control lets its 0.4 ps maximum step set every step, so no point is
+       rejected, and the core's DC sinks have fewer, longer fingers (68 extracted MOS fingers
+       in place of 120). The offset bench runs 7 ns.
+     - the CPU time of every bench, recorded from the .ci/run in doc/notes/run_times.md.
+   * - N1
+     - A split of the step at the quad's emitters cannot carry the LO-on step, and a direct
+       50 MHz run takes 25 ns in each range.
+     - serious
+     - The step is split in IF frequency: the whole chain's LO-on step at 200 MHz IF, carried
+       to 50 MHz by the held IF part's ratio between the ranges at both frequencies.
+     - ``make step-direct`` (N2).
+   * - N2
+     - The split would be validated where the row is not tight.
+     - serious
+     - The split is compared with direct 50 MHz runs at tt, ss_hot and ff_cold, and stands only
+       within 0.1 dB.
+     - ``make step-direct``, recorded in doc/notes/range_step.md.
+   * - N3
+     - Re-centring cannot fit the step, whose spread at the locked corners was 3.79 dB against
+       the row's 4 dB.
+     - serious
+     - The spread was traced to its terms (the HBT corner through fT, not re; the short pair's
+       density), and narrowed by the short pair's base resistors. The short pair stays at Nx=1,
+       because Nx=2 widened the spread.
+     - range_step at every corner and crossing (``make crossed``).
+   * - N4
+     - The CPU targets did not add up with the model and its fault.
+     - serious
+     - A CPU budget for every bench, measured from ngspice's own statistics before the cut.
+     - the CPU times of the .ci/run in doc/notes/run_times.md.
+   * - N5
+     - No bench in CI checks the LNA at the band edges.
+     - serious
+     - The chain's two band-edge runs print vce_max_v, which the vce_max row judges.
+     - vce_max at every corner.
+   * - N6
+     - The budget gave the whole step to the IF amplifier, while the string gives it about
+       8.5 dB and the RF pairs the rest.
+     - minor
+     - The step bench prints its parts.
+     - the step bench's printed parts at every corner.
+   * - N7
+     - The model would take the short-range pair's large-signal parameters with the quad held.
+     - minor
+     - They come from runs with the LO on, or are shown to match one at ff_cold. Not built yet.
+     - signoff/pending (model_bench).
