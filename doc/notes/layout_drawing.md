@@ -24,7 +24,7 @@ From the top:
 
 - DC blocks with lon and lop on their TopMetal1 tabs, and the tap and rail decoupling.
 - Terminations, tap and rail drops, the tap sink and the LO mirror diode.
-- The two follower sinks, turned, and the LO tail sink, turned, above the pair.
+- The LO tail sink, turned, above the pair.
 - The LO row: pair at the axis, then followers, loads and isolation resistors.
 - The coupling capacitors, below the followers and above the quad.
 - The quad in one row, in the order quad3, quad1 | quad4, quad2, turned so that the bases face the
@@ -32,8 +32,14 @@ From the top:
   The quad-base bias resistors, the mixer loads and the IF filter capacitors sit outwards.
 - The RF pairs (long-range pair inside, short-range pair outside), the short-range pair's base
   resistors, turned, outside them, and the degeneration.
-- The two tails, turned, with the base-bias decoupling capacitors and drop resistors.
+- The base-bias decoupling capacitors and, below them, the drop resistors.
 - The base-bias replicas, mirrors and feeds, the range switches and the RF bias sink.
+
+The two follower sinks and the two RF tails stand upright in a column at each side, the left
+device the mirror image of the right one. The follower sinks sit beside the DC blocks and the LO
+rows, and the RF tails below them, beside the quad, the RF pairs and the bias rows. The table
+COLUMNS gives each pair and the row at whose top its column starts. A column is placed just
+outside every row beside it.
 
 ## Wires
 
@@ -212,8 +218,64 @@ corner. Both changes come with the cell changes, and no run separates them from 
 The cell is 234.3 by 286.8 um (67,209 um2, against 39,650 um2 before the merge). Its width is set
 by the two follower sinks, which are turned so that each of their 6 fingers of 107.5 um lies along
 the row, and come to 112 um each. The LO tail (8 fingers of 118 um) is 123 um wide and the mixer
-tails and the RF bias sink 107 to 111 um. Left unturned, each sink would stand about 108 um
-tall instead (not drawn). The area can come back only with more and shorter fingers in the cells.
+tails and the RF bias sink 107 to 111 um. The next section stands the follower sinks and the RF
+tails upright, with the cells unchanged.
+
+## Sinks in side columns
+
+The follower sinks and the RF tails now stand upright, with the fingers vertical, in a column at
+each side of the cell. The cells are unchanged. The follower sinks (11.2 by 112.2 um each) sit from
+the top of the DC-block row down to the quad, 63.4 um from the axis and outside the turned LO tail.
+The RF tails (19.5 by 111.3 um each, the long-range tail on the left and the short-range tail on
+the right) sit below them, beside the quad, the RF pairs, the decoupling capacitors and the bias
+rows, 55.2 um from the axis. Each column's source and substrate tie run straight out to the vss
+spine. The LO tail and the RF bias sink stay turned in their rows, because at 123 and 107 um they
+fit inside the columns.
+
+The wires changed as follows:
+
+- Each follower sink's drain rises on Metal4 from the column's top to the isolation resistor's
+  head and joins it on Metal3. The right side is the mirror image. The gates join the ib_lo bar
+  of the termination row on Metal4 risers, as before.
+- Each RF tail's drain drops on Metal4 to its bar below the degeneration, and each bar runs out
+  to the mirror image of the other tail's drain, so that both bars span alike.
+- The long-range tail's gate joins the gatelong bar below the bias row on a riser, in place of
+  the offset riser.
+- The decoupling capacitors, which now sit beside the axis, are turned the other way (R270), so
+  that the quad-bias and rfcm tabs face outwards. Their vss tabs drop to a vss rail under the row.
+
+The cell is 157.4 by 254.5 um (40,065 um2, mixer_lo.area_um2), against 234.3 by 286.8 um before
+and 43,528 um2 for the routed cell. `signoff run signoff/mixer_lo.toml --only drc,lvs,pex` on
+e844f15 gave zero DRC errors and an LVS match. The crossover fault patch was remade on the new
+line numbers and still applies.
+
+Capacitances from `signoff extract signoff/mixer_lo.toml` on e844f15 (extraction), summed as
+above:
+
+| Net pair | To ground (fF) | Total (fF) |
+|---|---|---|
+| lobp, lobn | 7.09, 7.09 | 10.67, 10.67 |
+| quadp, quadn | 5.11, 5.09 | 13.91, 13.98 |
+| ifp, ifn | 8.76, 8.81 | 13.78, 13.84 |
+| LO pair bases (basep, basen) | 11.54, 11.52 | 16.26, 16.31 |
+| LO pair collectors (collectorp, collectorn) | 3.29, 3.29 | 6.17, 6.17 |
+| Follower emitters (emitterp, emittern) | 6.22, 6.22 | 11.06, 11.06 |
+| RF pair emitters (emitterp, emittern of the mixer) | 3.20, 3.20 | 5.60, 5.60 |
+| Short pair bases (basesp, basesn) | 0.87, 0.87 | 1.59, 1.59 |
+| Short pair emitters (emittersp, emittersn) | 2.25, 2.25 | 3.52, 3.52 |
+
+The largest difference is 0.07 fF (quadp and quadn in total). quadp couples 0.38 fF to lobp and
+0.43 fF to lobn, and quadn the reverse. The pair bases carry 0.7 fF less to ground than before,
+and the other pairs are within 0.25 fF of the values on e649d35. The extraction holds 1705 fF of
+wiring capacitance (1778 fF before). The follower-sink drains (sinkp, sinkn) differ by 0.82 fF to
+vss (32.28 against 33.10 fF). We suspect the turned LO tail's vss runs, which are not mirrored and
+cross the columns, but no run has tested this. These are DC nodes behind the isolation resistors,
+and the follower emitters match to within 0.01 fF.
+
+The core bench on the extraction (`signoff sim signoff/mixer_lo.toml core --corner tt` on
+e844f15) gives an LO swing at the quad of 0.664, 0.654 and 0.624 V at 76, 77 and 81 GHz, a core
+gain at 77 GHz of -1.69 dB and a largest core VCE of 1.339 V, the same as on e649d35 to within
+1 mV. The other corners and the whole `signoff run` were not run on this drawing.
 
 ## Failures met
 
@@ -243,6 +305,14 @@ tall instead (not drawn). The area can come back only with more and shorter fing
 - **LO collectors 0.21 fF apart.** With the LO tail's drain 61 um to the left, the tail's bar ran
   over the left half only, and collectorp had 0.21 fF more to ground than collectorn. The bar
   now reaches the mirror image of the drain too.
+
+- **Quad bias shorted to the quad emitters.** With the RF tails gone from their row, the
+  decoupling capacitors moved in beside the axis with their top tabs inwards. The quad-bias riser
+  then ran up through the crossover, and LVS found quadbias, quadp and quadn as one net (with M4.b
+  and M4.i errors at the axis). The capacitors are now turned the other way (R270).
+- **rfcm shorted to vss.** Turned that way, both tabs lie on the capacitor's centre line, and the
+  vss tab's straight run to the spine crossed the top tab's stack. The vss tabs now drop to a
+  rail under the row.
 
 ## Layout fault
 
