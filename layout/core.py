@@ -42,8 +42,8 @@ ROWS = [
                        ("xmixer.xbasesp", "xmixer.xbasesn", "R90")]),
     ("degeneration", "MX", 5.0, [("xmixer.xdegenerationp", "xmixer.xdegenerationn"),
                                  ("xmixer.xdegenerationsp", "xmixer.xdegenerationsn")]),
-    ("tail", "R270", 5.0, [("xmixer.xdecouplequad", "xmixer.xdecouplerf")]),
-    ("tailshort", "R90", 7.0, [("xmixer.xdropquad", "xmixer.xdroprf")]),
+    ("decoupling", "R270", 5.0, [("xmixer.xdecouplequad", "xmixer.xdecouplerf")]),
+    ("drops", "R90", 7.0, [("xmixer.xdropquad", "xmixer.xdroprf")]),
     ("bias", "R0", 6.0, [("xmixer.xreplicaquad", "xmixer.xreplicarf"), ("xmixer.xtopquad", "xmixer.xtoprf"),
                          ("xmixer.xsinkquad", "xmixer.xsinkquadshort"), ("xmixer.xdiode", "xmixer.xfeed"),
                          ("xmixer.xpquad", "xmixer.xprf"), ("xmixer.xpdiode", None)]),
@@ -490,7 +490,7 @@ def draw_mixer(d):
 
 
 def draw_bias(d):
-    tracks = [d.at("tailshort", -0.9 - 0.85 * index) for index in range(5)]
+    tracks = [d.at("drops", -0.9 - 0.85 * index) for index in range(5)]
     d.bus("xmixer.quadlevel", tracks[0], "xmixer.xsinkquad.d", "xmixer.xsinkquadshort.d", "xmixer.xreplicaquad.e",
           "xmixer.xdropquad.b")
     d.bus("xmixer.rflevel", tracks[1], "xmixer.xsinkrf.d", "xmixer.xdroprf.b", "xmixer.xreplicarf.e")
@@ -526,7 +526,7 @@ def draw_bias(d):
 # edges, vss on Metal4 and vdd on Metal5.
 RAILS = [("vss", "input", 1.5), ("vss", "termination", -0.7), ("vdd", "termination", -1.8), ("vss", "losinks", None),
          ("vss", "lotail", None), ("vss", "lopair", -0.8), ("vdd", "lopair", -3.0), ("vss", "quad", 2.1),
-         ("vdd", "quad", 1.0), ("vss", "rf", -1.0), ("vss", "tail", -1.0), ("vss", "tails", None),
+         ("vdd", "quad", 1.0), ("vss", "rf", -1.0), ("vss", "decoupling", -1.0), ("vss", "tails", None),
          ("vdd", "bias", -3.7), ("vss", "bias", -4.9), ("vss", "switches", -3.3), ("vss", "rfsink", None)]
 
 
