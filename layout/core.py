@@ -523,9 +523,10 @@ def draw_bias(d):
 # SUPPLIES
 # Every supply terminal of a row drops to that row's 0.8 um Metal3 rail, above the row or below
 # it, or in the rows at the cell edges joins a spine directly. The spines are 1.6 um wide at both
-# edges, vss on Metal4 and vdd on Metal5.
+# edges, vss on Metal4 and vdd on Metal5. The turned LO tail has its source and tie at one end,
+# so their runs go out to both spines, or they would pass over one follower sink only.
 RAILS = [("vss", "input", 1.5), ("vss", "termination", -0.7), ("vdd", "termination", -1.8), ("vss", "losinks", None),
-         ("vss", "lotail", None), ("vss", "lopair", -0.8), ("vdd", "lopair", -3.0), ("vss", "quad", 2.1),
+         ("vss", "lotail", "across"), ("vss", "lopair", -0.8), ("vdd", "lopair", -3.0), ("vss", "quad", 2.1),
          ("vdd", "quad", 1.0), ("vss", "rf", -1.0), ("vss", "decoupling", -1.0), ("vss", "tails", None),
          ("vdd", "bias", -3.7), ("vss", "bias", -4.9), ("vss", "switches", -3.3), ("vss", "rfsink", None)]
 
@@ -536,10 +537,12 @@ def draw_supplies(d, half):
     for net, row, offset in RAILS:
         layer, x = spines[net]
         refs = [f"{name}.{pin}" for name in d.rows[row][2] for pin, owner in d.placed[name][0].nets.items() if owner == net]
-        if offset is None:
+        if offset in (None, "across"):
             for ref in refs:
                 px, py, low = d.pin(ref)[:3]
-                d.path(net, low, 0.8 if low == "metal3" else PAD, ref, (x if px > 0 else -x, py), layer)
+                edges = (-x, x) if offset else (x if px > 0 else -x,)
+                for edge in edges:
+                    d.path(net, low, 0.8 if low == "metal3" else PAD, ref, (edge, py), layer)
                 ends[net].append(py)
             continue
         y = d.at(row, offset)
