@@ -243,13 +243,17 @@ The wires changed as follows:
   the offset riser.
 - The decoupling capacitors, which now sit beside the axis, are turned the other way (R270), so
   that the quad-bias and rfcm tabs face outwards. Their vss tabs drop to a vss rail under the row.
+- The turned LO tail has its source and substrate tie at its right end. Their vss runs now go out
+  to both spines, so that they pass over both follower sinks.
 
 The cell is 157.4 by 254.5 um (40,065 um2, mixer_lo.area_um2), against 234.3 by 286.8 um before
 and 43,528 um2 for the routed cell. `signoff run signoff/mixer_lo.toml --only drc,lvs,pex` on
-e844f15 gave zero DRC errors and an LVS match. The crossover fault patch was remade on the new
-line numbers and still applies.
+469b3c7 gave zero DRC errors and an LVS match of 65 devices and 15 ports, as it did on e844f15 and
+21bfdb3 before the LO tail's vss runs were extended. The crossover fault patch was remade on the
+new line numbers. Applied to a scratch copy of e844f15, it makes LVS fail with ifp and ifn shorted
+(`signoff run signoff/mixer_lo.toml --only lvs`).
 
-Capacitances from `signoff extract signoff/mixer_lo.toml` on e844f15 (extraction), summed as
+Capacitances from `signoff extract signoff/mixer_lo.toml` on 469b3c7 (extraction), summed as
 above:
 
 | Net pair | To ground (fF) | Total (fF) |
@@ -257,25 +261,28 @@ above:
 | lobp, lobn | 7.09, 7.09 | 10.67, 10.67 |
 | quadp, quadn | 5.11, 5.09 | 13.91, 13.98 |
 | ifp, ifn | 8.76, 8.81 | 13.78, 13.84 |
-| LO pair bases (basep, basen) | 11.54, 11.52 | 16.26, 16.31 |
-| LO pair collectors (collectorp, collectorn) | 3.29, 3.29 | 6.17, 6.17 |
+| LO pair bases (basep, basen) | 11.72, 11.70 | 16.39, 16.44 |
+| LO pair collectors (collectorp, collectorn) | 3.30, 3.30 | 6.17, 6.17 |
 | Follower emitters (emitterp, emittern) | 6.22, 6.22 | 11.06, 11.06 |
 | RF pair emitters (emitterp, emittern of the mixer) | 3.20, 3.20 | 5.60, 5.60 |
 | Short pair bases (basesp, basesn) | 0.87, 0.87 | 1.59, 1.59 |
 | Short pair emitters (emittersp, emittersn) | 2.25, 2.25 | 3.52, 3.52 |
 
 The largest difference is 0.07 fF (quadp and quadn in total). quadp couples 0.38 fF to lobp and
-0.43 fF to lobn, and quadn the reverse. The pair bases carry 0.7 fF less to ground than before,
-and the other pairs are within 0.25 fF of the values on e649d35. The extraction holds 1705 fF of
-wiring capacitance (1778 fF before). The follower-sink drains (sinkp, sinkn) differ by 0.82 fF to
-vss (32.28 against 33.10 fF). We suspect the turned LO tail's vss runs, which are not mirrored and
-cross the columns, but no run has tested this. These are DC nodes behind the isolation resistors,
-and the follower emitters match to within 0.01 fF.
+0.43 fF to lobn, and quadn the reverse. The pair bases carry 0.5 fF less to ground than on
+e649d35, and the other pairs are within 0.25 fF of its values. The extraction holds 1717 fF of
+wiring capacitance (mixer_lo.wiring_fF, 1778 fF on e649d35).
 
-The core bench on the extraction (`signoff sim signoff/mixer_lo.toml core --corner tt` on
-e844f15) gives an LO swing at the quad of 0.664, 0.654 and 0.624 V at 76, 77 and 81 GHz, a core
-gain at 77 GHz of -1.69 dB and a largest core VCE of 1.339 V, the same as on e649d35 to within
-1 mV. The other corners and the whole `signoff run` were not run on this drawing.
+The core bench on the extraction (`signoff sim signoff/mixer_lo.toml core --corner tt,ff_cold
+-j 2` on 469b3c7) gives the same figures as on e649d35 to within 1 mV and 0.01 dB:
+
+| Corner | LO swing at 76, 77, 81 GHz (V) | Core gain at 77 GHz (dB) | Largest core VCE (V) |
+|---|---|---|---|
+| tt | 0.664, 0.654, 0.624 | -1.69 | 1.339 |
+| ff_cold | 0.766, 0.754, 0.728 | -0.98 | 1.389 |
+
+On e844f15, before the LO tail's vss runs were extended, tt gave 0.664, 0.654 and 0.624 V. The
+bench was not run at ss_hot and ss_cold on this drawing, and the whole `signoff run` was not run.
 
 ## Failures met
 
@@ -313,6 +320,10 @@ gain at 77 GHz of -1.69 dB and a largest core VCE of 1.339 V, the same as on e64
 - **rfcm shorted to vss.** Turned that way, both tabs lie on the capacitor's centre line, and the
   vss tab's straight run to the spine crossed the top tab's stack. The vss tabs now drop to a
   rail under the row.
+- **Follower-sink drains 0.82 fF apart.** The turned LO tail's source and tie ran out to the right
+  spine only, across the right-hand column, and sinkn had 33.10 fF to vss against 32.28 fF on
+  sinkp (extraction of e844f15). The two runs now go out to both spines, and the drains carry
+  33.08 and 33.10 fF.
 
 ## Layout fault
 
