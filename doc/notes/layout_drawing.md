@@ -230,7 +230,7 @@ The RF tails (19.5 by 111.3 um each, the long-range tail on the left and the sho
 the right) sit below them, beside the quad, the RF pairs, the decoupling capacitors and the bias
 rows, 55.2 um from the axis. Each column's source and substrate tie run straight out to the vss
 spine. The LO tail and the RF bias sink stay turned in their rows, because at 123 and 107 um they
-fit inside the columns.
+fit within the cell's width.
 
 The wires changed as follows:
 
@@ -274,15 +274,18 @@ e649d35, and the other pairs are within 0.25 fF of its values. The extraction ho
 wiring capacitance (mixer_lo.wiring_fF, 1778 fF on e649d35).
 
 The core bench on the extraction (`signoff sim signoff/mixer_lo.toml core --corner tt,ff_cold
--j 2` on 469b3c7) gives the same figures as on e649d35 to within 1 mV and 0.01 dB:
+-j 2`, then `--corner ss_hot,ss_cold -j 2`, on 469b3c7) gives the same figures as on e649d35 to
+within 1 mV and 0.01 dB. core_vce_max is met at the four corners (1.410 V at worst, ss_cold).
 
 | Corner | LO swing at 76, 77, 81 GHz (V) | Core gain at 77 GHz (dB) | Largest core VCE (V) |
 |---|---|---|---|
 | tt | 0.664, 0.654, 0.624 | -1.69 | 1.339 |
+| ss_hot | 0.500, 0.492, 0.458 | -3.09 | 1.300 |
+| ss_cold | 0.601, 0.590, 0.560 | -2.23 | 1.410 |
 | ff_cold | 0.766, 0.754, 0.728 | -0.98 | 1.389 |
 
 On e844f15, before the LO tail's vss runs were extended, tt gave 0.664, 0.654 and 0.624 V. The
-bench was not run at ss_hot and ss_cold on this drawing, and the whole `signoff run` was not run.
+whole `signoff run signoff/mixer_lo.toml` was not run on this drawing.
 
 ## Failures met
 
