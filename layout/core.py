@@ -42,8 +42,8 @@ ROWS = [
                        ("xmixer.xbasesp", "xmixer.xbasesn", "R90")]),
     ("degeneration", "MX", 5.0, [("xmixer.xdegenerationp", "xmixer.xdegenerationn"),
                                  ("xmixer.xdegenerationsp", "xmixer.xdegenerationsn")]),
-    ("tail", "R270", 5.0, [("xmixer.xdecouplequad", "xmixer.xdecouplerf")]),
-    ("tailshort", "R90", 7.0, [("xmixer.xdropquad", "xmixer.xdroprf")]),
+    ("decoupling", "R270", 5.0, [("xmixer.xdecouplequad", "xmixer.xdecouplerf")]),
+    ("drops", "R90", 7.0, [("xmixer.xdropquad", "xmixer.xdroprf")]),
     ("bias", "R0", 6.0, [("xmixer.xreplicaquad", "xmixer.xreplicarf"), ("xmixer.xtopquad", "xmixer.xtoprf"),
                          ("xmixer.xsinkquad", "xmixer.xsinkquadshort"), ("xmixer.xdiode", "xmixer.xfeed"),
                          ("xmixer.xpquad", "xmixer.xprf"), ("xmixer.xpdiode", None)]),
@@ -490,7 +490,7 @@ def draw_mixer(d):
 
 
 def draw_bias(d):
-    tracks = [d.at("tailshort", -0.9 - 0.85 * index) for index in range(5)]
+    tracks = [d.at("drops", -0.9 - 0.85 * index) for index in range(5)]
     d.bus("xmixer.quadlevel", tracks[0], "xmixer.xsinkquad.d", "xmixer.xsinkquadshort.d", "xmixer.xreplicaquad.e",
           "xmixer.xdropquad.b")
     d.bus("xmixer.rflevel", tracks[1], "xmixer.xsinkrf.d", "xmixer.xdroprf.b", "xmixer.xreplicarf.e")
@@ -523,10 +523,11 @@ def draw_bias(d):
 # SUPPLIES
 # Every supply terminal of a row drops to that row's 0.8 um Metal3 rail, above the row or below
 # it, or in the rows at the cell edges joins a spine directly. The spines are 1.6 um wide at both
-# edges, vss on Metal4 and vdd on Metal5.
+# edges, vss on Metal4 and vdd on Metal5. The turned LO tail has its source and tie at one end,
+# so their runs go out to both spines, or they would pass over one follower sink only.
 RAILS = [("vss", "input", 1.5), ("vss", "termination", -0.7), ("vdd", "termination", -1.8), ("vss", "losinks", None),
-         ("vss", "lotail", None), ("vss", "lopair", -0.8), ("vdd", "lopair", -3.0), ("vss", "quad", 2.1),
-         ("vdd", "quad", 1.0), ("vss", "rf", -1.0), ("vss", "tail", -1.0), ("vss", "tails", None),
+         ("vss", "lotail", "across"), ("vss", "lopair", -0.8), ("vdd", "lopair", -3.0), ("vss", "quad", 2.1),
+         ("vdd", "quad", 1.0), ("vss", "rf", -1.0), ("vss", "decoupling", -1.0), ("vss", "tails", None),
          ("vdd", "bias", -3.7), ("vss", "bias", -4.9), ("vss", "switches", -3.3), ("vss", "rfsink", None)]
 
 
@@ -536,10 +537,12 @@ def draw_supplies(d, half):
     for net, row, offset in RAILS:
         layer, x = spines[net]
         refs = [f"{name}.{pin}" for name in d.rows[row][2] for pin, owner in d.placed[name][0].nets.items() if owner == net]
-        if offset is None:
+        if offset in (None, "across"):
             for ref in refs:
                 px, py, low = d.pin(ref)[:3]
-                d.path(net, low, 0.8 if low == "metal3" else PAD, ref, (x if px > 0 else -x, py), layer)
+                edges = (-x, x) if offset else (x if px > 0 else -x,)
+                for edge in edges:
+                    d.path(net, low, 0.8 if low == "metal3" else PAD, ref, (edge, py), layer)
                 ends[net].append(py)
             continue
         y = d.at(row, offset)
