@@ -52,11 +52,14 @@ mixer_lo as ports; the RANGE pin, its inverters and its pull-up stay in if_amp.
 
 ## Step bench
 
-The step bench takes the whole chain's step as the product of two ratios between the ranges,
+In this cut the step bench took the whole chain's step as the product of two ratios between the ranges,
 each with the quad held switched: the 50 MHz ratio from the quad's emitters (quadp, quadn) to the
 IF output, driven at the RF pair's bases, and the 77 GHz ratio from RFIN (50 ohm, through the LNA
 and balun) to the quad's emitters. The two parts meet at the quad's emitters, so nothing is counted
 twice. It prints range_step_db, both parts (if_step_db, rf_step_db) and the held gain of each range.
+
+That held step missed what the switching quad does in each range, and the bench now takes the
+step with the LO running (doc/notes/range_step.md).
 
 ## Results
 

@@ -1,4 +1,6 @@
-# Drawn core mixer_lo
+# Drawn core mixer_lo, routed
+
+This note describes the second and third cuts' layout script, which routed the core on a grid. It has been replaced by a drawing with hand-listed wires (doc/notes/layout_drawing.md), and doc/mixer_lo.png now shows that drawing.
 
 mixer_lo holds one lo_buffer and one mixer in a single cell, drawn by layout/core.py from the
 kit's PCells (SG13_dev). The script reads every device and size from cells/mixer_lo.spice,
@@ -6,9 +8,7 @@ cells/lo_buffer.spice and cells/mixer.spice, places the devices in rows, and rou
 a Metal3/Metal4 grid. `make gds` writes build/gds/mixer_lo.gds, and `make picture` writes
 doc/mixer_lo.png from it.
 
-![mixer_lo](../mixer_lo.png)
-
-The picture is from `make picture` on the cells of commit 3e92e19.
+The picture of this layout (from `make picture` on the cells of commit 3e92e19) is no longer in the repository.
 
 ## Floorplan
 

@@ -52,7 +52,10 @@ Two changes, in the cells and in the chain deck:
 The core now extracts to 68 sg13_hv fingers (was 120) and the chain to 1,698 equations. The cell
 grew from 138.8 by 313.6 um to 199.2 by 333.2 um (66,364 um2), because the layout script turns
 the tails across the axis and their fingers are now 107 um long. It passes DRC and LVS in
-`signoff run signoff/mixer_lo.toml --only drc,lvs` on the cut.
+`signoff run signoff/mixer_lo.toml --only drc,lvs` on the cut. The drawing that replaced the
+routed script then stood the follower sinks and the RF tails upright in mirrored columns at the
+cell's sides, which brought the cell back to 157.4 by 254.5 um (40,065 um2,
+doc/notes/layout_drawing.md).
 
 Sink currents in the chain's operating point, extraction, before and after (a deck of the
 chain's operating point with a 0 V probe in every MOS drain of the core):
