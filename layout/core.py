@@ -1,3 +1,4 @@
+import functools
 import os
 import pathlib
 import re
@@ -71,8 +72,7 @@ def snap(coordinate, step=0.005):
 
 
 def box(x1, y1, x2, y2):
-    x1, y1, x2, y2 = (snap(item) for item in (x1, y1, x2, y2))
-    return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    return pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
 
 
 def square(x, y, size):
@@ -225,8 +225,7 @@ class Device:
         else:
             self.tap(active.left - 1.6, bottom - 2.8)
 
-    def sg13_hv_pmos(self, params):
-        self.sg13_hv_nmos(params, "pmosHV")
+    sg13_hv_pmos = functools.partialmethod(sg13_hv_nmos, name="pmosHV")
 
     def tap(self, x, y):
         x, y = snap(x, 0.01), snap(y, 0.01)
@@ -236,53 +235,47 @@ class Device:
 
 # PLACEMENT
 def place(layout, top, devices):
-    placed, rows, y = {}, {}, 0.0
+    placed, rows, y, built = {}, {}, 0.0, {}
+
+    def put(name, turn, side, inner, level, by_top=False):
+        """Outwards from inner on one side of the axis (0 centres it), centred on level or hung from it."""
+        if side < 0:
+            turn = pya.DTrans(pya.DTrans.M90) * turn
+        bounds = built[name].cell.dbbox().transformed(turn)
+        left = {-1: -inner - bounds.width(), 0: -bounds.width() / 2, 1: inner}[side]
+        shift = pya.DVector(snap(left - bounds.left, 0.01), snap(level - (bounds.top if by_top else bounds.center().y), 0.01))
+        placed[name] = (built[name], pya.DTrans(shift) * turn)
+        return bounds.width()
+
     for row, orientation, gap, entries in ROWS:
         entries = [(entry,) if isinstance(entry, str) else entry for entry in entries]
         turns = {name: pya.DTrans(ORIENTATIONS[entry[2] if len(entry) == 3 else orientation])
                  for entry in entries for name in entry[:2] if name}
         if set(turns) - set(devices):
             stop(f"row {row}: {', '.join(sorted(set(turns) - set(devices)))} in no cell of {TOP}")
-        built = {name: Device(layout, devices[name]) for name in turns}
+        built.update((name, Device(layout, devices[name])) for name in turns)
         height = max(built[name].cell.dbbox().transformed(turn).height() for name, turn in turns.items())
         middle, cursor = y - height / 2, GAP / 2
-
-        def put(name, turn, side):
-            bounds = built[name].cell.dbbox().transformed(turn)
-            left = {-1: -cursor - bounds.width(), 0: -bounds.width() / 2, 1: cursor}[side]
-            shift = pya.DVector(snap(left - bounds.left, 0.01), snap(middle - bounds.center().y, 0.01))
-            placed[name] = (built[name], pya.DTrans(shift) * turn)
-            return bounds.width()
-
         for entry in entries:
             if len(entry) == 1:
-                cursor = put(entry[0], turns[entry[0]], 0) / 2 + GAP
+                cursor = put(entry[0], turns[entry[0]], 0, 0, middle) / 2 + GAP
                 continue
-            mirror = pya.DTrans(pya.DTrans.M90)
-            widths = [put(name, mirror * turns[name] if side < 0 else turns[name], side)
-                      for name, side in zip(entry[:2], (-1, 1)) if name]
-            cursor += max(widths) + GAP
+            cursor += max(put(name, turns[name], side, cursor, middle)
+                          for name, side in zip(entry[:2], (-1, 1)) if name) + GAP
         rows[row] = (y, y - height, list(turns))
         y -= height + gap
 
     # columns outside every row beside them
-    below = None
     for column, start, pair in COLUMNS:
-        built = {name: Device(layout, devices[name]) for name in pair}
-        height = max(built[name].cell.dbbox().height() for name in pair)
-        top_y = rows[start][0] if start else below - GAP
-        bottom_y = top_y - height
+        built.update((name, Device(layout, devices[name])) for name in pair)
+        top_y = rows[start][0] if start else bottom_y - GAP
+        bottom_y = top_y - max(built[name].cell.dbbox().height() for name in pair)
         beside = [bounds for bounds in (item.cell.dbbox().transformed(trans) for item, trans in placed.values())
                   if bounds.bottom < top_y and bounds.top > bottom_y]
         inner = max(max(-bounds.left, bounds.right) for bounds in beside) + GAP
         for name, side in zip(pair, (-1, 1)):
-            turn = pya.DTrans(pya.DTrans.M90) if side < 0 else pya.DTrans()
-            bounds = built[name].cell.dbbox().transformed(turn)
-            left = -inner - bounds.width() if side < 0 else inner
-            shift = pya.DVector(snap(left - bounds.left, 0.01), snap(top_y - bounds.top, 0.01))
-            placed[name] = (built[name], pya.DTrans(shift) * turn)
+            put(name, pya.DTrans(), side, inner, top_y, by_top=True)
         rows[column] = (top_y, bottom_y, list(pair))
-        below = bottom_y
     if set(devices) - set(placed):
         stop(f"devices in no row: {', '.join(sorted(set(devices) - set(placed)))}")
     for item, trans in placed.values():
@@ -353,9 +346,8 @@ class Drawing:
                 self.add(net, layer, square(x, y, width + 0.2), twin)
         else:
             self.add(net, layer, box(x1, y1, x2, y2).enlarged(width / 2, width / 2), twin)
-        for name in (net, twin):
-            if name:
-                self.lengths.setdefault(name, []).append((layer, ((x1 - x2) ** 2 + (y1 - y2) ** 2) ** 0.5))
+        for name in filter(None, (net, twin)):
+            self.lengths[name] = self.lengths.get(name, 0) + ((x1 - x2) ** 2 + (y1 - y2) ** 2) ** 0.5
 
     def bus(self, net, y, *refs, layer="metal3", width=0.4, reach=(), twin=None):
         """A straight bar at y, and a Metal4 riser from each terminal onto it."""
@@ -560,7 +552,7 @@ def draw_supplies(d, half):
 def check_crossover(d):
     """The two nets of each pair that crosses the axis must be of one length."""
     for first, second in (("xmixer.quadp", "xmixer.quadn"), ("ifp", "ifn")):
-        lengths = [sum(length for _, length in d.lengths.get(net, [])) for net in (first, second)]
+        lengths = [d.lengths.get(net, 0) for net in (first, second)]
         if not lengths[0] or abs(lengths[0] - lengths[1]) > 0.01:
             stop(f"{first} and {second} differ in length: {lengths[0]:.3f} against {lengths[1]:.3f} um")
         print(f"{first} and {second}: {lengths[0]:.2f} um each")
