@@ -353,16 +353,15 @@ class Drawing:
         """A straight bar at y, and a Metal4 riser from each terminal onto it."""
         xs = list(reach)
         for ref in refs:
-            x, pin_y = self.pin(ref)[:2]
+            x = self.pin(ref)[0]
             xs.append(x)
-            if abs(pin_y - y) < 1e-6:
-                self.path(net, layer, width, ref, (x, y), twin=twin)
-            else:
-                self.path(net, "metal4", ref, (x, y), layer, twin=twin)
+            self.path(net, "metal4", ref, (x, y), layer, twin=twin)
         self.path(net, layer, width, (min(xs), y), (max(xs), y), twin=twin)
 
-    def label(self, net, layer, x, y):
+    def label(self, net, layer, x, y, twin=None):
         self.labels.append((net, layer, snap(x), snap(y)))
+        if twin:
+            self.labels.append((twin, layer, snap(-x), snap(y)))
 
     def write(self):
         for (net, layer), shapes in self.shapes.items():
@@ -378,17 +377,48 @@ class Drawing:
 # NETS
 # LO and RF wires run on Metal5 and TopMetal1, and the bias nets on Metal3 bars with Metal4
 # risers. A net of the left half given a twin is drawn once and mirrored onto the twin.
+
+# Bars at an offset from a row (above its top when positive), with a riser from every terminal.
+# A port is labelled at its first terminal. A tail's bar also reaches the mirror image of every
+# terminal, so that it runs out to the mirror image of its drain and both halves see it alike.
+BARS = [
+    ("xlo.tap", "termination", 1.5, "xlo.xtermn.b xlo.xtermp.b xlo.xtapdecouple.top xlo.xsinktap.d"),
+    ("ib_lo", "termination", -2.8, "xlo.xdiode.g xlo.xsinkp.g xlo.xsinkn.g xlo.xsinktap.g xlo.xdiode.d xlo.xtail.g"),
+    ("xlo.tail", "lopair", 3.8, "xlo.xpairn.e xlo.xpairp.e xlo.xtail.d", "mirrored"),
+    ("xmixer.tail", "degeneration", -2.6, "xmixer.xdegenerationp.b xmixer.xdegenerationn.b xmixer.xtail.d", "mirrored"),
+    ("xmixer.tailshort", "degeneration", -3.8, "xmixer.xdegenerationsp.b xmixer.xdegenerationsn.b xmixer.xtailshort.d",
+     "mirrored"),
+    ("xmixer.quadlevel", "drops", -0.9, "xmixer.xsinkquad.d xmixer.xsinkquadshort.d xmixer.xreplicaquad.e xmixer.xdropquad.b"),
+    ("xmixer.rflevel", "drops", -1.75, "xmixer.xsinkrf.d xmixer.xdroprf.b xmixer.xreplicarf.e"),
+    ("xmixer.feedgate", "drops", -2.6, "xmixer.xfeed.d xmixer.xpdiode.d xmixer.xpdiode.g xmixer.xpquad.g xmixer.xprf.g"),
+    ("xmixer.shiftquad", "drops", -4.3, "xmixer.xtopquad.e xmixer.xdropquad.a"),
+    ("xmixer.shiftrf", "drops", -4.3, "xmixer.xtoprf.e xmixer.xdroprf.a"),
+    ("ib_mix", "bias", -0.95, "xmixer.xpasslong.d xmixer.xdiode.g xmixer.xdiode.d xmixer.xpassshort.d xmixer.xfeed.g "
+                              "xmixer.xsinkrf.g"),
+    ("xmixer.gatelong", "bias", -1.85, "xmixer.xofflong.d xmixer.xpasslong.s xmixer.xtail.g"),
+    ("xmixer.gateshort", "bias", -2.75, "xmixer.xtailshort.g xmixer.xoffshort.d xmixer.xpassshort.s xmixer.xsinkquadshort.g"),
+    ("long_select", "switches", -1.3, "xmixer.xpasslong.g xmixer.xoffshort.g"),
+    ("short_select", "switches", -2.3, "xmixer.xpassshort.g xmixer.xofflong.g"),
+]
+
+
+def draw_bars(d):
+    for net, row, offset, refs, *mirrored in BARS:
+        refs, y = refs.split(), d.at(row, offset)
+        d.bus(net, y, *refs, reach=[-d.pin(ref)[0] for ref in refs] if mirrored else ())
+        if "." not in net:
+            d.label(net, "metal3", d.pin(refs[0])[0], y)
+
+
 def draw_lo(d):
     # DC blocks down to the pair bases on Metal5, across the rails that span the cell
     across = d.at("termination", -1.3)
     block, base, termination = (d.pin(ref)[0] for ref in ("xlo.xblockn.bottom", "xlo.xpairn.b", "xlo.xtermn.a"))
     d.path("xlo.basen", "metal5", "xlo.xblockn.bottom", (block, across), (base, across), "xlo.xpairn.b", twin="xlo.basep")
     d.path("xlo.basen", "metal5", (base, across), (termination, across), "xlo.xtermn.a", twin="xlo.basep")
-    d.label("lon", "topmetal1", *d.pin("xlo.xblockn.top")[:2])
-    d.label("lop", "topmetal1", *d.pin("xlo.xblockp.top")[:2])
+    d.label("lon", "topmetal1", *d.pin("xlo.xblockn.top")[:2], twin="lop")
 
-    # termination tap and follower rail, each with its decoupling
-    d.bus("xlo.tap", d.at("termination", 1.5), "xlo.xtermn.b", "xlo.xtermp.b", "xlo.xtapdecouple.top", "xlo.xsinktap.d")
+    # tap drop and follower rail, with its decoupling
     d.path("xlo.tap", "metal3", "xlo.xtapdrop.b", (d.pin("xlo.xtermn.b")[0], d.pin("xlo.xtapdrop.b")[1]), "metal4")
     top, bottom = d.at("termination", 2.3), d.at("lopair", 2.2)
     riser = (d.pin("xlo.xfollowern.c")[0] + d.pin("xlo.xrail.b")[0]) / 2  # clear of the pair-base wires
@@ -396,11 +426,7 @@ def draw_lo(d):
     d.bus("xlo.rail", bottom, "xlo.xfollowerp.c", "xlo.xfollowern.c", width=1.0, reach=(-riser, riser))
     d.path("xlo.rail", "metal3", (riser, top), "metal4", 1.0, (riser, bottom), "metal3", twin="xlo.rail")
 
-    # reference mirror, pair, tail and loads
-    d.bus("ib_lo", d.at("termination", -2.8), "xlo.xsinkp.g", "xlo.xsinkn.g", "xlo.xsinktap.g", "xlo.xdiode.g",
-          "xlo.xdiode.d", "xlo.xtail.g")
-    d.label("ib_lo", "metal3", d.pin("xlo.xdiode.g")[0], d.at("termination", -2.8))
-    d.bus("xlo.tail", d.at("lopair", 3.8), "xlo.xpairn.e", "xlo.xpairp.e", "xlo.xtail.d", reach=(-d.pin("xlo.xtail.d")[0],))
+    # pair collectors to the loads and followers
     level, collector, base = d.pin("xlo.xloadp.b")[1], d.pin("xlo.xpairn.c")[0], d.pin("xlo.xfollowerp.b")[0]
     d.path("xlo.collectorp", "metal3", "xlo.xpairn.c", (collector, level), (base, level), "xlo.xfollowerp.b", twin="xlo.collectorn")
     d.path("xlo.collectorp", "metal3", "xlo.xloadp.b", (base, level), twin="xlo.collectorn")
@@ -416,8 +442,7 @@ def draw_lo(d):
     d.path("xlo.emitterp", "topmetal1", "xlo.xfollowerp.e", (emitter[0], turn), (cap, turn), "xlo.xcouplep.top", twin="xlo.emittern")
     d.path("lobp", "metal5", "xlo.xcouplep.bottom", (cap, bases), twin="lobn")
     d.path("lobp", "metal5", "xmixer.xbiasp.b", (d.pin("xmixer.xbiasp.b")[0], bases), "xmixer.xquad3.b", "xmixer.xquad1.b", twin="lobn")
-    d.label("lobp", "metal5", cap, bases)
-    d.label("lobn", "metal5", -cap, bases)
+    d.label("lobp", "metal5", cap, bases, twin="lobn")
 
 
 def crossover(d, upper, lower, first, second):
@@ -449,8 +474,7 @@ def draw_mixer(d):
     d.bus("ifp", lower, "xmixer.xquad4.c", reach=(step, d.pin("xmixer.xquad2.c")[0]))
     d.bus("ifn", upper, "xmixer.xquad2.c", "xmixer.xloadn.b", "xmixer.xfiltern.top", reach=(step,))
     d.bus("ifn", lower, "xmixer.xquad3.c", reach=(-step,))
-    d.label("ifp", "metal3", d.pin("xmixer.xloadp.b")[0], upper)
-    d.label("ifn", "metal3", d.pin("xmixer.xloadn.b")[0], upper)
+    d.label("ifp", "metal3", d.pin("xmixer.xloadp.b")[0], upper, twin="ifn")
 
     # RF inputs on Metal5, labelled on the bases
     base = d.pin("xmixer.xrfp.b")
@@ -458,20 +482,13 @@ def draw_mixer(d):
     d.path("rfp", "metal5", "xmixer.xrfp.b", (head[0], base[1]), "metal3", "xmixer.xbasesp.a", twin="rfn")
     d.path("xmixer.basesp", "metal3", "xmixer.xrfsp.b", (d.pin("xmixer.xbasesp.b")[0], base[1]), "xmixer.xbasesp.b",
            twin="xmixer.basesn")
-    d.label("rfp", "metal5", base[0], base[1])
-    d.label("rfn", "metal5", -base[0], base[1])
+    d.label("rfp", "metal5", base[0], base[1], twin="rfn")
 
-    # degeneration and tails
+    # degeneration
     for net, emitter, resistor in (("xmixer.emitterp", "xmixer.xrfp.e", "xmixer.xdegenerationp.a"),
                                    ("xmixer.emittersp", "xmixer.xrfsp.e", "xmixer.xdegenerationsp.a")):
         end = (d.pin(emitter)[0], d.pin(resistor)[1])
         d.path(net, "metal4", emitter, end, "metal3", resistor, twin=net[:-1] + "n")
-    # Each tail's bar runs out to the mirror image of the other tail's drain, so both bars span alike.
-    drain, short = d.pin("xmixer.xtail.d")[0], d.pin("xmixer.xtailshort.d")[0]
-    d.bus("xmixer.tail", d.at("degeneration", -2.6), "xmixer.xdegenerationp.b", "xmixer.xdegenerationn.b", "xmixer.xtail.d",
-          reach=(-drain,))
-    d.bus("xmixer.tailshort", d.at("degeneration", -3.8), "xmixer.xdegenerationsp.b", "xmixer.xdegenerationsn.b",
-          "xmixer.xtailshort.d", reach=(-short,))
 
     # quad bias: a Metal5 bar between the bias resistors, out to its decoupling capacitor on Metal3
     bar, track, cap = d.pin("xmixer.xquad1.c")[1] - 4.0, d.at("quad", -5.6), d.pin("xmixer.xdecouplequad.top")
@@ -480,36 +497,15 @@ def draw_mixer(d):
     d.path("xmixer.quadbias", "metal5", (x, bar), "metal4", (x, track), "metal3", (cap[0], track), twin="xmixer.quadbias")
     d.path("xmixer.quadbias", "metal3", (cap[0], track), "metal4", "xmixer.xdecouplequad.top")
 
-
-def draw_bias(d):
-    tracks = [d.at("drops", -0.9 - 0.85 * index) for index in range(5)]
-    d.bus("xmixer.quadlevel", tracks[0], "xmixer.xsinkquad.d", "xmixer.xsinkquadshort.d", "xmixer.xreplicaquad.e",
-          "xmixer.xdropquad.b")
-    d.bus("xmixer.rflevel", tracks[1], "xmixer.xsinkrf.d", "xmixer.xdroprf.b", "xmixer.xreplicarf.e")
-    d.bus("xmixer.feedgate", tracks[2], "xmixer.xfeed.d", "xmixer.xpdiode.d", "xmixer.xpdiode.g", "xmixer.xpquad.g",
-          "xmixer.xprf.g")
-    for net, shift, side in (("xmixer.quadbias", "xmixer.shiftquad", "quad"), ("rfcm", "xmixer.shiftrf", "rf")):
-        d.bus(shift, tracks[4], f"xmixer.xtop{side}.e", f"xmixer.xdrop{side}.a")
+    # replica outputs to their decoupling capacitors, and the bias mirror
+    track = d.at("drops", -3.45)
+    for net, side in (("xmixer.quadbias", "quad"), ("rfcm", "rf")):
         x, y = d.pin(f"xmixer.xdecouple{side}.top")[:2]
         outside = x + (1.1 if x > 0 else -1.1)
-        d.bus(net, tracks[3], f"xmixer.xp{side}.d", f"xmixer.xreplica{side}.c", f"xmixer.xreplica{side}.b", reach=(outside,))
-        d.path(net, "metal4", f"xmixer.xdecouple{side}.top", (outside, y), (outside, tracks[3]), "metal3")
-    d.label("rfcm", "metal3", d.pin("xmixer.xprf.d")[0], tracks[3])
-
-    # reference mirror and range switches
-    lower = [d.at("bias", -0.95 - 0.9 * index) for index in range(3)]
+        d.bus(net, track, f"xmixer.xp{side}.d", f"xmixer.xreplica{side}.c", f"xmixer.xreplica{side}.b", reach=(outside,))
+        d.path(net, "metal4", f"xmixer.xdecouple{side}.top", (outside, y), (outside, track), "metal3")
+    d.label("rfcm", "metal3", d.pin("xmixer.xprf.d")[0], track)
     d.path("ib_mix", "metal3", "xmixer.xdiode.g", "xmixer.xsinkquad.g")
-    d.bus("ib_mix", lower[0], "xmixer.xdiode.g", "xmixer.xdiode.d", "xmixer.xpasslong.d", "xmixer.xpassshort.d",
-          "xmixer.xfeed.g", "xmixer.xsinkrf.g")
-    d.label("ib_mix", "metal3", d.pin("xmixer.xpasslong.d")[0], lower[0])
-    d.bus("xmixer.gatelong", lower[1], "xmixer.xofflong.d", "xmixer.xpasslong.s", "xmixer.xtail.g")
-    d.bus("xmixer.gateshort", lower[2], "xmixer.xtailshort.g", "xmixer.xoffshort.d", "xmixer.xpassshort.s",
-          "xmixer.xsinkquadshort.g")
-    select = [d.at("switches", -1.3 - 1.0 * index) for index in range(2)]
-    d.bus("long_select", select[0], "xmixer.xpasslong.g", "xmixer.xoffshort.g")
-    d.bus("short_select", select[1], "xmixer.xofflong.g", "xmixer.xpassshort.g")
-    d.label("long_select", "metal3", d.pin("xmixer.xpasslong.g")[0], select[0])
-    d.label("short_select", "metal3", d.pin("xmixer.xpassshort.g")[0], select[1])
 
 
 # SUPPLIES
@@ -566,9 +562,9 @@ def main():
     placed, rows = place(layout, top, devices)
     extents = [item.cell.dbbox().transformed(trans) for item, trans in placed.values()]
     drawing = Drawing(layout, top, placed, rows)
+    draw_bars(drawing)
     draw_lo(drawing)
     draw_mixer(drawing)
-    draw_bias(drawing)
     draw_supplies(drawing, max(max(-bounds.left, bounds.right) for bounds in extents))
     check_crossover(drawing)
     drawing.write()
