@@ -92,25 +92,20 @@ def stack(draw, x, y, bottom, top):
 # NETLIST
 def flat_devices():
     texts = [(ROOT / path).read_text() for path in SCHEMATICS]
-    subcircuits = netlist.read_subcircuits(texts)
-    params, owner = {}, None
-    for line in (line for text in texts for line in netlist.logical_lines(text)):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            owner = words[1]
-        elif words[0].startswith("x") and owner:
-            params[(owner, words[0])] = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line.lower()))
-    devices = {}
+    subcircuits, params, devices, owner = netlist.read_subcircuits(texts), {}, {}, None
+    for words in (line.lower().split() for text in texts for line in netlist.logical_lines(text)):
+        owner = words[1] if words[0] == ".subckt" else owner
+        params[(owner, words[0])] = dict(re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(words)))
 
     def walk(cell, prefix, mapping):
         for instance in cell["instances"]:
-            nodes = [mapping.get(node, prefix + node) for node in instance["nodes"]]
+            name, nodes = prefix + instance["name"], [mapping.get(node, prefix + node) for node in instance["nodes"]]
             if instance["model"] in subcircuits:
                 child = subcircuits[instance["model"]]
-                walk(child, prefix + instance["name"] + ".", dict(zip(child["ports"], nodes)))
+                walk(child, name + ".", dict(zip(child["ports"], nodes)))
             else:
-                devices[prefix + instance["name"]] = {"name": prefix + instance["name"], "model": instance["model"],
-                                                      "nodes": nodes, "params": params[(cell["name"], instance["name"])]}
+                devices[name] = {"name": name, "model": instance["model"], "nodes": nodes,
+                                 "params": params[(cell["name"], instance["name"])]}
 
     walk(subcircuits[TOP], "", {port: port for port in subcircuits[TOP]["ports"]})
     return subcircuits[TOP]["ports"], devices
@@ -287,7 +282,7 @@ def place(layout, top, devices):
 class Drawing:
     def __init__(self, layout, top, placed, rows):
         self.layout, self.top, self.placed, self.rows = layout, top, placed, rows
-        self.shapes, self.lengths, self.labels = {}, {}, []
+        self.regions, self.lengths, self.labels = {layer: pya.Region() for layer in METALS + CUTS}, {}, []
 
     def pin(self, ref):
         name, terminal = ref.rsplit(".", 1)
@@ -302,13 +297,12 @@ class Drawing:
         """A height above the row's top by a positive offset, or below its bottom by a negative one."""
         return self.rows[row][0] + offset if offset > 0 else self.rows[row][1] + offset
 
-    def add(self, net, layer, shape, twin=None):
-        self.shapes.setdefault((net, layer), []).append(shape)
-        if twin:
-            self.shapes.setdefault((twin, layer), []).append(shape.transformed(pya.DTrans(pya.DTrans.M90)))
+    def add(self, layer, shape, twin=None):
+        for item in (shape, shape.transformed(pya.DTrans(pya.DTrans.M90))) if twin else (shape,):
+            self.regions[layer].insert(item.to_itype(self.layout.dbu))
 
-    def via(self, net, x, y, bottom, top, twin=None):
-        stack(lambda cut, shape: self.add(net, cut, shape, twin), x, y, bottom, top)
+    def via(self, x, y, bottom, top, twin=None):
+        stack(lambda cut, shape: self.add(cut, shape, twin), x, y, bottom, top)
 
     def path(self, net, *items, twin=None):
         """Straight pieces at 0, 45 or 90 degrees through terminals and points. A layer name
@@ -317,7 +311,7 @@ class Drawing:
         for item in items:
             if item in METALS:
                 if last and layer:
-                    self.via(net, *last, *sorted((layer, item), key=METALS.index), twin)
+                    self.via(*last, *sorted((layer, item), key=METALS.index), twin)
                 layer, width = item, WIDTHS[item]
                 continue
             if isinstance(item, float):
@@ -328,7 +322,7 @@ class Drawing:
                 if owner != net:
                     stop(f"{item} is on {owner}, not on {net}")
                 reach = low if METALS.index(layer) < METALS.index(low) else high
-                self.via(net, x, y, *sorted((layer, reach), key=METALS.index), twin)
+                self.via(x, y, *sorted((layer, reach), key=METALS.index), twin)
                 item = (x, y)
             if last:
                 self.piece(net, layer, width, last, item, twin)
@@ -340,12 +334,12 @@ class Drawing:
             if abs(abs(x1 - x2) - abs(y1 - y2)) > 1e-6:
                 stop(f"{net}: piece {start} to {end} is neither straight nor at 45 degrees")
             rise = snap(width / 2 * 2 ** 0.5)
-            self.add(net, layer, pya.DPolygon([pya.DPoint(x1, y1 - rise), pya.DPoint(x2, y2 - rise),
+            self.add(layer, pya.DPolygon([pya.DPoint(x1, y1 - rise), pya.DPoint(x2, y2 - rise),
                                                pya.DPoint(x2, y2 + rise), pya.DPoint(x1, y1 + rise)]), twin)
             for x, y in (start, end):
-                self.add(net, layer, square(x, y, width + 0.2), twin)
+                self.add(layer, square(x, y, width + 0.2), twin)
         else:
-            self.add(net, layer, box(x1, y1, x2, y2).enlarged(width / 2, width / 2), twin)
+            self.add(layer, box(x1, y1, x2, y2).enlarged(width / 2, width / 2), twin)
         for name in filter(None, (net, twin)):
             self.lengths[name] = self.lengths.get(name, 0) + ((x1 - x2) ** 2 + (y1 - y2) ** 2) ** 0.5
 
@@ -364,10 +358,7 @@ class Drawing:
             self.labels.append((twin, layer, snap(-x), snap(y)))
 
     def write(self):
-        for (net, layer), shapes in self.shapes.items():
-            region = pya.Region()
-            for shape in shapes:
-                region.insert(shape.to_itype(self.layout.dbu))
+        for layer, region in self.regions.items():
             self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(region.merged())
         for net, layer, x, y in self.labels:
             self.top.shapes(self.layout.layer(*PINS[layer])).insert(square(x, y, PAD))
@@ -465,7 +456,7 @@ def draw_mixer(d):
     x = d.pin("xmixer.xrfp.c")[0]
     d.path("xmixer.quadp", "metal3", (x, upper), "metal4", "xmixer.xrfp.c", twin="xmixer.quadn")
     d.bus("xmixer.quadp", d.at("rf", 2.5), "xmixer.xrfsp.c", reach=(x,), twin="xmixer.quadn")
-    d.via("xmixer.quadp", x, d.at("rf", 2.5), "metal3", "metal4", twin="xmixer.quadn")
+    d.via(x, d.at("rf", 2.5), "metal3", "metal4", twin="xmixer.quadn")
 
     # quad collectors cross the same way, and ifp runs on to the mirror image of ifn's outer quad
     upper, lower = d.at("quad", -1.2), d.at("quad", -2.4)
@@ -536,7 +527,7 @@ def draw_supplies(d, half):
         y = d.at(row, offset)
         d.bus(net, y, *refs, width=0.8, reach=(-x, x))
         for edge in (-x, x):
-            d.via(net, edge, y, "metal3", layer)
+            d.via(edge, y, "metal3", layer)
         ends[net].append(y)
     for net, (layer, x) in spines.items():
         for edge in (-x, x):
