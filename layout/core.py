@@ -423,10 +423,9 @@ def draw_lo(d):
     d.path("xlo.collectorp", "metal3", "xlo.xloadp.b", (base, level), twin="xlo.collectorn")
 
     # followers to their isolation resistors and sinks
-    emitter, isolate, drain = d.pin("xlo.xfollowerp.e"), d.pin("xlo.xisolatep.a"), d.pin("xlo.xsinkp.d")
+    emitter, isolate, head = d.pin("xlo.xfollowerp.e"), d.pin("xlo.xisolatep.a"), d.pin("xlo.xisolatep.b")
     d.path("xlo.emitterp", "metal4", "xlo.xfollowerp.e", (isolate[0], emitter[1]), "xlo.xisolatep.a", twin="xlo.emittern")
-    head = d.pin("xlo.xisolatep.b")
-    d.path("xlo.sinkp", "metal4", "xlo.xsinkp.d", (drain[0], head[1]), "metal3", "xlo.xisolatep.b", twin="xlo.sinkn")
+    d.path("xlo.sinkp", "metal4", "xlo.xsinkp.d", (d.pin("xlo.xsinkp.d")[0], head[1]), "metal3", "xlo.xisolatep.b", twin="xlo.sinkn")
 
     # follower emitters to the coupling capacitors on TopMetal1, and on to the quad bases on Metal5
     cap, turn, bases = d.pin("xlo.xcouplep.top")[0], d.at("lopair", -2.0), d.pin("xmixer.xquad1.b")[1]
@@ -468,8 +467,7 @@ def draw_mixer(d):
     d.label("ifp", "metal3", d.pin("xmixer.xloadp.b")[0], upper, twin="ifn")
 
     # RF inputs on Metal5, labelled on the bases
-    base = d.pin("xmixer.xrfp.b")
-    head = d.pin("xmixer.xbasesp.a")
+    base, head = d.pin("xmixer.xrfp.b"), d.pin("xmixer.xbasesp.a")
     d.path("rfp", "metal5", "xmixer.xrfp.b", (head[0], base[1]), "metal3", "xmixer.xbasesp.a", twin="rfn")
     d.path("xmixer.basesp", "metal3", "xmixer.xrfsp.b", (d.pin("xmixer.xbasesp.b")[0], base[1]), "xmixer.xbasesp.b",
            twin="xmixer.basesn")
@@ -519,8 +517,7 @@ def draw_supplies(d, half):
         if offset in (None, "across"):
             for ref in refs:
                 px, py, low = d.pin(ref)[:3]
-                edges = (-x, x) if offset else (x if px > 0 else -x,)
-                for edge in edges:
+                for edge in (-x, x) if offset else (x if px > 0 else -x,):
                     d.path(net, low, 0.8 if low == "metal3" else PAD, ref, (edge, py), layer)
                 ends[net].append(py)
             continue
@@ -551,12 +548,12 @@ def main():
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
     placed, rows = place(layout, top, devices)
-    extents = [item.cell.dbbox().transformed(trans) for item, trans in placed.values()]
+    half = max(-top.dbbox().left, top.dbbox().right)
     drawing = Drawing(layout, top, placed, rows)
     draw_bars(drawing)
     draw_lo(drawing)
     draw_mixer(drawing)
-    draw_supplies(drawing, max(max(-bounds.left, bounds.right) for bounds in extents))
+    draw_supplies(drawing, half)
     check_crossover(drawing)
     drawing.write()
 
