@@ -213,19 +213,18 @@ class Device:
         self.pin("g", gates[len(gates) // 2].center().x, bottom - 0.75, "metal2")
         self.pin("s", fingers[::2][-1], bottom - 2.8)
         if name == "pmosHV":
-            x, y = snap(active.right + 1.8, 0.01), snap((top + bottom) / 2, 0.01)
-            self.pcell("ntap1", {"w": "1u", "l": "1u"}, pya.DTrans(pya.DVector(x - 0.5, y - 0.5)))
+            x = self.tap(active.right + 1.8, (top + bottom) / 2, "ntap1", 1.0)
             self.shape("nwell", box(active.left - 0.62, bottom - 1.4, x + 1.12, top + 0.62))
-            self.pin("tie", x, y)
         else:
             self.tap(active.left - 1.6, bottom - 2.8)
 
     sg13_hv_pmos = functools.partialmethod(sg13_hv_nmos, name="pmosHV")
 
-    def tap(self, x, y):
+    def tap(self, x, y, name="ptap1", size=0.78):
         x, y = snap(x, 0.01), snap(y, 0.01)
-        self.pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, pya.DTrans(pya.DVector(x - 0.39, y - 0.39)))
+        self.pcell(name, {"w": f"{size:g}u", "l": f"{size:g}u"}, pya.DTrans(pya.DVector(x - size / 2, y - size / 2)))
         self.pin("tie", x, y)
+        return x
 
 
 # PLACEMENT
