@@ -203,8 +203,7 @@ class Device:
         for item in gates:
             self.shape("gatpoly", box(item.left, bottom - 0.5, item.right, item.bottom + 0.01))
             self.shape("cont", square(item.center().x, bottom - 0.75, 0.16))
-            self.shape("metal1", square(item.center().x, bottom - 0.75, PAD))
-            self.shape("via1", square(item.center().x, bottom - 0.75, VIA))
+            stack(self.shape, item.center().x, bottom - 0.75, "metal1", "metal2")
         self.shape("metal2", box(gates[0].center().x - 0.2, bottom - 0.95, gates[-1].center().x + 0.2, bottom - 0.55))
         self.shape("tgo", box(active.left - 0.62, bottom - 1.4, active.right + 0.62, top + 0.62))
 
