@@ -333,7 +333,7 @@ class Drawing:
                 stop(f"{net}: piece {start} to {end} is neither straight nor at 45 degrees")
             rise = snap(width / 2 * 2 ** 0.5)
             self.add(layer, pya.DPolygon([pya.DPoint(x1, y1 - rise), pya.DPoint(x2, y2 - rise),
-                                               pya.DPoint(x2, y2 + rise), pya.DPoint(x1, y1 + rise)]), twin)
+                                          pya.DPoint(x2, y2 + rise), pya.DPoint(x1, y1 + rise)]), twin)
             for x, y in (start, end):
                 self.add(layer, square(x, y, width + 0.2), twin)
         else:
