@@ -236,7 +236,8 @@ def place(layout, top, devices):
             turn = pya.DTrans(pya.DTrans.M90) * turn
         bounds = built[name].cell.dbbox().transformed(turn)
         left = {-1: -inner - bounds.width(), 0: -bounds.width() / 2, 1: inner}[side]
-        shift = pya.DVector(snap(left - bounds.left, 0.01), snap(level - (bounds.top if by_top else bounds.center().y), 0.01))
+        edge = bounds.top if by_top else bounds.center().y
+        shift = pya.DVector(snap(left - bounds.left, 0.01), snap(level - edge, 0.01))
         placed[name] = (built[name], pya.DTrans(shift) * turn)
         return bounds.width()
 
@@ -343,11 +344,9 @@ class Drawing:
 
     def bus(self, net, y, *refs, layer="metal3", width=0.4, reach=(), twin=None):
         """A straight bar at y, and a Metal4 riser from each terminal onto it."""
-        xs = list(reach)
+        xs = list(reach) + [self.pin(ref)[0] for ref in refs]
         for ref in refs:
-            x = self.pin(ref)[0]
-            xs.append(x)
-            self.path(net, "metal4", ref, (x, y), layer, twin=twin)
+            self.path(net, "metal4", ref, (self.pin(ref)[0], y), layer, twin=twin)
         self.path(net, layer, width, (min(xs), y), (max(xs), y), twin=twin)
 
     def label(self, net, layer, x, y, twin=None):
@@ -507,8 +506,7 @@ RAILS = [("vss", "input", 1.5), ("vss", "termination", -0.7), ("vdd", "terminati
 
 
 def draw_supplies(d, half):
-    spines = {"vss": ("metal4", half + 1.0), "vdd": ("metal5", half + 3.2)}
-    ends = {"vss": [], "vdd": []}
+    spines, ends = {"vss": ("metal4", half + 1.0), "vdd": ("metal5", half + 3.2)}, {"vss": [], "vdd": []}
     for net, row, offset in RAILS:
         layer, x = spines[net]
         refs = [f"{name}.{pin}" for name in d.rows[row][2] for pin, owner in d.placed[name][0].nets.items() if owner == net]
