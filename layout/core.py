@@ -1,3 +1,4 @@
+import functools
 import os
 import pathlib
 import re
@@ -71,8 +72,7 @@ def snap(coordinate, step=0.005):
 
 
 def box(x1, y1, x2, y2):
-    x1, y1, x2, y2 = (snap(item) for item in (x1, y1, x2, y2))
-    return pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+    return pya.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
 
 
 def square(x, y, size):
@@ -92,25 +92,20 @@ def stack(draw, x, y, bottom, top):
 # NETLIST
 def flat_devices():
     texts = [(ROOT / path).read_text() for path in SCHEMATICS]
-    subcircuits = netlist.read_subcircuits(texts)
-    params, owner = {}, None
-    for line in (line for text in texts for line in netlist.logical_lines(text)):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            owner = words[1]
-        elif words[0].startswith("x") and owner:
-            params[(owner, words[0])] = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line.lower()))
-    devices = {}
+    subcircuits, params, devices, owner = netlist.read_subcircuits(texts), {}, {}, None
+    for words in (line.lower().split() for text in texts for line in netlist.logical_lines(text)):
+        owner = words[1] if words[0] == ".subckt" else owner
+        params[(owner, words[0])] = dict(re.findall(r"(\w+)\s*=\s*(\S+)", " ".join(words)))
 
     def walk(cell, prefix, mapping):
         for instance in cell["instances"]:
-            nodes = [mapping.get(node, prefix + node) for node in instance["nodes"]]
+            name, nodes = prefix + instance["name"], [mapping.get(node, prefix + node) for node in instance["nodes"]]
             if instance["model"] in subcircuits:
                 child = subcircuits[instance["model"]]
-                walk(child, prefix + instance["name"] + ".", dict(zip(child["ports"], nodes)))
+                walk(child, name + ".", dict(zip(child["ports"], nodes)))
             else:
-                devices[prefix + instance["name"]] = {"name": prefix + instance["name"], "model": instance["model"],
-                                                      "nodes": nodes, "params": params[(cell["name"], instance["name"])]}
+                devices[name] = {"name": name, "model": instance["model"], "nodes": nodes,
+                                 "params": params[(cell["name"], instance["name"])]}
 
     walk(subcircuits[TOP], "", {port: port for port in subcircuits[TOP]["ports"]})
     return subcircuits[TOP]["ports"], devices
@@ -208,8 +203,7 @@ class Device:
         for item in gates:
             self.shape("gatpoly", box(item.left, bottom - 0.5, item.right, item.bottom + 0.01))
             self.shape("cont", square(item.center().x, bottom - 0.75, 0.16))
-            self.shape("metal1", square(item.center().x, bottom - 0.75, PAD))
-            self.shape("via1", square(item.center().x, bottom - 0.75, VIA))
+            stack(self.shape, item.center().x, bottom - 0.75, "metal1", "metal2")
         self.shape("metal2", box(gates[0].center().x - 0.2, bottom - 0.95, gates[-1].center().x + 0.2, bottom - 0.55))
         self.shape("tgo", box(active.left - 0.62, bottom - 1.4, active.right + 0.62, top + 0.62))
 
@@ -218,71 +212,64 @@ class Device:
         self.pin("g", gates[len(gates) // 2].center().x, bottom - 0.75, "metal2")
         self.pin("s", fingers[::2][-1], bottom - 2.8)
         if name == "pmosHV":
-            x, y = snap(active.right + 1.8, 0.01), snap((top + bottom) / 2, 0.01)
-            self.pcell("ntap1", {"w": "1u", "l": "1u"}, pya.DTrans(pya.DVector(x - 0.5, y - 0.5)))
+            x = self.tap(active.right + 1.8, (top + bottom) / 2, "ntap1", 1.0)
             self.shape("nwell", box(active.left - 0.62, bottom - 1.4, x + 1.12, top + 0.62))
-            self.pin("tie", x, y)
         else:
             self.tap(active.left - 1.6, bottom - 2.8)
 
-    def sg13_hv_pmos(self, params):
-        self.sg13_hv_nmos(params, "pmosHV")
+    sg13_hv_pmos = functools.partialmethod(sg13_hv_nmos, name="pmosHV")
 
-    def tap(self, x, y):
+    def tap(self, x, y, name="ptap1", size=0.78):
         x, y = snap(x, 0.01), snap(y, 0.01)
-        self.pcell("ptap1", {"w": "0.78u", "l": "0.78u"}, pya.DTrans(pya.DVector(x - 0.39, y - 0.39)))
+        self.pcell(name, {"w": f"{size:g}u", "l": f"{size:g}u"}, pya.DTrans(pya.DVector(x - size / 2, y - size / 2)))
         self.pin("tie", x, y)
+        return x
 
 
 # PLACEMENT
 def place(layout, top, devices):
-    placed, rows, y = {}, {}, 0.0
+    placed, rows, y, built = {}, {}, 0.0, {}
+
+    def put(name, turn, side, inner, level, by_top=False):
+        """Outwards from inner on one side of the axis (0 centres it), centred on level or hung from it."""
+        if side < 0:
+            turn = pya.DTrans(pya.DTrans.M90) * turn
+        bounds = built[name].cell.dbbox().transformed(turn)
+        left = {-1: -inner - bounds.width(), 0: -bounds.width() / 2, 1: inner}[side]
+        edge = bounds.top if by_top else bounds.center().y
+        shift = pya.DVector(snap(left - bounds.left, 0.01), snap(level - edge, 0.01))
+        placed[name] = (built[name], pya.DTrans(shift) * turn)
+        return bounds.width()
+
     for row, orientation, gap, entries in ROWS:
         entries = [(entry,) if isinstance(entry, str) else entry for entry in entries]
         turns = {name: pya.DTrans(ORIENTATIONS[entry[2] if len(entry) == 3 else orientation])
                  for entry in entries for name in entry[:2] if name}
         if set(turns) - set(devices):
             stop(f"row {row}: {', '.join(sorted(set(turns) - set(devices)))} in no cell of {TOP}")
-        built = {name: Device(layout, devices[name]) for name in turns}
+        built.update((name, Device(layout, devices[name])) for name in turns)
         height = max(built[name].cell.dbbox().transformed(turn).height() for name, turn in turns.items())
         middle, cursor = y - height / 2, GAP / 2
-
-        def put(name, turn, side):
-            bounds = built[name].cell.dbbox().transformed(turn)
-            left = {-1: -cursor - bounds.width(), 0: -bounds.width() / 2, 1: cursor}[side]
-            shift = pya.DVector(snap(left - bounds.left, 0.01), snap(middle - bounds.center().y, 0.01))
-            placed[name] = (built[name], pya.DTrans(shift) * turn)
-            return bounds.width()
-
         for entry in entries:
             if len(entry) == 1:
-                cursor = put(entry[0], turns[entry[0]], 0) / 2 + GAP
+                cursor = put(entry[0], turns[entry[0]], 0, 0, middle) / 2 + GAP
                 continue
-            mirror = pya.DTrans(pya.DTrans.M90)
-            widths = [put(name, mirror * turns[name] if side < 0 else turns[name], side)
-                      for name, side in zip(entry[:2], (-1, 1)) if name]
-            cursor += max(widths) + GAP
+            cursor += max(put(name, turns[name], side, cursor, middle)
+                          for name, side in zip(entry[:2], (-1, 1)) if name) + GAP
         rows[row] = (y, y - height, list(turns))
         y -= height + gap
 
     # columns outside every row beside them
-    below = None
     for column, start, pair in COLUMNS:
-        built = {name: Device(layout, devices[name]) for name in pair}
-        height = max(built[name].cell.dbbox().height() for name in pair)
-        top_y = rows[start][0] if start else below - GAP
-        bottom_y = top_y - height
+        built.update((name, Device(layout, devices[name])) for name in pair)
+        top_y = rows[start][0] if start else bottom_y - GAP
+        bottom_y = top_y - max(built[name].cell.dbbox().height() for name in pair)
         beside = [bounds for bounds in (item.cell.dbbox().transformed(trans) for item, trans in placed.values())
                   if bounds.bottom < top_y and bounds.top > bottom_y]
         inner = max(max(-bounds.left, bounds.right) for bounds in beside) + GAP
         for name, side in zip(pair, (-1, 1)):
-            turn = pya.DTrans(pya.DTrans.M90) if side < 0 else pya.DTrans()
-            bounds = built[name].cell.dbbox().transformed(turn)
-            left = -inner - bounds.width() if side < 0 else inner
-            shift = pya.DVector(snap(left - bounds.left, 0.01), snap(top_y - bounds.top, 0.01))
-            placed[name] = (built[name], pya.DTrans(shift) * turn)
+            put(name, pya.DTrans(), side, inner, top_y, by_top=True)
         rows[column] = (top_y, bottom_y, list(pair))
-        below = bottom_y
     if set(devices) - set(placed):
         stop(f"devices in no row: {', '.join(sorted(set(devices) - set(placed)))}")
     for item, trans in placed.values():
@@ -294,7 +281,7 @@ def place(layout, top, devices):
 class Drawing:
     def __init__(self, layout, top, placed, rows):
         self.layout, self.top, self.placed, self.rows = layout, top, placed, rows
-        self.shapes, self.lengths, self.labels = {}, {}, []
+        self.regions, self.lengths, self.labels = {layer: pya.Region() for layer in METALS + CUTS}, {}, []
 
     def pin(self, ref):
         name, terminal = ref.rsplit(".", 1)
@@ -309,13 +296,12 @@ class Drawing:
         """A height above the row's top by a positive offset, or below its bottom by a negative one."""
         return self.rows[row][0] + offset if offset > 0 else self.rows[row][1] + offset
 
-    def add(self, net, layer, shape, twin=None):
-        self.shapes.setdefault((net, layer), []).append(shape)
-        if twin:
-            self.shapes.setdefault((twin, layer), []).append(shape.transformed(pya.DTrans(pya.DTrans.M90)))
+    def add(self, layer, shape, twin=None):
+        for item in (shape, shape.transformed(pya.DTrans(pya.DTrans.M90))) if twin else (shape,):
+            self.regions[layer].insert(item.to_itype(self.layout.dbu))
 
-    def via(self, net, x, y, bottom, top, twin=None):
-        stack(lambda cut, shape: self.add(net, cut, shape, twin), x, y, bottom, top)
+    def via(self, x, y, bottom, top, twin=None):
+        stack(lambda cut, shape: self.add(cut, shape, twin), x, y, bottom, top)
 
     def path(self, net, *items, twin=None):
         """Straight pieces at 0, 45 or 90 degrees through terminals and points. A layer name
@@ -324,7 +310,7 @@ class Drawing:
         for item in items:
             if item in METALS:
                 if last and layer:
-                    self.via(net, *last, *sorted((layer, item), key=METALS.index), twin)
+                    self.via(*last, *sorted((layer, item), key=METALS.index), twin)
                 layer, width = item, WIDTHS[item]
                 continue
             if isinstance(item, float):
@@ -335,7 +321,7 @@ class Drawing:
                 if owner != net:
                     stop(f"{item} is on {owner}, not on {net}")
                 reach = low if METALS.index(layer) < METALS.index(low) else high
-                self.via(net, x, y, *sorted((layer, reach), key=METALS.index), twin)
+                self.via(x, y, *sorted((layer, reach), key=METALS.index), twin)
                 item = (x, y)
             if last:
                 self.piece(net, layer, width, last, item, twin)
@@ -347,36 +333,29 @@ class Drawing:
             if abs(abs(x1 - x2) - abs(y1 - y2)) > 1e-6:
                 stop(f"{net}: piece {start} to {end} is neither straight nor at 45 degrees")
             rise = snap(width / 2 * 2 ** 0.5)
-            self.add(net, layer, pya.DPolygon([pya.DPoint(x1, y1 - rise), pya.DPoint(x2, y2 - rise),
-                                               pya.DPoint(x2, y2 + rise), pya.DPoint(x1, y1 + rise)]), twin)
+            self.add(layer, pya.DPolygon([pya.DPoint(x1, y1 - rise), pya.DPoint(x2, y2 - rise),
+                                          pya.DPoint(x2, y2 + rise), pya.DPoint(x1, y1 + rise)]), twin)
             for x, y in (start, end):
-                self.add(net, layer, square(x, y, width + 0.2), twin)
+                self.add(layer, square(x, y, width + 0.2), twin)
         else:
-            self.add(net, layer, box(x1, y1, x2, y2).enlarged(width / 2, width / 2), twin)
-        for name in (net, twin):
-            if name:
-                self.lengths.setdefault(name, []).append((layer, ((x1 - x2) ** 2 + (y1 - y2) ** 2) ** 0.5))
+            self.add(layer, box(x1, y1, x2, y2).enlarged(width / 2, width / 2), twin)
+        for name in filter(None, (net, twin)):
+            self.lengths[name] = self.lengths.get(name, 0) + ((x1 - x2) ** 2 + (y1 - y2) ** 2) ** 0.5
 
     def bus(self, net, y, *refs, layer="metal3", width=0.4, reach=(), twin=None):
         """A straight bar at y, and a Metal4 riser from each terminal onto it."""
-        xs = list(reach)
+        xs = list(reach) + [self.pin(ref)[0] for ref in refs]
         for ref in refs:
-            x, pin_y = self.pin(ref)[:2]
-            xs.append(x)
-            if abs(pin_y - y) < 1e-6:
-                self.path(net, layer, width, ref, (x, y), twin=twin)
-            else:
-                self.path(net, "metal4", ref, (x, y), layer, twin=twin)
+            self.path(net, "metal4", ref, (self.pin(ref)[0], y), layer, twin=twin)
         self.path(net, layer, width, (min(xs), y), (max(xs), y), twin=twin)
 
-    def label(self, net, layer, x, y):
+    def label(self, net, layer, x, y, twin=None):
         self.labels.append((net, layer, snap(x), snap(y)))
+        if twin:
+            self.labels.append((twin, layer, snap(-x), snap(y)))
 
     def write(self):
-        for (net, layer), shapes in self.shapes.items():
-            region = pya.Region()
-            for shape in shapes:
-                region.insert(shape.to_itype(self.layout.dbu))
+        for layer, region in self.regions.items():
             self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(region.merged())
         for net, layer, x, y in self.labels:
             self.top.shapes(self.layout.layer(*PINS[layer])).insert(square(x, y, PAD))
@@ -386,17 +365,48 @@ class Drawing:
 # NETS
 # LO and RF wires run on Metal5 and TopMetal1, and the bias nets on Metal3 bars with Metal4
 # risers. A net of the left half given a twin is drawn once and mirrored onto the twin.
+
+# Bars at an offset from a row (above its top when positive), with a riser from every terminal.
+# A port is labelled at its first terminal. A tail's bar also reaches the mirror image of every
+# terminal, so that it runs out to the mirror image of its drain and both halves see it alike.
+BARS = [
+    ("xlo.tap", "termination", 1.5, "xlo.xtermn.b xlo.xtermp.b xlo.xtapdecouple.top xlo.xsinktap.d"),
+    ("ib_lo", "termination", -2.8, "xlo.xdiode.g xlo.xsinkp.g xlo.xsinkn.g xlo.xsinktap.g xlo.xdiode.d xlo.xtail.g"),
+    ("xlo.tail", "lopair", 3.8, "xlo.xpairn.e xlo.xpairp.e xlo.xtail.d", "mirrored"),
+    ("xmixer.tail", "degeneration", -2.6, "xmixer.xdegenerationp.b xmixer.xdegenerationn.b xmixer.xtail.d", "mirrored"),
+    ("xmixer.tailshort", "degeneration", -3.8, "xmixer.xdegenerationsp.b xmixer.xdegenerationsn.b xmixer.xtailshort.d",
+     "mirrored"),
+    ("xmixer.quadlevel", "drops", -0.9, "xmixer.xsinkquad.d xmixer.xsinkquadshort.d xmixer.xreplicaquad.e xmixer.xdropquad.b"),
+    ("xmixer.rflevel", "drops", -1.75, "xmixer.xsinkrf.d xmixer.xdroprf.b xmixer.xreplicarf.e"),
+    ("xmixer.feedgate", "drops", -2.6, "xmixer.xfeed.d xmixer.xpdiode.d xmixer.xpdiode.g xmixer.xpquad.g xmixer.xprf.g"),
+    ("xmixer.shiftquad", "drops", -4.3, "xmixer.xtopquad.e xmixer.xdropquad.a"),
+    ("xmixer.shiftrf", "drops", -4.3, "xmixer.xtoprf.e xmixer.xdroprf.a"),
+    ("ib_mix", "bias", -0.95, "xmixer.xpasslong.d xmixer.xdiode.g xmixer.xdiode.d xmixer.xpassshort.d xmixer.xfeed.g "
+                              "xmixer.xsinkrf.g"),
+    ("xmixer.gatelong", "bias", -1.85, "xmixer.xofflong.d xmixer.xpasslong.s xmixer.xtail.g"),
+    ("xmixer.gateshort", "bias", -2.75, "xmixer.xtailshort.g xmixer.xoffshort.d xmixer.xpassshort.s xmixer.xsinkquadshort.g"),
+    ("long_select", "switches", -1.3, "xmixer.xpasslong.g xmixer.xoffshort.g"),
+    ("short_select", "switches", -2.3, "xmixer.xpassshort.g xmixer.xofflong.g"),
+]
+
+
+def draw_bars(d):
+    for net, row, offset, refs, *mirrored in BARS:
+        refs, y = refs.split(), d.at(row, offset)
+        d.bus(net, y, *refs, reach=[-d.pin(ref)[0] for ref in refs] if mirrored else ())
+        if "." not in net:
+            d.label(net, "metal3", d.pin(refs[0])[0], y)
+
+
 def draw_lo(d):
     # DC blocks down to the pair bases on Metal5, across the rails that span the cell
     across = d.at("termination", -1.3)
     block, base, termination = (d.pin(ref)[0] for ref in ("xlo.xblockn.bottom", "xlo.xpairn.b", "xlo.xtermn.a"))
     d.path("xlo.basen", "metal5", "xlo.xblockn.bottom", (block, across), (base, across), "xlo.xpairn.b", twin="xlo.basep")
     d.path("xlo.basen", "metal5", (base, across), (termination, across), "xlo.xtermn.a", twin="xlo.basep")
-    d.label("lon", "topmetal1", *d.pin("xlo.xblockn.top")[:2])
-    d.label("lop", "topmetal1", *d.pin("xlo.xblockp.top")[:2])
+    d.label("lon", "topmetal1", *d.pin("xlo.xblockn.top")[:2], twin="lop")
 
-    # termination tap and follower rail, each with its decoupling
-    d.bus("xlo.tap", d.at("termination", 1.5), "xlo.xtermn.b", "xlo.xtermp.b", "xlo.xtapdecouple.top", "xlo.xsinktap.d")
+    # tap drop and follower rail, with its decoupling
     d.path("xlo.tap", "metal3", "xlo.xtapdrop.b", (d.pin("xlo.xtermn.b")[0], d.pin("xlo.xtapdrop.b")[1]), "metal4")
     top, bottom = d.at("termination", 2.3), d.at("lopair", 2.2)
     riser = (d.pin("xlo.xfollowern.c")[0] + d.pin("xlo.xrail.b")[0]) / 2  # clear of the pair-base wires
@@ -404,28 +414,22 @@ def draw_lo(d):
     d.bus("xlo.rail", bottom, "xlo.xfollowerp.c", "xlo.xfollowern.c", width=1.0, reach=(-riser, riser))
     d.path("xlo.rail", "metal3", (riser, top), "metal4", 1.0, (riser, bottom), "metal3", twin="xlo.rail")
 
-    # reference mirror, pair, tail and loads
-    d.bus("ib_lo", d.at("termination", -2.8), "xlo.xsinkp.g", "xlo.xsinkn.g", "xlo.xsinktap.g", "xlo.xdiode.g",
-          "xlo.xdiode.d", "xlo.xtail.g")
-    d.label("ib_lo", "metal3", d.pin("xlo.xdiode.g")[0], d.at("termination", -2.8))
-    d.bus("xlo.tail", d.at("lopair", 3.8), "xlo.xpairn.e", "xlo.xpairp.e", "xlo.xtail.d", reach=(-d.pin("xlo.xtail.d")[0],))
+    # pair collectors to the loads and followers
     level, collector, base = d.pin("xlo.xloadp.b")[1], d.pin("xlo.xpairn.c")[0], d.pin("xlo.xfollowerp.b")[0]
     d.path("xlo.collectorp", "metal3", "xlo.xpairn.c", (collector, level), (base, level), "xlo.xfollowerp.b", twin="xlo.collectorn")
     d.path("xlo.collectorp", "metal3", "xlo.xloadp.b", (base, level), twin="xlo.collectorn")
 
     # followers to their isolation resistors and sinks
-    emitter, isolate, drain = d.pin("xlo.xfollowerp.e"), d.pin("xlo.xisolatep.a"), d.pin("xlo.xsinkp.d")
+    emitter, isolate, head = d.pin("xlo.xfollowerp.e"), d.pin("xlo.xisolatep.a"), d.pin("xlo.xisolatep.b")
     d.path("xlo.emitterp", "metal4", "xlo.xfollowerp.e", (isolate[0], emitter[1]), "xlo.xisolatep.a", twin="xlo.emittern")
-    head = d.pin("xlo.xisolatep.b")
-    d.path("xlo.sinkp", "metal4", "xlo.xsinkp.d", (drain[0], head[1]), "metal3", "xlo.xisolatep.b", twin="xlo.sinkn")
+    d.path("xlo.sinkp", "metal4", "xlo.xsinkp.d", (d.pin("xlo.xsinkp.d")[0], head[1]), "metal3", "xlo.xisolatep.b", twin="xlo.sinkn")
 
     # follower emitters to the coupling capacitors on TopMetal1, and on to the quad bases on Metal5
     cap, turn, bases = d.pin("xlo.xcouplep.top")[0], d.at("lopair", -2.0), d.pin("xmixer.xquad1.b")[1]
     d.path("xlo.emitterp", "topmetal1", "xlo.xfollowerp.e", (emitter[0], turn), (cap, turn), "xlo.xcouplep.top", twin="xlo.emittern")
     d.path("lobp", "metal5", "xlo.xcouplep.bottom", (cap, bases), twin="lobn")
     d.path("lobp", "metal5", "xmixer.xbiasp.b", (d.pin("xmixer.xbiasp.b")[0], bases), "xmixer.xquad3.b", "xmixer.xquad1.b", twin="lobn")
-    d.label("lobp", "metal5", cap, bases)
-    d.label("lobn", "metal5", -cap, bases)
+    d.label("lobp", "metal5", cap, bases, twin="lobn")
 
 
 def crossover(d, upper, lower, first, second):
@@ -448,7 +452,7 @@ def draw_mixer(d):
     x = d.pin("xmixer.xrfp.c")[0]
     d.path("xmixer.quadp", "metal3", (x, upper), "metal4", "xmixer.xrfp.c", twin="xmixer.quadn")
     d.bus("xmixer.quadp", d.at("rf", 2.5), "xmixer.xrfsp.c", reach=(x,), twin="xmixer.quadn")
-    d.via("xmixer.quadp", x, d.at("rf", 2.5), "metal3", "metal4", twin="xmixer.quadn")
+    d.via(x, d.at("rf", 2.5), "metal3", "metal4", twin="xmixer.quadn")
 
     # quad collectors cross the same way, and ifp runs on to the mirror image of ifn's outer quad
     upper, lower = d.at("quad", -1.2), d.at("quad", -2.4)
@@ -457,29 +461,20 @@ def draw_mixer(d):
     d.bus("ifp", lower, "xmixer.xquad4.c", reach=(step, d.pin("xmixer.xquad2.c")[0]))
     d.bus("ifn", upper, "xmixer.xquad2.c", "xmixer.xloadn.b", "xmixer.xfiltern.top", reach=(step,))
     d.bus("ifn", lower, "xmixer.xquad3.c", reach=(-step,))
-    d.label("ifp", "metal3", d.pin("xmixer.xloadp.b")[0], upper)
-    d.label("ifn", "metal3", d.pin("xmixer.xloadn.b")[0], upper)
+    d.label("ifp", "metal3", d.pin("xmixer.xloadp.b")[0], upper, twin="ifn")
 
     # RF inputs on Metal5, labelled on the bases
-    base = d.pin("xmixer.xrfp.b")
-    head = d.pin("xmixer.xbasesp.a")
+    base, head = d.pin("xmixer.xrfp.b"), d.pin("xmixer.xbasesp.a")
     d.path("rfp", "metal5", "xmixer.xrfp.b", (head[0], base[1]), "metal3", "xmixer.xbasesp.a", twin="rfn")
     d.path("xmixer.basesp", "metal3", "xmixer.xrfsp.b", (d.pin("xmixer.xbasesp.b")[0], base[1]), "xmixer.xbasesp.b",
            twin="xmixer.basesn")
-    d.label("rfp", "metal5", base[0], base[1])
-    d.label("rfn", "metal5", -base[0], base[1])
+    d.label("rfp", "metal5", base[0], base[1], twin="rfn")
 
-    # degeneration and tails
+    # degeneration
     for net, emitter, resistor in (("xmixer.emitterp", "xmixer.xrfp.e", "xmixer.xdegenerationp.a"),
                                    ("xmixer.emittersp", "xmixer.xrfsp.e", "xmixer.xdegenerationsp.a")):
         end = (d.pin(emitter)[0], d.pin(resistor)[1])
         d.path(net, "metal4", emitter, end, "metal3", resistor, twin=net[:-1] + "n")
-    # Each tail's bar runs out to the mirror image of the other tail's drain, so both bars span alike.
-    drain, short = d.pin("xmixer.xtail.d")[0], d.pin("xmixer.xtailshort.d")[0]
-    d.bus("xmixer.tail", d.at("degeneration", -2.6), "xmixer.xdegenerationp.b", "xmixer.xdegenerationn.b", "xmixer.xtail.d",
-          reach=(-drain,))
-    d.bus("xmixer.tailshort", d.at("degeneration", -3.8), "xmixer.xdegenerationsp.b", "xmixer.xdegenerationsn.b",
-          "xmixer.xtailshort.d", reach=(-short,))
 
     # quad bias: a Metal5 bar between the bias resistors, out to its decoupling capacitor on Metal3
     bar, track, cap = d.pin("xmixer.xquad1.c")[1] - 4.0, d.at("quad", -5.6), d.pin("xmixer.xdecouplequad.top")
@@ -488,36 +483,15 @@ def draw_mixer(d):
     d.path("xmixer.quadbias", "metal5", (x, bar), "metal4", (x, track), "metal3", (cap[0], track), twin="xmixer.quadbias")
     d.path("xmixer.quadbias", "metal3", (cap[0], track), "metal4", "xmixer.xdecouplequad.top")
 
-
-def draw_bias(d):
-    tracks = [d.at("drops", -0.9 - 0.85 * index) for index in range(5)]
-    d.bus("xmixer.quadlevel", tracks[0], "xmixer.xsinkquad.d", "xmixer.xsinkquadshort.d", "xmixer.xreplicaquad.e",
-          "xmixer.xdropquad.b")
-    d.bus("xmixer.rflevel", tracks[1], "xmixer.xsinkrf.d", "xmixer.xdroprf.b", "xmixer.xreplicarf.e")
-    d.bus("xmixer.feedgate", tracks[2], "xmixer.xfeed.d", "xmixer.xpdiode.d", "xmixer.xpdiode.g", "xmixer.xpquad.g",
-          "xmixer.xprf.g")
-    for net, shift, side in (("xmixer.quadbias", "xmixer.shiftquad", "quad"), ("rfcm", "xmixer.shiftrf", "rf")):
-        d.bus(shift, tracks[4], f"xmixer.xtop{side}.e", f"xmixer.xdrop{side}.a")
+    # replica outputs to their decoupling capacitors, and the bias mirror
+    track = d.at("drops", -3.45)
+    for net, side in (("xmixer.quadbias", "quad"), ("rfcm", "rf")):
         x, y = d.pin(f"xmixer.xdecouple{side}.top")[:2]
         outside = x + (1.1 if x > 0 else -1.1)
-        d.bus(net, tracks[3], f"xmixer.xp{side}.d", f"xmixer.xreplica{side}.c", f"xmixer.xreplica{side}.b", reach=(outside,))
-        d.path(net, "metal4", f"xmixer.xdecouple{side}.top", (outside, y), (outside, tracks[3]), "metal3")
-    d.label("rfcm", "metal3", d.pin("xmixer.xprf.d")[0], tracks[3])
-
-    # reference mirror and range switches
-    lower = [d.at("bias", -0.95 - 0.9 * index) for index in range(3)]
+        d.bus(net, track, f"xmixer.xp{side}.d", f"xmixer.xreplica{side}.c", f"xmixer.xreplica{side}.b", reach=(outside,))
+        d.path(net, "metal4", f"xmixer.xdecouple{side}.top", (outside, y), (outside, track), "metal3")
+    d.label("rfcm", "metal3", d.pin("xmixer.xprf.d")[0], track)
     d.path("ib_mix", "metal3", "xmixer.xdiode.g", "xmixer.xsinkquad.g")
-    d.bus("ib_mix", lower[0], "xmixer.xdiode.g", "xmixer.xdiode.d", "xmixer.xpasslong.d", "xmixer.xpassshort.d",
-          "xmixer.xfeed.g", "xmixer.xsinkrf.g")
-    d.label("ib_mix", "metal3", d.pin("xmixer.xpasslong.d")[0], lower[0])
-    d.bus("xmixer.gatelong", lower[1], "xmixer.xofflong.d", "xmixer.xpasslong.s", "xmixer.xtail.g")
-    d.bus("xmixer.gateshort", lower[2], "xmixer.xtailshort.g", "xmixer.xoffshort.d", "xmixer.xpassshort.s",
-          "xmixer.xsinkquadshort.g")
-    select = [d.at("switches", -1.3 - 1.0 * index) for index in range(2)]
-    d.bus("long_select", select[0], "xmixer.xpasslong.g", "xmixer.xoffshort.g")
-    d.bus("short_select", select[1], "xmixer.xofflong.g", "xmixer.xpassshort.g")
-    d.label("long_select", "metal3", d.pin("xmixer.xpasslong.g")[0], select[0])
-    d.label("short_select", "metal3", d.pin("xmixer.xpassshort.g")[0], select[1])
 
 
 # SUPPLIES
@@ -532,23 +506,21 @@ RAILS = [("vss", "input", 1.5), ("vss", "termination", -0.7), ("vdd", "terminati
 
 
 def draw_supplies(d, half):
-    spines = {"vss": ("metal4", half + 1.0), "vdd": ("metal5", half + 3.2)}
-    ends = {"vss": [], "vdd": []}
+    spines, ends = {"vss": ("metal4", half + 1.0), "vdd": ("metal5", half + 3.2)}, {"vss": [], "vdd": []}
     for net, row, offset in RAILS:
         layer, x = spines[net]
         refs = [f"{name}.{pin}" for name in d.rows[row][2] for pin, owner in d.placed[name][0].nets.items() if owner == net]
         if offset in (None, "across"):
             for ref in refs:
                 px, py, low = d.pin(ref)[:3]
-                edges = (-x, x) if offset else (x if px > 0 else -x,)
-                for edge in edges:
+                for edge in (-x, x) if offset else (x if px > 0 else -x,):
                     d.path(net, low, 0.8 if low == "metal3" else PAD, ref, (edge, py), layer)
                 ends[net].append(py)
             continue
         y = d.at(row, offset)
         d.bus(net, y, *refs, width=0.8, reach=(-x, x))
         for edge in (-x, x):
-            d.via(net, edge, y, "metal3", layer)
+            d.via(edge, y, "metal3", layer)
         ends[net].append(y)
     for net, (layer, x) in spines.items():
         for edge in (-x, x):
@@ -560,7 +532,7 @@ def draw_supplies(d, half):
 def check_crossover(d):
     """The two nets of each pair that crosses the axis must be of one length."""
     for first, second in (("xmixer.quadp", "xmixer.quadn"), ("ifp", "ifn")):
-        lengths = [sum(length for _, length in d.lengths.get(net, [])) for net in (first, second)]
+        lengths = [d.lengths.get(net, 0) for net in (first, second)]
         if not lengths[0] or abs(lengths[0] - lengths[1]) > 0.01:
             stop(f"{first} and {second} differ in length: {lengths[0]:.3f} against {lengths[1]:.3f} um")
         print(f"{first} and {second}: {lengths[0]:.2f} um each")
@@ -572,12 +544,12 @@ def main():
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
     placed, rows = place(layout, top, devices)
-    extents = [item.cell.dbbox().transformed(trans) for item, trans in placed.values()]
+    half = max(-top.dbbox().left, top.dbbox().right)
     drawing = Drawing(layout, top, placed, rows)
+    draw_bars(drawing)
     draw_lo(drawing)
     draw_mixer(drawing)
-    draw_bias(drawing)
-    draw_supplies(drawing, max(max(-bounds.left, bounds.right) for bounds in extents))
+    draw_supplies(drawing, half)
     check_crossover(drawing)
     drawing.write()
 
