@@ -339,3 +339,15 @@ outside signoff's faults check. It fails LVS (ifp, ifn and rfcm shorted to vss) 
 the lon and lop pins). Exchanging the nets of the two plates instead stops the script itself,
 which checks that each terminal a wire reaches is on the wire's net. We kept the crossover slip,
 because it aims at the part of the drawing that matching depends on.
+
+## Final cells and the shortened script
+
+The short-range pair's degeneration then moved to 29 ohm (commit 62706ed), which shrinks its two
+resistors, so the cell on the final cells is 157.4 by 254.2 um (40,024 um2). The script was then
+shortened from 594 to 566 lines (commits 937d8dc to 2388fe7) with the GDS unchanged: after every
+step `strmxor` against the GDS of the unshortened script found no differences, and the labels and
+cell names were compared by a scratch KLayout script. On the shortened script,
+`signoff run signoff/mixer_lo.toml --only drc,lvs,faults` (2388fe7) passed DRC, LVS and the
+crossover fault. The whole `signoff run signoff/mixer_lo.toml` of the .ci/run is in the README.
+The script stays over the 400 lines aimed at, because what is left is geometry listed once: the
+device builders, the row table and the hand-listed wires.
