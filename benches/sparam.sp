@@ -1,8 +1,10 @@
 LNA and balun into the held mixer, S-parameters and gain from 76 to 81 GHz
 
-* 1 Gohm from every node to ground. Without it, gmin stepping from a cold start meets the HBTs'
-* self-heating NaN at ff, 3.63 V and 125 C, and the operating point is lost.
-.options rshunt=1e9
+* 1 Gohm from every node to ground and a gmin ten times the default, as in the chain, step,
+* stability, start-up and noise benches. Without the gmin, gmin stepping from a cold start met the
+* HBTs' self-heating NaN at ff, 3.63 V and 125 C once the short pair had its base resistors and
+* the LNA's cascode bases sat at 54% of its rail.
+.options rshunt=1e9 gmin=1e-10
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
