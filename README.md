@@ -29,102 +29,99 @@ impedance is 50 ohm (Nx=7, 51 ohm at 6.3 mA/um2 in the tt table). The emitter co
 ## Results
 
 The figures below come from the `signoff run` of each configuration that .ci/run made on a
-clean clone of commit 94f9cc2 on 2026-12-21, with an empty HOME (green, 22 min 0 s of wall
-time). The drawn core mixer_lo (lo_buffer and mixer) was simulated as its Magic extraction,
-capacitance only, in every bench, and lna, balun, if_amp and bias as schematics. signoff's
-own table marks every row "schematic", because the blocks around the core are. The noise
-figure is an estimate from .noise (Friis, with the quad held switched and the back end
-referred to the conversion gain measured with the LO on), as ngspice has no periodic noise
-analysis.
+clean clone of commit d9a99d6 on 2026-12-21, with an empty HOME (green, 44 min 28 s of wall time and 186.5 CPU minutes, beside other simulations that kept the load near 14 on 8 cores; doc/notes/run_times.md). The drawn core
+mixer_lo (lo_buffer and mixer) was simulated as its Magic extraction, capacitance only, in
+every bench, and lna, balun, if_amp and bias as schematics. signoff's own table marks every
+row "schematic", because the blocks around the core are. The noise figure is an estimate from
+.noise (Friis, with the quad held switched and the back end referred to the conversion gain
+measured with the LO on), as ngspice has no periodic noise analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist of the core |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, long range (dB) | 28 min | 39.94 | 33.66 | 38.25 | 43.85 | chain | extracted |
-| Range step, whole chain (dB) | 14 to 18 | 16.88 | 14.80 | 16.42 | 17.85 | step | extracted |
-| S11, worst over 76 to 81 GHz (dB) | -8 max (-10 stretch) | -12.37 | -13.75 | -12.04 | -11.05 | sparam | none (LNA and balun) |
-| DSB noise figure at 77 GHz, estimate (dB) | 10 max (8 stretch at tt) | 4.64 | 7.85 | 4.76 | 2.83 | noise | extracted |
+| Conversion gain, long range (dB) | 28 min | 39.02 | 32.72 | 36.98 | 43.29 | chain | extracted |
+| Range step, whole chain, LO running (dB) | 14 to 18 | 16.21 | 14.75 | 15.67 | 17.22 | step | extracted |
+| S11, worst over 76 to 81 GHz (dB) | -8 max (-10 stretch) | -12.37 | -13.78 | -12.04 | -11.05 | sparam | extracted (RF pair load) |
+| DSB noise figure at 77 GHz, estimate (dB) | 10 max (8 stretch at tt) | 4.68 | 7.99 | 4.85 | 2.84 | noise | extracted |
 | Input P1dB, short range (dBm) | -28 min | not built | | | | model | |
 | Phase margin, long range (deg) | 55 min | 72.9 | 79.5 | 71.0 | 65.7 | stability | extracted |
-| Phase margin, short range (deg) | 55 min | 68.5 | 74.4 | 68.1 | 61.5 | stability | extracted |
-| Phase margin, common mode (deg) | 55 min | 78.3 | 81.2 | 80.5 | 75.3 | stability | extracted |
-| Supply power (mW) | 175 max at tt | 166.7 | 151.7 (not judged) | 133.2 (not judged) | 187.5 (not judged) | chain | extracted |
-| Largest HBT VCE, both runs (V) | 1.5 max | 1.319 | 1.280 | 1.387 | 1.452 | chain | extracted |
+| Phase margin, short range (deg) | 55 min | 68.0 | 73.7 | 67.3 | 61.0 | stability | extracted |
+| Phase margin, common mode (deg) | 55 min | 78.3 | 81.1 | 80.5 | 75.2 | stability | extracted |
+| Supply power (mW) | 175 max at tt | 166.7 | 152.1 (not judged) | 132.9 (not judged) | 187.1 (not judged) | chain | extracted |
+| Largest HBT VCE, four runs (V) | 1.5 max | 1.342 | 1.301 | 1.410 | 1.449 | chain | extracted |
 | Model against transistors (dB) | 1 max | not built | | | | model | |
-| IF offset, sigma of 20 samples at tt (mV) | reported | 18.9 | | | | offset | extracted |
+| IF offset from mismatch, 20 samples at tt (mV) | reported | sigma 25.2, mean -9.6 | | | | offset | extracted |
 
-The range step is the product of the step bench's two ratios between the ranges, each with
-the quad held: 50 MHz from the quad's emitters to the IF output, and 77 GHz from RFIN to the
-quad's emitters, because RANGE now also picks the mixer's RF pair.
+The range step is taken with the LO running. The step bench runs the whole chain in each range
+at a 200 MHz IF (3 ns of settling, one IF period fitted) and carries that step to 50 MHz by the
+ratio between the ranges of the held IF part (quad emitters to IF output, AC) at 50 and 200 MHz.
+That split matches direct 50 MHz runs of the whole chain (25 ns a range, `make step-direct`)
+within 0.04 dB at tt, ss_hot and ff_cold (16.22, 14.74 and 17.18 dB direct, doc/notes/range_step.md). The four chain runs are
+15 ns in long range at -40 dBm, then 5 ns in short range at -28 dBm with the LO at 77 GHz, and
+2.5 ns each at 76 and 81 GHz.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| LNA and balun gain, 76 to 81 GHz against 77 GHz (dB) | -3 min | -0.26 | -0.65 | -0.16 | -0.31 | sparam |
-| Worst conversion gain plus worst band flatness (dB) | 28 min | 33.0 (goal over all corners) | | | | chain, sparam |
+| LNA and balun gain, 76 to 81 GHz against 77 GHz (dB) | -3 min | -0.21 | -0.56 | -0.12 | -0.27 | sparam |
+| Worst conversion gain plus worst band flatness (dB) | 28 min | 32.16 (goal over all corners) | | | | chain, sparam |
 | IF common mode after a supply ramp, against the operating point (mV) | 50 max | <0.001 | <0.001 | <0.001 | <0.001 | startup |
 
 The drawn core has its own configuration, signoff/mixer_lo.toml, whose run in the same
-.ci/run ended in SIGNOFF PASS: zero DRC errors, an LVS match and core_vce_max met at every
-corner on the extraction. The cell is 138.8 by 313.6 um (43,528 um2), drawn by
-layout/core.py.
+.ci/run ended in SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught, and
+core_vce_max met at every corner on the extraction. The cell is 157.4 by 254.2 um
+(40,024 um2), drawn by layout/core.py with hand-listed wires, a mirrored half and one
+equal-length crossover at the axis (doc/notes/layout_drawing.md).
 
 ![mixer_lo, drawn core](doc/mixer_lo.png)
 
 | Core bench, extraction | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| Largest HBT VCE of the core (V, row core_vce_max, 1.5 max) | 1.320 | 1.282 | 1.389 | 1.384 |
-| LO swing at the quad bases, 76, 77 and 81 GHz (V) | 0.606, 0.596, 0.567 | 0.455, 0.447, 0.416 | 0.547, 0.536, 0.508 | 0.703, 0.691, 0.664 |
-| Core gain, RF pair bases to core outputs at 77 GHz, short-range pair (dB) | -1.97 | -2.81 | -2.27 | -1.64 |
+| Largest HBT VCE of the core (V, row core_vce_max, 1.5 max) | 1.339 | 1.300 | 1.410 | 1.389 |
+| LO swing at the quad bases, 76, 77 and 81 GHz (V) | 0.664, 0.654, 0.624 | 0.499, 0.491, 0.457 | 0.601, 0.590, 0.560 | 0.765, 0.753, 0.728 |
+| Core gain, RF pair bases to core outputs at 77 GHz, short-range pair (dB) | -1.13 | -2.64 | -1.72 | -0.29 |
 
 Other figures of the bermix run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| LNA NF at 77 GHz (dB) | 3.77 | 5.91 | 3.71 | 2.45 |
-| LNA and balun available gain (dB) | 18.4 | 14.7 | 16.6 | 21.7 |
-| Back end DSB NF, referred to the LO-on gain (dB) | 15.80 | 18.17 | 14.83 | 13.94 |
-| Switching efficiency, LO-on gain over held gain (2/pi is ideal) | 0.595 | 0.520 | 0.571 | 0.623 |
-| LNA and balun gain at 77 GHz (dB) | 25.2 | 21.3 | 24.0 | 27.2 |
-| Held gain from the quad's emitters, long and short range (dB) | 18.8, 1.8 | 17.8, 1.1 | 19.0, 1.4 | 19.6, 2.3 |
-| Step parts, IF and RF (dB) | 8.46, 8.43 | 8.66, 6.15 | 8.45, 7.96 | 8.63, 9.22 |
-| IF loop crossover, long and short range (MHz) | 308, 298 | 213, 221 | 366, 340 | 399, 386 |
-| Smallest DC VCE of a conducting HBT outside the bias cell (V) | 0.782 | 0.677 | 0.852 | 0.800 |
+| LNA NF at 77 GHz (dB) | 3.76 | 5.90 | 3.70 | 2.45 |
+| LNA and balun available gain (dB) | 18.5 | 14.7 | 16.6 | 21.7 |
+| Back end DSB NF, referred to the LO-on gain (dB) | 16.08 | 18.59 | 15.29 | 14.14 |
+| Switching efficiency, LO-on gain over held gain (2/pi is ideal) | 0.575 | 0.493 | 0.539 | 0.607 |
+| LNA and balun gain at 77 GHz (dB) | 24.7 | 20.9 | 23.3 | 27.1 |
+| Whole chain at 200 MHz IF with the LO running, long and short range (dB) | 38.37, 22.61 | 31.51, 17.34 | 36.32, 21.05 | 43.03, 26.20 |
+| Step parts: LO-on step at 200 MHz, held IF ratio at 50 and 200 MHz (dB) | 15.76, 8.83, 8.38 | 14.18, 8.91, 8.33 | 15.27, 8.80, 8.40 | 16.83, 9.00, 8.61 |
+| IF loop crossover, long and short range (MHz) | 308, 304 | 213, 225 | 366, 347 | 399, 393 |
+| IF output DC offset with no mismatch, LO running (mV) | -3.35 | -1.55 | -2.66 | -4.88 |
 
-The smallest DC VCE leaves out the short-range RF pair, which is off in the long-range
-operating point, and the bias cell; at ss_hot it is the mixer's quad-bias replica. The bias
-cell's ratio-current copies (xvbe_copy, xdelta_copy) sit lowest at 0.68, 0.51 and 0.73 V at tt,
-ss_hot and ss_cold, and at 0.82 V at ff_cold (the last from the same chain at ff_cold, 3.63 V,
--40 C in `make crossed` on 270dd58).
+The smallest DC VCE of the chain (vce_dc_min_v, 0.61, 0.49, 0.59 and 0.66 V) is on an HBT that
+no row judges: the off short-range pair in long range, or the bias cell's ratio-current copies.
+At ff_cold the largest VCE is on the LNA's second gain device since its cascode bases moved to
+54% of the rail (doc/notes/band_edge_vce.md).
 
-Every locked row that has a bench is met at every corner on the extraction of the core, and
-the supply power has 8.3 mW of margin at tt. The twenty crossings of process, supply and
-temperature are run by `make crossed` (doc/notes/crossed.md on 270dd58, and
-doc/notes/crossed_ff_cold_hot.md on 81c1e06 for ff_cold at 3.63 V and 125 C, where the chain
-first lost its operating point). Every row that they judge is met at every crossing: long-range
-gain 32.96 to 44.07 dB, DSB noise estimate 7.92 dB at worst, short-range compression at
--28 dBm 0.20 dB at worst, largest VCE 1.454 V, S11 -10.44 dB at worst, range step 14.80 to
-17.85 dB and phase margins 60.3 degrees and up. Supply power is judged at the typical corner
-only; that table's marks on tt at 3.63 V come from an older judging in the script and are
-explained in doc/notes/back_end_and_range.md. The budget's floors and design targets that are
-still missed are listed in signoff/pending with their figures:
+Every locked row that has a bench is met at every locked corner on the extraction of the core.
+The supply power has 8.3 mW of margin at tt. The drawn core brought the IF output's DC offset
+with no mismatch from -32.5 to -3.3 mV at tt and from -48.1 to -4.9 mV at ff_cold, and more LO
+at the quad at every corner, at a cost of about 0.9 dB of long-range gain. The range step,
+taken with the LO running, spans 14.75 to 17.22 dB.
 
-- The back end's DSB noise figure against its 16 dB floor: 18.17 dB at ss_hot here, and over
-  16 dB at every 125 C crossing (17.39 to 18.53 dB).
-- The largest VCE at ff with wcs passives, 3.63 V and -40 C is 1.454 V, 4 mV over the 1.45 V
-  design target, and 1.452 V at ff_cold in this run (the row, 1.5 V, is met).
-- At ff_cold and -24 dBm in short range the LNA's second cascode reaches 1.579 V
-  (`make compression`), over the specification's 1.5 V; at -28 dBm the largest VCE there is
-  1.450 V.
+`make crossed` was started on this circuit and stopped for lack of time after its sparam sweep.
+The step and the band-edge runs were then taken at the crossings where they are tightest: the
+step is 14.75 to 17.22 dB at the 12 crossings run (doc/notes/range_step.md), and the largest
+VCE at -40 C is 1.449 V (ff_cold, LO at 76 GHz), and 1.443 V at ff with wcs passives, 3.63 V (doc/notes/band_edge_vce.md). The last whole `make crossed`, on
+270dd58 (doc/notes/crossed.md), is of the previous circuit. What is still missed or not run is
+listed in signoff/pending with its figures:
 
-The short-range P1dB on transistors is now above -24 dBm at every locked corner: the
-compression at -24 dBm is 0.45 dB at worst (ff_cold, doc/notes/compression.md). The
-specification's row is -28 dBm, judged by the model once it exists.
+- The band-edge VCE against the 1.45 V design target at the crossings not yet run.
+- The back end's DSB noise figure against its 16 dB floor: 18.59 dB at ss_hot here.
+- At -24 dBm in short range the LNA's second cascode reached 1.579 V at ff_cold on 3654ab2, and
+  `make compression` was not run on this circuit.
+- layout/core.py is 566 lines against about 400 aimed at.
 
-The cuts, their attempts and the design failures met on the way are in doc/notes/: the LNA's
-bias from ratios, the back end set by ratios and RANGE ahead of the IF amplifier, the
-sensitivity table, the crossed corners and compression, the stability bench's operating
-point, and the run times, beside the notes of the earlier cuts.
+The cuts, their attempts and the design failures met on the way are in doc/notes/: the drawn
+core against the routed one, the range step with the LO running and its terms, the LNA's
+headroom at the band edges, the run times, and the notes of the earlier cuts.
 
 ## Getting started
 
@@ -139,13 +136,14 @@ Two commands do all set-up on a fresh machine with the kit and tools of this pro
 Other targets: `make sim BENCH=step CORNER=ss_hot` runs one bench at one corner,
 `make tables` regenerates the device tables, `make gds` draws the core (KLayout with the kit's
 PCells), `make picture` renders doc/mixer_lo.png from it, and `make signoff` runs the sign-off
-on every configuration in signoff/. Three sweeps are too long for CI and write their tables
+on every configuration in signoff/. Four sweeps are too long for CI and write their tables
 into doc/notes/, with `JOBS=N` simulations at once:
 
 | Target | What it runs | Table |
 |---|---|---|
-| `make crossed` | the chain, the noise bench, the short-range chain at -40 and -28 dBm (15 ns), sparam, step, stability and start-up at the 20 combinations of tt, ss_hot, ff_cold and the two passive crossings of crossed/crossed.toml with 2.97 and 3.63 V and -40 and 125 C (160 runs); `CROSSED="--corners tt --output build/crossed.md"` runs a part | doc/notes/crossed.md |
+| `make crossed` | the chain (long range, short range and the two band-edge runs), the noise bench, the short-range chain at -40 and -28 dBm (15 ns), sparam, the step with the LO running, stability and start-up at the 20 combinations of tt, ss_hot, ff_cold and the two passive crossings of crossed/crossed.toml with 2.97 and 3.63 V and -40 and 125 C (160 runs); `CROSSED="--corners tt --output build/crossed.md"` runs a part | doc/notes/crossed.md |
 | `make compression` | the short-range chain at -40, -28 and -24 dBm at the four locked corners | doc/notes/compression.md |
+| `make step-direct` | the whole chain's step from direct 50 MHz runs with the LO (25 ns a range) against the step bench's split, at tt, ss_hot and ff_cold | doc/notes/step_direct.md |
 | `make sensitivity` | the LNA and balun gain at tt with the res, cap or hbt corner set alone at bcs and wcs | doc/notes/sensitivity.md |
 
 ## Sign-off
@@ -164,7 +162,7 @@ failed is listed in signoff/pending, which CI prints.
 |---|---|
 | cells/ | one block a file, hand-written SPICE; cells/bermix.spice is the top level |
 | benches/ | ngspice decks of the benches, and the circuit of the chain's command bench |
-| bermix/ | device sweep, measurement code (sine fit, noise arithmetic), the chain, noise and core command benches and post scripts, the compression and crossed-corner sweeps |
+| bermix/ | device sweep, measurement code (sine fit, noise arithmetic), the chain, step, noise and core command benches and post scripts, the compression, direct-step and crossed-corner sweeps |
 | signoff/ | configuration, the locked limits copy and the pending list |
 | doc/ | design review, notes on design failures and runs, plots |
 | layout/ | the script that draws the core mixer_lo, and its picture |
@@ -174,10 +172,11 @@ failed is listed in signoff/pending, which CI prints.
 
 - The Python model and its bench (P1dB in short range, agreement with the chain), the circuit
   fault that moves a model figure, and the datasheet.
-- The conversion gain at 76 and 81 GHz is not a bench of CI. It was run on the extraction at
-  the two lowest-gain crossings, ss with bcs passives and ss_hot, both at 2.97 V and 125 C
-  (33.02 and 32.21 dB, and 33.73 and 32.78 dB, at 76 and 81 GHz; doc/notes/back_end_and_range.md),
-  not at the others.
+- `make crossed` on this circuit: it was stopped after its sparam sweep, and only the step and
+  the band-edge chain runs were taken at the crossings named in the notes. `make compression`
+  was not run on this circuit either.
+- The conversion gain at 76 and 81 GHz is not a bench of CI. It was last run on 270dd58's
+  circuit (doc/notes/back_end_and_range.md), not on this one.
 - Mismatch was run only by the offset bench, 20 samples at tt. No mismatch sample of the core
   bench or of the chain.
 - Wire resistance of the core, antenna and density rules were not run (capacitance-only

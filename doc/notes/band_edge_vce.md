@@ -70,3 +70,27 @@ collector drives, and a device into the rail takes more of the signal than a cas
 tank. The ratio is then set by the output tank's tuning at each corner, low at ss_hot and high at
 ff_cold. That is the direction of the range step's own spread, which must narrow to fit its row,
 so we kept RANGE out of the LNA.
+
+## On the final circuit
+
+The chain bench now runs short range at -28 dBm with the LO at 76 and 81 GHz too (2.5 ns each),
+and the vce_max row judges all four runs. On the circuit of d9a99d6 (drawn core, extraction)
+the largest VCE of each run is:
+
+| Where | Long range | Short range, 77 GHz | 76 GHz | 81 GHz | Run |
+|---|---|---|---|---|---|
+| tt | 1.339 | 1.339 | 1.342 | 1.330 | .ci/run of d9a99d6 |
+| ss_hot | 1.296 | 1.297 | 1.301 | 1.286 | same |
+| ss_cold | 1.407 | 1.407 | 1.410 | 1.398 | same |
+| ff_cold | 1.406 | 1.448 | 1.449 | 1.443 | same |
+| tt, 2.97 and 3.63 V, -40 C | not run | 1.398, 1.417 | 1.401, 1.418 | 1.392, 1.412 | crossed chain runs |
+| ss_hot, 2.97 and 3.63 V, -40 C | not run | 1.407, 1.422 | 1.410, 1.424 | 1.398, 1.412 | same |
+| ff_cold, 2.97 and 3.63 V, -40 C | not run | 1.394, 1.448 | 1.394, 1.449 | 1.391, 1.443 | same |
+| ff_passive_wcs, 3.63 V, -40 C | not run | 1.442 | 1.443 | 1.437 | same |
+
+The crossed chain runs are `signoff sim crossed/crossed.toml chain --corner CORNERS --at
+vdd=2.97,3.63 --at temp=-40 --at long=0 --at edges=1 --at short_ns=2.5 -j 2`, stopped for lack
+of time after the rows above, and ff_passive_wcs alone through a copy of crossed/crossed.toml
+under another name (for its own run folder). At ff_cold the largest VCE is now on the LNA's
+second gain device, not on its cascode. The crossings with bcs passives on the ss process and
+every 125 C crossing were not run on this circuit.

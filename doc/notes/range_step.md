@@ -147,6 +147,53 @@ direct figures were read from signoff's output, because later invocations emptie
 folders. make step-direct did not complete in one piece, so doc/notes/step_direct.md has not
 been generated yet.
 
+## On the extraction
+
+On the extracted core the step of attempt 4 read 0.6 to 0.7 dB lower than on the schematic
+(15.82 dB at tt, 14.36 dB at ss_hot and 16.84 dB at ff_cold, `signoff sim signoff/bermix.toml
+step --corner CORNER` on the merged branch before d9a99d6), which put ss_hot under the 14.5 dB
+target. The IF amplifier's short-range tap then moved from 190 and 423 ohm to 201 and 412 ohm
+(the string's total and the long-range gain stay), which raises the held IF part by 0.38 dB at
+every corner (8.61 to 9.00 dB at ff_cold, from the held deck of that run with the two resistors
+changed). The short-range phase margin falls by about 0.6 degrees (60.95 degrees at ff_cold).
+
+Step bench in the .ci/run of d9a99d6 (extraction):
+
+| Corner | LO-on step at 200 MHz (dB) | Held IF ratio at 50 and 200 MHz (dB) | range_step_db (dB) |
+|---|---|---|---|
+| tt | 15.76 | 8.83, 8.38 | 16.21 |
+| ss_hot | 14.18 | 8.91, 8.33 | 14.75 |
+| ss_cold | 15.27 | 8.80, 8.40 | 15.67 |
+| ff_cold | 16.83 | 9.00, 8.61 | 17.22 |
+
+The spread is 2.47 dB, centred at 15.98 dB, inside the 14.5 to 17.5 dB target at the four
+locked corners. It matches direct 50 MHz runs of the whole chain with the LO (25 ns a range, fit
+over the last 20 ns) within 0.1 dB at the three corners where the split was to be shown:
+
+| Corner | Direct, long / short range at 50 MHz (dB) | Direct step (dB) | Split step, .ci/run (dB) | Split less direct (dB) |
+|---|---|---|---|---|
+| tt | 39.30 / 23.08 | 16.217 | 16.208 | -0.009 |
+| ss_hot | 33.29 / 18.55 | 14.744 | 14.748 | +0.004 |
+| ff_cold | 43.40 / 26.22 | 17.182 | 17.220 | +0.038 |
+
+The direct runs are those of `make step-direct JOBS=2` on a5ddd4b, whose circuit is that of
+d9a99d6 (extraction).
+
+At the crossings (`signoff sim crossed/crossed.toml step` at the combinations named, and the two
+passive crossings through copies of crossed/crossed.toml under other names for their own run
+folders, on the circuit of d9a99d6, extraction) the step is:
+
+| Corner | 2.97 V, -40 C | 3.63 V, -40 C | 2.97 V, 125 C | 3.63 V, 125 C |
+|---|---|---|---|---|
+| tt | 16.39 | 16.58 | 15.66 | 15.82 |
+| ss_hot (ss, wcs passives) | 15.67 | 15.84 | 14.75 | 14.91 |
+| ff_cold (ff, bcs passives) | 16.84 | 17.22 | 16.29 | not run |
+| ss_passive_bcs | not run | not run | 15.32 | not run |
+| ff_passive_wcs | not run | 16.63 | not run | not run |
+
+The whole `make crossed` on the final circuit was started and stopped for lack of time, after
+its sparam sweep and these step runs, so the crossings not listed were not run.
+
 ## Run times
 
 CPU time of one step run, one ngspice thread, schematic core, with other runs on the machine:
@@ -160,15 +207,10 @@ CPU time of one step run, one ngspice thread, schematic core, with other runs on
 | direct, ss_hot and tt | 2 x 25 ns | about 30 min each |
 | direct, ff_cold | 2 x 25 ns | 32 min 51 s |
 
-The bench is over its budget of about 4 CPU minutes a corner on the extracted core. It was
-not run on the extraction, and it will take longer there until the chain's
-run time is cut, because it runs the chain's own deck for 16 ns.
+On the extraction the step bench's 2 x 8 ns took 372 to 519 s of ngspice analysis time a corner
+in the .ci/run of d9a99d6, under a load near 14 on 8 cores (doc/notes/run_times.md). That is
+over the budget of about 4 CPU minutes a corner, and it was not timed on an idle machine.
 
 ## Not run
 
-- The step on the extraction, and the direct run at tt.
-- The crossings where the step is tightest (`signoff sim crossed/crossed.toml step --corner
-  ff_passive_wcs --at vdd=3.63 --at temp=-40`, ss_passive_bcs at 2.97 V and 125 C).
-- Short-range compression (`make compression`), the noise bench, the chain's long-range
-  conversion gain at 100 MHz and vce_max, for attempts 3 and 4. The long-range gain at
-  200 MHz IF from the step bench is in the table above.
+- `make compression` and the crossings not listed above, on the final circuit.

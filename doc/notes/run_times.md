@@ -168,6 +168,30 @@ gave nf_dsb_db 4.642 (CI on 94f9cc2: 4.64), nf_back_dsb_db 15.805 (15.80) and nf
 The offset bench misses its 20 minutes. Its 20 samples of 7 ns remain the largest single cost.
 A 6 ns run averaged from 3 to 6 ns, or fewer samples, were not tried.
 
+## CI, drawn core and the step with the LO running
+
+The .ci/run on a clean clone of commit d9a99d6, with an empty HOME, ran beside `make
+step-direct` (two simulations) and parts of the crossed sweeps (two to five simulations), so
+the machine's load stayed near 14 on its 8 cores, and every time below is longer than on an
+idle machine. It took 44 min 28 s of wall time and 186.5 CPU minutes (user and sys of the whole
+run, from `/usr/bin/time -v`): `signoff run signoff/bermix.toml` 1956 s (1928 s the spec check,
+26 s the fault) and `signoff run signoff/mixer_lo.toml` 663 s (650 s the core bench). An earlier .ci/run of
+a5ddd4b, under the same load, stopped the chain at ff_cold at its 25-minute time-out, so the
+chain now has 40 minutes.
+
+ngspice's own analysis time in that run (seconds, one thread a run, under that load):
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| chain, 15 ns long range | 704 | 701 | 827 | 1050 |
+| chain, 5 ns short range | 245 | 234 | 281 | 272 |
+| step, 2 x 8 ns with the LO at 200 MHz IF | 386 | 372 | 447 | 519 |
+
+The chain's 15 ns run took 268 s at tt when timed against the old deck with four to six other
+runs beside it (below), against 704 s here, so the load of this run roughly doubled the CPU
+time of each simulation. The CPU budget of about 90 minutes before the model is not shown met
+by this run, and a .ci/run on an idle machine was not made.
+
 ## CI, range-switched mixer and ratio bias
 
 The last .ci/run, on a clean clone of commit 94f9cc2 with an empty HOME and nothing else
