@@ -29,12 +29,14 @@ impedance is 50 ohm (Nx=7, 51 ohm at 6.3 mA/um2 in the tt table). The emitter co
 ## Results
 
 The figures below come from the `signoff run` of each configuration that .ci/run made on a
-clean clone of commit d9a99d6 on 2026-12-21, with an empty HOME (green, 44 min 28 s of wall time and 186.5 CPU minutes, beside other simulations that kept the load near 14 on 8 cores; doc/notes/run_times.md). The drawn core
-mixer_lo (lo_buffer and mixer) was simulated as its Magic extraction, capacitance only, in
-every bench, and lna, balun, if_amp and bias as schematics. signoff's own table marks every
-row "schematic", because the blocks around the core are. The noise figure is an estimate from
-.noise (Friis, with the quad held switched and the back end referred to the conversion gain
-measured with the LO on), as ngspice has no periodic noise analysis.
+clean clone of commit d9a99d6 on 2026-12-21, with an empty HOME (green, 44 min 28 s of wall
+time and 186.5 CPU minutes, beside other simulations that kept the load near 14 on 8 cores;
+doc/notes/run_times.md). The drawn core mixer_lo (lo_buffer and mixer) was simulated as its
+Magic extraction, capacitance only, in every bench, and lna, balun, if_amp and bias as
+schematics. signoff's own table marks every row "schematic", because the blocks around the core
+are. The noise figure is an estimate from .noise (Friis, with the quad held switched and the
+back end referred to the conversion gain measured with the LO on), as ngspice has no periodic
+noise analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist of the core |
 |---|---|---|---|---|---|---|---|
@@ -53,11 +55,11 @@ measured with the LO on), as ngspice has no periodic noise analysis.
 
 The range step is taken with the LO running. The step bench runs the whole chain in each range
 at a 200 MHz IF (3 ns of settling, one IF period fitted) and carries that step to 50 MHz by the
-ratio between the ranges of the held IF part (quad emitters to IF output, AC) at 50 and 200 MHz.
-That split matches direct 50 MHz runs of the whole chain (25 ns a range, `make step-direct`)
-within 0.04 dB at tt, ss_hot and ff_cold (16.22, 14.74 and 17.18 dB direct, doc/notes/range_step.md). The four chain runs are
-15 ns in long range at -40 dBm, then 5 ns in short range at -28 dBm with the LO at 77 GHz, and
-2.5 ns each at 76 and 81 GHz.
+ratio between the ranges of the held IF part (quad emitters to IF output, AC) at 50 and 200
+MHz. That split matches direct 50 MHz runs of the whole chain (25 ns a range, `make step-
+direct`) within 0.04 dB at tt, ss_hot and ff_cold (16.22, 14.74 and 17.18 dB direct,
+doc/notes/range_step.md). The four chain runs are 15 ns in long range at -40 dBm, then 5 ns in
+short range at -28 dBm with the LO at 77 GHz, and 2.5 ns each at 76 and 81 GHz.
 
 Rows of the project's own, from the same run:
 
