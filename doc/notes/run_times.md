@@ -168,6 +168,25 @@ gave nf_dsb_db 4.642 (CI on 94f9cc2: 4.64), nf_back_dsb_db 15.805 (15.80) and nf
 The offset bench misses its 20 minutes. Its 20 samples of 7 ns remain the largest single cost.
 A 6 ns run averaged from 3 to 6 ns, or fewer samples, were not tried.
 
+## CI on an idle machine
+
+The .ci/run on a clean clone of commit 7a8e387 (the circuit of d9a99d6 with the shortened layout
+script, whose GDS is the same), with an empty HOME and nothing else running, took 1007 s for
+`signoff run signoff/bermix.toml` (SIGNOFF OPEN, only the two model rows open). Its
+`signoff run signoff/mixer_lo.toml` was still in its core bench at ff_cold when this note was
+written, so that run's whole wall and CPU time is not recorded here. Every figure of
+signoff's table for bermix equals that of the run below. ngspice's analysis time (seconds):
+
+| Bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| chain, 15 ns long range | 353 | 354 | 405 | 495 |
+| chain, 5 ns short range | 111 | 107 | 127 | 153 |
+| chain, 2.5 ns at 76 and at 81 GHz | 53, 52 | 52, 58 | 63, 60 | 72, 82 |
+| step, 2 x 8 ns with the LO at 200 MHz IF | 187 | 172 | 215 | 212 |
+
+The step bench meets its budget of about 4 CPU minutes a corner, and the chain's 15 ns run
+takes 5.9 CPU minutes at tt against the 4 aimed at.
+
 ## CI, drawn core and the step with the LO running
 
 The .ci/run on a clean clone of commit d9a99d6, with an empty HOME, ran beside `make
