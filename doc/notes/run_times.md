@@ -171,10 +171,10 @@ A 6 ns run averaged from 3 to 6 ns, or fewer samples, were not tried.
 ## CI on an idle machine
 
 The .ci/run on a clean clone of commit 7a8e387 (the circuit of d9a99d6 with the shortened layout
-script, whose GDS is the same), with an empty HOME and nothing else running, took 1007 s for
-`signoff run signoff/bermix.toml` (SIGNOFF OPEN, only the two model rows open). Its
-`signoff run signoff/mixer_lo.toml` was still in its core bench at ff_cold when this note was
-written, so that run's whole wall and CPU time is not recorded here. Every figure of
+script, whose GDS is the same), with an empty HOME and nothing else running, was green in 27 min
+38 s of wall time and 158.3 CPU minutes (user and sys, `/usr/bin/time -v`): `signoff run
+signoff/bermix.toml` 1007 s (SIGNOFF OPEN, only the two model rows open) and `signoff run
+signoff/mixer_lo.toml` 608 s (SIGNOFF PASS). Every figure of
 signoff's table for bermix equals that of the run below. ngspice's analysis time (seconds):
 
 | Bench | tt | ss_hot | ss_cold | ff_cold |
