@@ -1,4 +1,4 @@
-import functools
+import collections
 import os
 import pathlib
 import re
@@ -25,38 +25,32 @@ WIDTHS = {"metal3": 0.4, "metal4": 0.4, "metal5": 1.0, "topmetal1": 1.64}  # Top
 PAD, VIA, GAP = 0.40, 0.19, 2.0
 
 # FLOORPLAN
-# Rows from the top, each with its orientation and the gap below it. An entry is a device on the
-# axis, or a left and a right device placed outwards from the axis, the right one the mirror
-# image of the left, with an orientation of its own where given. The LO input's n side is on the
-# left, so that each half of the LO buffer drives the quad bases of its own side.
+# Rows from the top, each with its block, orientation and the gap below it. An entry is a device
+# on the axis, or a left and a right device placed outwards from the axis, the right one the
+# mirror image of the left, with an orientation of its own where given. The LO input's n side is
+# on the left, so that each half of the LO buffer drives the quad bases of its own side.
 ROWS = [
-    ("input", "R0", 3.0, [("xlo.xtapdecouple", "xlo.xraildecouple", "MX"), ("xlo.xblockn", "xlo.xblockp")]),
-    ("termination", "R0", 4.0, [("xlo.xtermn", "xlo.xtermp"), ("xlo.xtapdrop", "xlo.xrail"), ("xlo.xsinktap", "xlo.xdiode")]),
-    ("lotail", "R90", 5.0, ["xlo.xtail"]),
-    ("lopair", "R0", 4.0, [("xlo.xpairn", "xlo.xpairp"), ("xlo.xfollowerp", "xlo.xfollowern"), ("xlo.xloadp", "xlo.xloadn"),
-                           ("xlo.xisolatep", "xlo.xisolaten")]),
-    ("coupling", "R0", 3.0, [("xlo.xcouplep", "xlo.xcouplen")]),
-    ("quad", "MX", 9.0, [("xmixer.xquad1", "xmixer.xquad4"), ("xmixer.xquad3", "xmixer.xquad2"),
-                         ("xmixer.xbiasp", "xmixer.xbiasn", "R0"), ("xmixer.xloadp", "xmixer.xloadn"),
-                         ("xmixer.xfilterp", "xmixer.xfiltern")]),
-    ("rf", "R0", 4.0, [("xmixer.xrfp", "xmixer.xrfn"), ("xmixer.xrfsp", "xmixer.xrfsn"),
-                       ("xmixer.xbasesp", "xmixer.xbasesn", "R90")]),
-    ("degeneration", "MX", 5.0, [("xmixer.xdegenerationp", "xmixer.xdegenerationn"),
-                                 ("xmixer.xdegenerationsp", "xmixer.xdegenerationsn")]),
-    ("decoupling", "R270", 5.0, [("xmixer.xdecouplequad", "xmixer.xdecouplerf")]),
-    ("drops", "R90", 7.0, [("xmixer.xdropquad", "xmixer.xdroprf")]),
-    ("bias", "R0", 6.0, [("xmixer.xreplicaquad", "xmixer.xreplicarf"), ("xmixer.xtopquad", "xmixer.xtoprf"),
-                         ("xmixer.xsinkquad", "xmixer.xsinkquadshort"), ("xmixer.xdiode", "xmixer.xfeed"),
-                         ("xmixer.xpquad", "xmixer.xprf"), ("xmixer.xpdiode", None)]),
-    ("switches", "R0", 4.0, [("xmixer.xpasslong", "xmixer.xpassshort"), ("xmixer.xofflong", "xmixer.xoffshort")]),
-    ("rfsink", "R90", 2.0, ["xmixer.xsinkrf"]),
+    ("input", "xlo", "R0", 3.0, [("xtapdecouple", "xraildecouple", "MX"), ("xblockn", "xblockp")]),
+    ("termination", "xlo", "R0", 4.0, [("xtermn", "xtermp"), ("xtapdrop", "xrail"), ("xsinktap", "xdiode")]),
+    ("lotail", "xlo", "R90", 5.0, ["xtail"]),
+    ("lopair", "xlo", "R0", 4.0, [("xpairn", "xpairp"), ("xfollowerp", "xfollowern"), ("xloadp", "xloadn"),
+                                  ("xisolatep", "xisolaten")]),
+    ("coupling", "xlo", "R0", 3.0, [("xcouplep", "xcouplen")]),
+    ("quad", "xmixer", "MX", 9.0, [("xquad1", "xquad4"), ("xquad3", "xquad2"), ("xbiasp", "xbiasn", "R0"),
+                                   ("xloadp", "xloadn"), ("xfilterp", "xfiltern")]),
+    ("rf", "xmixer", "R0", 4.0, [("xrfp", "xrfn"), ("xrfsp", "xrfsn"), ("xbasesp", "xbasesn", "R90")]),
+    ("degeneration", "xmixer", "MX", 5.0, [("xdegenerationp", "xdegenerationn"),
+                                           ("xdegenerationsp", "xdegenerationsn")]),
+    ("decoupling", "xmixer", "R270", 5.0, [("xdecouplequad", "xdecouplerf")]),
+    ("drops", "xmixer", "R90", 7.0, [("xdropquad", "xdroprf")]),
+    ("bias", "xmixer", "R0", 6.0, [("xreplicaquad", "xreplicarf"), ("xtopquad", "xtoprf"), ("xsinkquad", "xsinkquadshort"),
+                                   ("xdiode", "xfeed"), ("xpquad", "xprf"), ("xpdiode", None)]),
+    ("switches", "xmixer", "R0", 4.0, [("xpasslong", "xpassshort"), ("xofflong", "xoffshort")]),
+    ("rfsink", "xmixer", "R90", 2.0, ["xsinkrf"]),
 ]
 # Long sinks stand upright in a column at each side, the left one mirrored, next to the rows
 # that they feed. A column starts at the top of its row, or below the column above it.
-COLUMNS = [
-    ("losinks", "input", ("xlo.xsinkp", "xlo.xsinkn")),
-    ("tails", None, ("xmixer.xtail", "xmixer.xtailshort")),
-]
+COLUMNS = [("losinks", "xlo", "input", ("xsinkp", "xsinkn")), ("tails", "xmixer", None, ("xtail", "xtailshort"))]
 ORIENTATIONS = {"R0": pya.DTrans.R0, "R90": pya.DTrans.R90, "R270": pya.DTrans.R270, "MX": pya.DTrans.M0}
 
 
@@ -81,7 +75,6 @@ def square(x, y, size):
 
 
 def stack(draw, x, y, bottom, top):
-    """Cuts and landing pads at one point from one metal up to another."""
     for level in range(METALS.index(bottom), METALS.index(top)):
         size, lands = (0.42, (1.0, 1.64)) if CUTS[level] == "topvia1" else (VIA, (PAD, PAD))
         draw(CUTS[level], square(x, y, size))
@@ -104,7 +97,7 @@ def flat_devices():
                 child = subcircuits[instance["model"]]
                 walk(child, name + ".", dict(zip(child["ports"], nodes)))
             else:
-                devices[name] = {"name": name, "model": instance["model"], "nodes": nodes,
+                devices[name] = {"model": instance["model"], "nodes": nodes,
                                  "params": params[(cell["name"], instance["name"])]}
 
     walk(subcircuits[TOP], "", {port: port for port in subcircuits[TOP]["ports"]})
@@ -115,18 +108,21 @@ def flat_devices():
 # Each device lifts its terminals to Metal3 pads (a capacitor to its Metal5 and TopMetal1 tabs)
 # and names them: c b e for an HBT, d g s for a MOS, a b for a resistor, top and bottom for a
 # capacitor, and tie for the substrate or well tie.
-TERMINALS = {"npn13g2": "c b e tie", "rppd": "a b", "cap_cmim": "top bottom", "sg13_hv_nmos": "d g s tie",
-             "sg13_hv_pmos": "d g s tie"}
+MODELS = {  # PCell, its parameters, terminals
+    "npn13g2": ("npn13G2", "Nx", "c b e tie"), "rppd": ("rppd", "w l", "a b"), "cap_cmim": ("cmim", "w l", "top bottom"),
+    "sg13_hv_nmos": ("nmosHV", "w l ng", "d g s tie"), "sg13_hv_pmos": ("pmosHV", "w l ng", "d g s tie")}
 
 
 class Device:
-    def __init__(self, layout, spec):
-        self.layout, self.pins = layout, {}
-        self.cell = layout.create_cell("dev_" + spec["name"].replace(".", "_"))
-        if spec["model"] not in TERMINALS:
-            stop(f"{spec['name']}: no layout for model {spec['model']}")
-        self.nets = dict(zip(TERMINALS[spec["model"]].split(), spec["nodes"]))
-        getattr(self, spec["model"])(spec["params"])
+    def __init__(self, layout, name, model, nodes, params):
+        if model not in MODELS:
+            stop(f"{name}: no layout for model {model}")
+        kind, keys, terminals = MODELS[model]
+        self.layout, self.pins, self.nets = layout, {}, dict(zip(terminals.split(), nodes))
+        self.cell = layout.create_cell("dev_" + name.replace(".", "_"))
+        values = {key: params[key] if key in ("w", "l") else int(params.get(key.lower(), 1)) for key in keys.split()}
+        build = {"npn13G2": self.hbt, "rppd": self.resistor, "cmim": self.capacitor}.get(kind, self.mos)
+        build(self.pcell(kind, values), params)
 
     def shape(self, layer, shape):
         self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(shape)
@@ -147,8 +143,13 @@ class Device:
         stack(self.shape, x, y, bottom, "metal3")
         self.pins[name] = (snap(x), snap(y), "metal3", "metal3")
 
-    def npn13g2(self, params):
-        cell = self.pcell("npn13G2", {"Nx": int(params.get("nx", 1))})
+    def tap(self, x, y, name="ptap1", size=0.78):
+        x, y = snap(x, 0.01), snap(y, 0.01)
+        self.pcell(name, {"w": f"{size:g}u", "l": f"{size:g}u"}, pya.DTrans(pya.DVector(x - size / 2, y - size / 2)))
+        self.pin("tie", x, y)
+        return x
+
+    def hbt(self, cell, params):
         collector, base = sorted(self.boxes(cell, (8, 2)), key=lambda item: -item.center().y)
         emitter = self.boxes(cell, (10, 2))[0]
 
@@ -163,14 +164,12 @@ class Device:
         self.pin("e", emitter.center().x, emitter.center().y, "metal2")
         self.tap(self.cell.dbbox().left - 1.0, emitter.center().y)
 
-    def rppd(self, params):
-        cell = self.pcell("rppd", {"w": params["w"], "l": params["l"]})
+    def resistor(self, cell, params):
         for name, head in zip("ab", sorted(self.boxes(cell, (8, 2)), key=lambda item: item.center().y)):
             self.pin(name, head.center().x, head.center().y)
 
-    def cap_cmim(self, params):
+    def capacitor(self, cell, params):
         width, length = (float(params[key].rstrip("u")) for key in ("w", "l"))
-        self.pcell("cmim", {"w": params["w"], "l": params["l"]})
 
         # bottom plate by a Metal5 tab below it, top plate by a TopMetal1 tab above it
         self.shape("metal5", box(width / 2 - 0.6, -2.2, width / 2 + 0.6, 0))
@@ -179,12 +178,10 @@ class Device:
             stack(self.shape, width / 2, y, "metal4", top)
             self.pins[name] = (width / 2, y, "metal4", top)
 
-    def sg13_hv_nmos(self, params, name="nmosHV"):
-        cell = self.pcell(name, {"w": params["w"], "l": params["l"], "ng": int(params.get("ng", 1))})
+    def mos(self, cell, params):
         fingers = [item.center().x for item in self.boxes(cell, "metal1")]
-        gates = self.boxes(cell, "gatpoly")
-        active = self.boxes(cell, "activ")[0]
-        top, bottom = active.top, active.bottom
+        gates, active = self.boxes(cell, "gatpoly"), self.boxes(cell, "activ")[0]
+        top, bottom, drains = active.top, active.bottom, fingers[1::2]
 
         # drains on Metal2 above the active, sources on Metal1 below the gate bar
         for index, x in enumerate(fingers):
@@ -194,7 +191,6 @@ class Device:
                 count = max(2, int((top - bottom - 0.3) / 1.0))
                 for step in range(count):
                     self.shape("via1", square(x, bottom + 0.25 + step * (top - bottom - 0.5) / (count - 1), VIA))
-        drains = fingers[1::2]
         self.shape("metal2", box(drains[0] - 0.15, top + 0.8, drains[-1] + 0.15, top + 1.4))
         self.shape("metal1", box(fingers[0] - 0.15, bottom - 3.1, fingers[-1] + 0.15, bottom - 2.5))
 
@@ -211,65 +207,61 @@ class Device:
         self.pin("d", drains[0], top + 1.1, "metal2")
         self.pin("g", gates[len(gates) // 2].center().x, bottom - 0.75, "metal2")
         self.pin("s", fingers[::2][-1], bottom - 2.8)
-        if name == "pmosHV":
-            x = self.tap(active.right + 1.8, (top + bottom) / 2, "ntap1", 1.0)
-            self.shape("nwell", box(active.left - 0.62, bottom - 1.4, x + 1.12, top + 0.62))
-        else:
+        if "pmos" not in cell.name:
             self.tap(active.left - 1.6, bottom - 2.8)
-
-    sg13_hv_pmos = functools.partialmethod(sg13_hv_nmos, name="pmosHV")
-
-    def tap(self, x, y, name="ptap1", size=0.78):
-        x, y = snap(x, 0.01), snap(y, 0.01)
-        self.pcell(name, {"w": f"{size:g}u", "l": f"{size:g}u"}, pya.DTrans(pya.DVector(x - size / 2, y - size / 2)))
-        self.pin("tie", x, y)
-        return x
+            return
+        x = self.tap(active.right + 1.8, (top + bottom) / 2, "ntap1", 1.0)
+        self.shape("nwell", box(active.left - 0.62, bottom - 1.4, x + 1.12, top + 0.62))
 
 
 # PLACEMENT
 def place(layout, top, devices):
-    placed, rows, y, built = {}, {}, 0.0, {}
+    built, placed, rows, y = {}, {}, {}, 0.0
 
-    def put(name, turn, side, inner, level, by_top=False):
-        """Outwards from inner on one side of the axis (0 centres it), centred on level or hung from it."""
-        if side < 0:
-            turn = pya.DTrans(pya.DTrans.M90) * turn
+    def build(group, names):
+        if set(names) - set(devices):
+            stop(f"{group}: {', '.join(sorted(set(names) - set(devices)))} in no cell of {TOP}")
+        built.update((name, Device(layout, name, **devices[name])) for name in names)
+
+    def put(name, turn, side, inner, level, hang=False):
+        # outwards from inner on one side of the axis (0 centres it), centred on level or hung from it
+        turn = pya.DTrans(pya.DTrans.M90) * turn if side < 0 else turn
         bounds = built[name].cell.dbbox().transformed(turn)
         left = {-1: -inner - bounds.width(), 0: -bounds.width() / 2, 1: inner}[side]
-        edge = bounds.top if by_top else bounds.center().y
+        edge = bounds.top if hang else bounds.center().y
         shift = pya.DVector(snap(left - bounds.left, 0.01), snap(level - edge, 0.01))
         placed[name] = (built[name], pya.DTrans(shift) * turn)
         return bounds.width()
 
-    for row, orientation, gap, entries in ROWS:
+    for row, block, orientation, gap, entries in ROWS:
         entries = [(entry,) if isinstance(entry, str) else entry for entry in entries]
-        turns = {name: pya.DTrans(ORIENTATIONS[entry[2] if len(entry) == 3 else orientation])
-                 for entry in entries for name in entry[:2] if name}
-        if set(turns) - set(devices):
-            stop(f"row {row}: {', '.join(sorted(set(turns) - set(devices)))} in no cell of {TOP}")
-        built.update((name, Device(layout, devices[name])) for name in turns)
+        entries = [([f"{block}.{name}" if name else None for name in entry[:2]],
+                    pya.DTrans(ORIENTATIONS[entry[2] if len(entry) == 3 else orientation])) for entry in entries]
+        turns = {name: turn for names, turn in entries for name in names if name}
+        build(f"row {row}", turns)
         height = max(built[name].cell.dbbox().transformed(turn).height() for name, turn in turns.items())
         middle, cursor = y - height / 2, GAP / 2
-        for entry in entries:
-            if len(entry) == 1:
-                cursor = put(entry[0], turns[entry[0]], 0, 0, middle) / 2 + GAP
-                continue
-            cursor += max(put(name, turns[name], side, cursor, middle)
-                          for name, side in zip(entry[:2], (-1, 1)) if name) + GAP
+        for names, turn in entries:
+            if len(names) == 1:
+                cursor = put(names[0], turn, 0, 0, middle) / 2 + GAP
+            else:
+                cursor += max(put(name, turn, side, cursor, middle) for name, side in zip(names, (-1, 1)) if name) + GAP
         rows[row] = (y, y - height, list(turns))
         y -= height + gap
 
     # columns outside every row beside them
-    for column, start, pair in COLUMNS:
-        built.update((name, Device(layout, devices[name])) for name in pair)
+    for column, block, start, pair in COLUMNS:
+        pair = [f"{block}.{name}" for name in pair]
+        build(f"column {column}", pair)
         top_y = rows[start][0] if start else bottom_y - GAP
         bottom_y = top_y - max(built[name].cell.dbbox().height() for name in pair)
         beside = [bounds for bounds in (item.cell.dbbox().transformed(trans) for item, trans in placed.values())
                   if bounds.bottom < top_y and bounds.top > bottom_y]
         inner = max(max(-bounds.left, bounds.right) for bounds in beside) + GAP
         for name, side in zip(pair, (-1, 1)):
-            put(name, pya.DTrans(), side, inner, top_y, by_top=True)
-        rows[column] = (top_y, bottom_y, list(pair))
+            put(name, pya.DTrans(), side, inner, top_y, hang=True)
+        rows[column] = (top_y, bottom_y, pair)
+
     if set(devices) - set(placed):
         stop(f"devices in no row: {', '.join(sorted(set(devices) - set(placed)))}")
     for item, trans in placed.values():
@@ -278,6 +270,9 @@ def place(layout, top, devices):
 
 
 # DRAWING
+Terminal = collections.namedtuple("Terminal", "x y low high net")
+
+
 class Drawing:
     def __init__(self, layout, top, placed, rows):
         self.layout, self.top, self.placed, self.rows = layout, top, placed, rows
@@ -290,10 +285,10 @@ class Drawing:
         device, trans = self.placed[name]
         x, y, low, high = device.pins[terminal]
         point = trans * pya.DPoint(x, y)
-        return snap(point.x), snap(point.y), low, high, device.nets[terminal]
+        return Terminal(snap(point.x), snap(point.y), low, high, device.nets[terminal])
 
     def at(self, row, offset):
-        """A height above the row's top by a positive offset, or below its bottom by a negative one."""
+        # above the row's top by a positive offset, below its bottom by a negative one
         return self.rows[row][0] + offset if offset > 0 else self.rows[row][1] + offset
 
     def add(self, layer, shape, twin=None):
@@ -312,20 +307,19 @@ class Drawing:
                 if last and layer:
                     self.via(*last, *sorted((layer, item), key=METALS.index), twin)
                 layer, width = item, WIDTHS[item]
-                continue
-            if isinstance(item, float):
+            elif isinstance(item, float):
                 width = item
-                continue
-            if isinstance(item, str):
-                x, y, low, high, owner = self.pin(item)
-                if owner != net:
-                    stop(f"{item} is on {owner}, not on {net}")
-                reach = low if METALS.index(layer) < METALS.index(low) else high
-                self.via(x, y, *sorted((layer, reach), key=METALS.index), twin)
-                item = (x, y)
-            if last:
-                self.piece(net, layer, width, last, item, twin)
-            last = item
+            else:
+                if isinstance(item, str):
+                    terminal = self.pin(item)
+                    if terminal.net != net:
+                        stop(f"{item} is on {terminal.net}, not on {net}")
+                    reach = terminal.low if METALS.index(layer) < METALS.index(terminal.low) else terminal.high
+                    self.via(terminal.x, terminal.y, *sorted((layer, reach), key=METALS.index), twin)
+                    item = (terminal.x, terminal.y)
+                if last:
+                    self.piece(net, layer, width, last, item, twin)
+                last = item
 
     def piece(self, net, layer, width, start, end, twin):
         (x1, y1), (x2, y2) = start, end
@@ -343,10 +337,10 @@ class Drawing:
             self.lengths[name] = self.lengths.get(name, 0) + ((x1 - x2) ** 2 + (y1 - y2) ** 2) ** 0.5
 
     def bus(self, net, y, *refs, layer="metal3", width=0.4, reach=(), twin=None):
-        """A straight bar at y, and a Metal4 riser from each terminal onto it."""
-        xs = list(reach) + [self.pin(ref)[0] for ref in refs]
+        # a bar at y, and a Metal4 riser from each terminal onto it
+        xs = list(reach) + [self.pin(ref).x for ref in refs]
         for ref in refs:
-            self.path(net, "metal4", ref, (self.pin(ref)[0], y), layer, twin=twin)
+            self.path(net, "metal4", ref, (self.pin(ref).x, y), layer, twin=twin)
         self.path(net, layer, width, (min(xs), y), (max(xs), y), twin=twin)
 
     def label(self, net, layer, x, y, twin=None):
@@ -371,20 +365,25 @@ class Drawing:
 # terminal, so that it runs out to the mirror image of its drain and both halves see it alike.
 BARS = [
     ("xlo.tap", "termination", 1.5, "xlo.xtermn.b xlo.xtermp.b xlo.xtapdecouple.top xlo.xsinktap.d"),
-    ("ib_lo", "termination", -2.8, "xlo.xdiode.g xlo.xsinkp.g xlo.xsinkn.g xlo.xsinktap.g xlo.xdiode.d xlo.xtail.g"),
+    ("ib_lo", "termination", -2.8,
+     "xlo.xdiode.g xlo.xsinkp.g xlo.xsinkn.g xlo.xsinktap.g xlo.xdiode.d xlo.xtail.g"),
     ("xlo.tail", "lopair", 3.8, "xlo.xpairn.e xlo.xpairp.e xlo.xtail.d", "mirrored"),
-    ("xmixer.tail", "degeneration", -2.6, "xmixer.xdegenerationp.b xmixer.xdegenerationn.b xmixer.xtail.d", "mirrored"),
-    ("xmixer.tailshort", "degeneration", -3.8, "xmixer.xdegenerationsp.b xmixer.xdegenerationsn.b xmixer.xtailshort.d",
+    ("xmixer.tail", "degeneration", -2.6, "xmixer.xdegenerationp.b xmixer.xdegenerationn.b xmixer.xtail.d",
      "mirrored"),
-    ("xmixer.quadlevel", "drops", -0.9, "xmixer.xsinkquad.d xmixer.xsinkquadshort.d xmixer.xreplicaquad.e xmixer.xdropquad.b"),
+    ("xmixer.tailshort", "degeneration", -3.8,
+     "xmixer.xdegenerationsp.b xmixer.xdegenerationsn.b xmixer.xtailshort.d", "mirrored"),
+    ("xmixer.quadlevel", "drops", -0.9,
+     "xmixer.xsinkquad.d xmixer.xsinkquadshort.d xmixer.xreplicaquad.e xmixer.xdropquad.b"),
     ("xmixer.rflevel", "drops", -1.75, "xmixer.xsinkrf.d xmixer.xdroprf.b xmixer.xreplicarf.e"),
-    ("xmixer.feedgate", "drops", -2.6, "xmixer.xfeed.d xmixer.xpdiode.d xmixer.xpdiode.g xmixer.xpquad.g xmixer.xprf.g"),
+    ("xmixer.feedgate", "drops", -2.6,
+     "xmixer.xfeed.d xmixer.xpdiode.d xmixer.xpdiode.g xmixer.xpquad.g xmixer.xprf.g"),
     ("xmixer.shiftquad", "drops", -4.3, "xmixer.xtopquad.e xmixer.xdropquad.a"),
     ("xmixer.shiftrf", "drops", -4.3, "xmixer.xtoprf.e xmixer.xdroprf.a"),
-    ("ib_mix", "bias", -0.95, "xmixer.xpasslong.d xmixer.xdiode.g xmixer.xdiode.d xmixer.xpassshort.d xmixer.xfeed.g "
-                              "xmixer.xsinkrf.g"),
+    ("ib_mix", "bias", -0.95, "xmixer.xpasslong.d xmixer.xdiode.g xmixer.xdiode.d xmixer.xpassshort.d "
+                              "xmixer.xfeed.g xmixer.xsinkrf.g"),
     ("xmixer.gatelong", "bias", -1.85, "xmixer.xofflong.d xmixer.xpasslong.s xmixer.xtail.g"),
-    ("xmixer.gateshort", "bias", -2.75, "xmixer.xtailshort.g xmixer.xoffshort.d xmixer.xpassshort.s xmixer.xsinkquadshort.g"),
+    ("xmixer.gateshort", "bias", -2.75,
+     "xmixer.xtailshort.g xmixer.xoffshort.d xmixer.xpassshort.s xmixer.xsinkquadshort.g"),
     ("long_select", "switches", -1.3, "xmixer.xpasslong.g xmixer.xoffshort.g"),
     ("short_select", "switches", -2.3, "xmixer.xpassshort.g xmixer.xofflong.g"),
 ]
@@ -393,42 +392,48 @@ BARS = [
 def draw_bars(d):
     for net, row, offset, refs, *mirrored in BARS:
         refs, y = refs.split(), d.at(row, offset)
-        d.bus(net, y, *refs, reach=[-d.pin(ref)[0] for ref in refs] if mirrored else ())
+        d.bus(net, y, *refs, reach=[-d.pin(ref).x for ref in refs] if mirrored else ())
         if "." not in net:
-            d.label(net, "metal3", d.pin(refs[0])[0], y)
+            d.label(net, "metal3", d.pin(refs[0]).x, y)
 
 
 def draw_lo(d):
     # DC blocks down to the pair bases on Metal5, across the rails that span the cell
-    across = d.at("termination", -1.3)
-    block, base, termination = (d.pin(ref)[0] for ref in ("xlo.xblockn.bottom", "xlo.xpairn.b", "xlo.xtermn.a"))
-    d.path("xlo.basen", "metal5", "xlo.xblockn.bottom", (block, across), (base, across), "xlo.xpairn.b", twin="xlo.basep")
+    across, block = d.at("termination", -1.3), d.pin("xlo.xblockn.bottom").x
+    base, termination = d.pin("xlo.xpairn.b").x, d.pin("xlo.xtermn.a").x
+    d.path("xlo.basen", "metal5", "xlo.xblockn.bottom", (block, across), (base, across), "xlo.xpairn.b",
+           twin="xlo.basep")
     d.path("xlo.basen", "metal5", (base, across), (termination, across), "xlo.xtermn.a", twin="xlo.basep")
     d.label("lon", "topmetal1", *d.pin("xlo.xblockn.top")[:2], twin="lop")
 
     # tap drop and follower rail, with its decoupling
-    d.path("xlo.tap", "metal3", "xlo.xtapdrop.b", (d.pin("xlo.xtermn.b")[0], d.pin("xlo.xtapdrop.b")[1]), "metal4")
+    d.path("xlo.tap", "metal3", "xlo.xtapdrop.b", (d.pin("xlo.xtermn.b").x, d.pin("xlo.xtapdrop.b").y), "metal4")
     top, bottom = d.at("termination", 2.3), d.at("lopair", 2.2)
-    riser = (d.pin("xlo.xfollowern.c")[0] + d.pin("xlo.xrail.b")[0]) / 2  # clear of the pair-base wires
+    riser = (d.pin("xlo.xfollowern.c").x + d.pin("xlo.xrail.b").x) / 2  # clear of the pair-base wires
     d.bus("xlo.rail", top, "xlo.xraildecouple.top", "xlo.xrail.b", reach=(-riser, riser))
     d.bus("xlo.rail", bottom, "xlo.xfollowerp.c", "xlo.xfollowern.c", width=1.0, reach=(-riser, riser))
     d.path("xlo.rail", "metal3", (riser, top), "metal4", 1.0, (riser, bottom), "metal3", twin="xlo.rail")
 
     # pair collectors to the loads and followers
-    level, collector, base = d.pin("xlo.xloadp.b")[1], d.pin("xlo.xpairn.c")[0], d.pin("xlo.xfollowerp.b")[0]
-    d.path("xlo.collectorp", "metal3", "xlo.xpairn.c", (collector, level), (base, level), "xlo.xfollowerp.b", twin="xlo.collectorn")
+    level, collector, base = d.pin("xlo.xloadp.b").y, d.pin("xlo.xpairn.c").x, d.pin("xlo.xfollowerp.b").x
+    d.path("xlo.collectorp", "metal3", "xlo.xpairn.c", (collector, level), (base, level), "xlo.xfollowerp.b",
+           twin="xlo.collectorn")
     d.path("xlo.collectorp", "metal3", "xlo.xloadp.b", (base, level), twin="xlo.collectorn")
 
     # followers to their isolation resistors and sinks
     emitter, isolate, head = d.pin("xlo.xfollowerp.e"), d.pin("xlo.xisolatep.a"), d.pin("xlo.xisolatep.b")
-    d.path("xlo.emitterp", "metal4", "xlo.xfollowerp.e", (isolate[0], emitter[1]), "xlo.xisolatep.a", twin="xlo.emittern")
-    d.path("xlo.sinkp", "metal4", "xlo.xsinkp.d", (d.pin("xlo.xsinkp.d")[0], head[1]), "metal3", "xlo.xisolatep.b", twin="xlo.sinkn")
+    d.path("xlo.emitterp", "metal4", "xlo.xfollowerp.e", (isolate.x, emitter.y), "xlo.xisolatep.a",
+           twin="xlo.emittern")
+    d.path("xlo.sinkp", "metal4", "xlo.xsinkp.d", (d.pin("xlo.xsinkp.d").x, head.y), "metal3", "xlo.xisolatep.b",
+           twin="xlo.sinkn")
 
     # follower emitters to the coupling capacitors on TopMetal1, and on to the quad bases on Metal5
-    cap, turn, bases = d.pin("xlo.xcouplep.top")[0], d.at("lopair", -2.0), d.pin("xmixer.xquad1.b")[1]
-    d.path("xlo.emitterp", "topmetal1", "xlo.xfollowerp.e", (emitter[0], turn), (cap, turn), "xlo.xcouplep.top", twin="xlo.emittern")
+    cap, turn, bases = d.pin("xlo.xcouplep.top").x, d.at("lopair", -2.0), d.pin("xmixer.xquad1.b").y
+    d.path("xlo.emitterp", "topmetal1", "xlo.xfollowerp.e", (emitter.x, turn), (cap, turn), "xlo.xcouplep.top",
+           twin="xlo.emittern")
     d.path("lobp", "metal5", "xlo.xcouplep.bottom", (cap, bases), twin="lobn")
-    d.path("lobp", "metal5", "xmixer.xbiasp.b", (d.pin("xmixer.xbiasp.b")[0], bases), "xmixer.xquad3.b", "xmixer.xquad1.b", twin="lobn")
+    d.path("lobp", "metal5", "xmixer.xbiasp.b", (d.pin("xmixer.xbiasp.b").x, bases), "xmixer.xquad3.b",
+           "xmixer.xquad1.b", twin="lobn")
     d.label("lobp", "metal5", cap, bases, twin="lobn")
 
 
@@ -446,10 +451,10 @@ def draw_mixer(d):
     step = crossover(d, upper, lower, "xmixer.quadp", "xmixer.quadn")
     for net, inner, outer in (("xmixer.quadp", "xmixer.xquad1.e", "xmixer.xquad2.e"),
                               ("xmixer.quadn", "xmixer.xquad4.e", "xmixer.xquad3.e")):
-        side = 1 if d.pin(inner)[0] > 0 else -1
-        d.path(net, "metal4", inner, (d.pin(inner)[0], upper), "metal3", (side * step, upper))
-        d.path(net, "metal4", outer, (d.pin(outer)[0], lower), "metal3", (-side * step, lower))
-    x = d.pin("xmixer.xrfp.c")[0]
+        side = 1 if d.pin(inner).x > 0 else -1
+        d.path(net, "metal4", inner, (d.pin(inner).x, upper), "metal3", (side * step, upper))
+        d.path(net, "metal4", outer, (d.pin(outer).x, lower), "metal3", (-side * step, lower))
+    x = d.pin("xmixer.xrfp.c").x
     d.path("xmixer.quadp", "metal3", (x, upper), "metal4", "xmixer.xrfp.c", twin="xmixer.quadn")
     d.bus("xmixer.quadp", d.at("rf", 2.5), "xmixer.xrfsp.c", reach=(x,), twin="xmixer.quadn")
     d.via(x, d.at("rf", 2.5), "metal3", "metal4", twin="xmixer.quadn")
@@ -458,39 +463,41 @@ def draw_mixer(d):
     upper, lower = d.at("quad", -1.2), d.at("quad", -2.4)
     step = crossover(d, upper, lower, "ifp", "ifn")
     d.bus("ifp", upper, "xmixer.xquad1.c", "xmixer.xloadp.b", "xmixer.xfilterp.top", reach=(-step,))
-    d.bus("ifp", lower, "xmixer.xquad4.c", reach=(step, d.pin("xmixer.xquad2.c")[0]))
+    d.bus("ifp", lower, "xmixer.xquad4.c", reach=(step, d.pin("xmixer.xquad2.c").x))
     d.bus("ifn", upper, "xmixer.xquad2.c", "xmixer.xloadn.b", "xmixer.xfiltern.top", reach=(step,))
     d.bus("ifn", lower, "xmixer.xquad3.c", reach=(-step,))
-    d.label("ifp", "metal3", d.pin("xmixer.xloadp.b")[0], upper, twin="ifn")
+    d.label("ifp", "metal3", d.pin("xmixer.xloadp.b").x, upper, twin="ifn")
 
     # RF inputs on Metal5, labelled on the bases
     base, head = d.pin("xmixer.xrfp.b"), d.pin("xmixer.xbasesp.a")
-    d.path("rfp", "metal5", "xmixer.xrfp.b", (head[0], base[1]), "metal3", "xmixer.xbasesp.a", twin="rfn")
-    d.path("xmixer.basesp", "metal3", "xmixer.xrfsp.b", (d.pin("xmixer.xbasesp.b")[0], base[1]), "xmixer.xbasesp.b",
+    d.path("rfp", "metal5", "xmixer.xrfp.b", (head.x, base.y), "metal3", "xmixer.xbasesp.a", twin="rfn")
+    d.path("xmixer.basesp", "metal3", "xmixer.xrfsp.b", (d.pin("xmixer.xbasesp.b").x, base.y), "xmixer.xbasesp.b",
            twin="xmixer.basesn")
-    d.label("rfp", "metal5", base[0], base[1], twin="rfn")
+    d.label("rfp", "metal5", base.x, base.y, twin="rfn")
 
     # degeneration
     for net, emitter, resistor in (("xmixer.emitterp", "xmixer.xrfp.e", "xmixer.xdegenerationp.a"),
                                    ("xmixer.emittersp", "xmixer.xrfsp.e", "xmixer.xdegenerationsp.a")):
-        end = (d.pin(emitter)[0], d.pin(resistor)[1])
+        end = (d.pin(emitter).x, d.pin(resistor).y)
         d.path(net, "metal4", emitter, end, "metal3", resistor, twin=net[:-1] + "n")
 
     # quad bias: a Metal5 bar between the bias resistors, out to its decoupling capacitor on Metal3
-    bar, track, cap = d.pin("xmixer.xquad1.c")[1] - 4.0, d.at("quad", -5.6), d.pin("xmixer.xdecouplequad.top")
+    bar, track, cap = d.pin("xmixer.xquad1.c").y - 4.0, d.at("quad", -5.6), d.pin("xmixer.xdecouplequad.top")
     d.bus("xmixer.quadbias", bar, "xmixer.xbiasp.a", "xmixer.xbiasn.a", layer="metal5", width=1.0)
-    x = d.pin("xmixer.xbiasp.a")[0]
-    d.path("xmixer.quadbias", "metal5", (x, bar), "metal4", (x, track), "metal3", (cap[0], track), twin="xmixer.quadbias")
-    d.path("xmixer.quadbias", "metal3", (cap[0], track), "metal4", "xmixer.xdecouplequad.top")
+    x = d.pin("xmixer.xbiasp.a").x
+    d.path("xmixer.quadbias", "metal5", (x, bar), "metal4", (x, track), "metal3", (cap.x, track),
+           twin="xmixer.quadbias")
+    d.path("xmixer.quadbias", "metal3", (cap.x, track), "metal4", "xmixer.xdecouplequad.top")
 
     # replica outputs to their decoupling capacitors, and the bias mirror
     track = d.at("drops", -3.45)
     for net, side in (("xmixer.quadbias", "quad"), ("rfcm", "rf")):
         x, y = d.pin(f"xmixer.xdecouple{side}.top")[:2]
         outside = x + (1.1 if x > 0 else -1.1)
-        d.bus(net, track, f"xmixer.xp{side}.d", f"xmixer.xreplica{side}.c", f"xmixer.xreplica{side}.b", reach=(outside,))
+        d.bus(net, track, f"xmixer.xp{side}.d", f"xmixer.xreplica{side}.c", f"xmixer.xreplica{side}.b",
+              reach=(outside,))
         d.path(net, "metal4", f"xmixer.xdecouple{side}.top", (outside, y), (outside, track), "metal3")
-    d.label("rfcm", "metal3", d.pin("xmixer.xprf.d")[0], track)
+    d.label("rfcm", "metal3", d.pin("xmixer.xprf.d").x, track)
     d.path("ib_mix", "metal3", "xmixer.xdiode.g", "xmixer.xsinkquad.g")
 
 
@@ -509,7 +516,8 @@ def draw_supplies(d, half):
     spines, ends = {"vss": ("metal4", half + 1.0), "vdd": ("metal5", half + 3.2)}, {"vss": [], "vdd": []}
     for net, row, offset in RAILS:
         layer, x = spines[net]
-        refs = [f"{name}.{pin}" for name in d.rows[row][2] for pin, owner in d.placed[name][0].nets.items() if owner == net]
+        refs = [f"{name}.{pin}" for name in d.rows[row][2] for pin, owner in d.placed[name][0].nets.items()
+                if owner == net]
         if offset in (None, "across"):
             for ref in refs:
                 px, py, low = d.pin(ref)[:3]
@@ -529,15 +537,6 @@ def draw_supplies(d, half):
 
 
 # TOP
-def check_crossover(d):
-    """The two nets of each pair that crosses the axis must be of one length."""
-    for first, second in (("xmixer.quadp", "xmixer.quadn"), ("ifp", "ifn")):
-        lengths = [d.lengths.get(net, 0) for net in (first, second)]
-        if not lengths[0] or abs(lengths[0] - lengths[1]) > 0.01:
-            stop(f"{first} and {second} differ in length: {lengths[0]:.3f} against {lengths[1]:.3f} um")
-        print(f"{first} and {second}: {lengths[0]:.2f} um each")
-
-
 def main():
     ports, devices = flat_devices()
     layout = pya.Layout()
@@ -550,7 +549,13 @@ def main():
     draw_lo(drawing)
     draw_mixer(drawing)
     draw_supplies(drawing, half)
-    check_crossover(drawing)
+
+    # the two nets of each pair that crosses the axis must be of one length
+    for first, second in (("xmixer.quadp", "xmixer.quadn"), ("ifp", "ifn")):
+        lengths = [drawing.lengths.get(net, 0) for net in (first, second)]
+        if not lengths[0] or abs(lengths[0] - lengths[1]) > 0.01:
+            stop(f"{first} and {second} differ in length: {lengths[0]:.3f} against {lengths[1]:.3f} um")
+        print(f"{first} and {second}: {lengths[0]:.2f} um each")
     drawing.write()
 
     missing = set(ports) - {net for net, *_ in drawing.labels}
@@ -560,7 +565,8 @@ def main():
     top.shapes(layout.layer(*LAYERS["boundary"])).insert(bounds)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
-    print(f"{TOP}: {len(devices)} devices, {bounds.width():.1f} x {bounds.height():.1f} um, {bounds.width() * bounds.height():.0f} um2")
+    print(f"{TOP}: {len(devices)} devices, {bounds.width():.1f} x {bounds.height():.1f} um, "
+          f"{bounds.width() * bounds.height():.0f} um2")
 
 
 main()
