@@ -1,4 +1,5 @@
 import collections
+import math
 import os
 import pathlib
 import re
@@ -43,8 +44,9 @@ ROWS = [
                                            ("xdegenerationsp", "xdegenerationsn")]),
     ("decoupling", "xmixer", "R270", 5.0, [("xdecouplequad", "xdecouplerf")]),
     ("drops", "xmixer", "R90", 7.0, [("xdropquad", "xdroprf")]),
-    ("bias", "xmixer", "R0", 6.0, [("xreplicaquad", "xreplicarf"), ("xtopquad", "xtoprf"), ("xsinkquad", "xsinkquadshort"),
-                                   ("xdiode", "xfeed"), ("xpquad", "xprf"), ("xpdiode", None)]),
+    ("bias", "xmixer", "R0", 6.0, [("xreplicaquad", "xreplicarf"), ("xtopquad", "xtoprf"),
+                                   ("xsinkquad", "xsinkquadshort"), ("xdiode", "xfeed"), ("xpquad", "xprf"),
+                                   ("xpdiode", None)]),
     ("switches", "xmixer", "R0", 4.0, [("xpasslong", "xpassshort"), ("xofflong", "xoffshort")]),
     ("rfsink", "xmixer", "R90", 2.0, ["xsinkrf"]),
 ]
@@ -108,9 +110,9 @@ def flat_devices():
 # Each device lifts its terminals to Metal3 pads (a capacitor to its Metal5 and TopMetal1 tabs)
 # and names them: c b e for an HBT, d g s for a MOS, a b for a resistor, top and bottom for a
 # capacitor, and tie for the substrate or well tie.
-MODELS = {  # PCell, its parameters, terminals
-    "npn13g2": ("npn13G2", "Nx", "c b e tie"), "rppd": ("rppd", "w l", "a b"), "cap_cmim": ("cmim", "w l", "top bottom"),
-    "sg13_hv_nmos": ("nmosHV", "w l ng", "d g s tie"), "sg13_hv_pmos": ("pmosHV", "w l ng", "d g s tie")}
+MODELS = {"npn13g2": ("npn13G2", "Nx", "c b e tie"), "rppd": ("rppd", "w l", "a b"),  # PCell, parameters, terminals
+          "cap_cmim": ("cmim", "w l", "top bottom"), "sg13_hv_nmos": ("nmosHV", "w l ng", "d g s tie"),
+          "sg13_hv_pmos": ("pmosHV", "w l ng", "d g s tie")}
 
 
 class Device:
@@ -246,7 +248,7 @@ def place(layout, top, devices):
                 cursor = put(names[0], turn, 0, 0, middle) / 2 + GAP
             else:
                 cursor += max(put(name, turn, side, cursor, middle) for name, side in zip(names, (-1, 1)) if name) + GAP
-        rows[row] = (y, y - height, list(turns))
+        rows[row] = (y, y - height, list(turns), block)
         y -= height + gap
 
     # columns outside every row beside them
@@ -260,7 +262,7 @@ def place(layout, top, devices):
         inner = max(max(-bounds.left, bounds.right) for bounds in beside) + GAP
         for name, side in zip(pair, (-1, 1)):
             put(name, pya.DTrans(), side, inner, top_y, hang=True)
-        rows[column] = (top_y, bottom_y, pair)
+        rows[column] = (top_y, bottom_y, pair, block)
 
     if set(devices) - set(placed):
         stop(f"devices in no row: {', '.join(sorted(set(devices) - set(placed)))}")
@@ -271,6 +273,11 @@ def place(layout, top, devices):
 
 # DRAWING
 Terminal = collections.namedtuple("Terminal", "x y low high net")
+
+
+def twin(net):
+    # p and n swap at the end of a name, and a net without either is its own twin
+    return net[:-1] + {"p": "n", "n": "p"}[net[-1]] if net[-1] in "pn" else net
 
 
 class Drawing:
@@ -291,21 +298,21 @@ class Drawing:
         # above the row's top by a positive offset, below its bottom by a negative one
         return self.rows[row][0] + offset if offset > 0 else self.rows[row][1] + offset
 
-    def add(self, layer, shape, twin=None):
-        for item in (shape, shape.transformed(pya.DTrans(pya.DTrans.M90))) if twin else (shape,):
+    def add(self, layer, shape, mirror=False):
+        for item in (shape, shape.transformed(pya.DTrans(pya.DTrans.M90))) if mirror else (shape,):
             self.regions[layer].insert(item.to_itype(self.layout.dbu))
 
-    def via(self, x, y, bottom, top, twin=None):
-        stack(lambda cut, shape: self.add(cut, shape, twin), x, y, bottom, top)
+    def via(self, x, y, bottom, top, mirror=False):
+        stack(lambda cut, shape: self.add(cut, shape, mirror), x, y, bottom, top)
 
-    def path(self, net, *items, twin=None):
+    def path(self, net, *items, mirror=False):
         """Straight pieces at 0, 45 or 90 degrees through terminals and points. A layer name
         changes layer at the last point with a stack of cuts, and a number sets the width."""
         layer, width, last = None, None, None
         for item in items:
             if item in METALS:
                 if last and layer:
-                    self.via(*last, *sorted((layer, item), key=METALS.index), twin)
+                    self.via(*last, *sorted((layer, item), key=METALS.index), mirror)
                 layer, width = item, WIDTHS[item]
             elif isinstance(item, float):
                 width = item
@@ -315,38 +322,38 @@ class Drawing:
                     if terminal.net != net:
                         stop(f"{item} is on {terminal.net}, not on {net}")
                     reach = terminal.low if METALS.index(layer) < METALS.index(terminal.low) else terminal.high
-                    self.via(terminal.x, terminal.y, *sorted((layer, reach), key=METALS.index), twin)
+                    self.via(terminal.x, terminal.y, *sorted((layer, reach), key=METALS.index), mirror)
                     item = (terminal.x, terminal.y)
                 if last:
-                    self.piece(net, layer, width, last, item, twin)
+                    self.piece(net, layer, width, last, item, mirror)
+                    for name in (net, twin(net)) if mirror else (net,):
+                        self.lengths[name] = self.lengths.get(name, 0) + math.dist(last, item)
                 last = item
 
-    def piece(self, net, layer, width, start, end, twin):
+    def piece(self, net, layer, width, start, end, mirror):
         (x1, y1), (x2, y2) = start, end
-        if abs(x1 - x2) > 1e-6 and abs(y1 - y2) > 1e-6:
-            if abs(abs(x1 - x2) - abs(y1 - y2)) > 1e-6:
-                stop(f"{net}: piece {start} to {end} is neither straight nor at 45 degrees")
-            rise = snap(width / 2 * 2 ** 0.5)
-            self.add(layer, pya.DPolygon([pya.DPoint(x1, y1 - rise), pya.DPoint(x2, y2 - rise),
-                                          pya.DPoint(x2, y2 + rise), pya.DPoint(x1, y1 + rise)]), twin)
-            for x, y in (start, end):
-                self.add(layer, square(x, y, width + 0.2), twin)
-        else:
-            self.add(layer, box(x1, y1, x2, y2).enlarged(width / 2, width / 2), twin)
-        for name in filter(None, (net, twin)):
-            self.lengths[name] = self.lengths.get(name, 0) + ((x1 - x2) ** 2 + (y1 - y2) ** 2) ** 0.5
+        if abs(x1 - x2) < 1e-6 or abs(y1 - y2) < 1e-6:
+            self.add(layer, box(x1, y1, x2, y2).enlarged(width / 2, width / 2), mirror)
+            return
+        if abs(abs(x1 - x2) - abs(y1 - y2)) > 1e-6:
+            stop(f"{net}: piece {start} to {end} is neither straight nor at 45 degrees")
+        rise = snap(width / 2 * 2 ** 0.5)
+        self.add(layer, pya.DPolygon([pya.DPoint(x1, y1 - rise), pya.DPoint(x2, y2 - rise),
+                                      pya.DPoint(x2, y2 + rise), pya.DPoint(x1, y1 + rise)]), mirror)
+        for x, y in (start, end):
+            self.add(layer, square(x, y, width + 0.2), mirror)
 
-    def bus(self, net, y, *refs, layer="metal3", width=0.4, reach=(), twin=None):
+    def bus(self, net, y, *refs, layer="metal3", width=0.4, reach=(), mirror=False):
         # a bar at y, and a Metal4 riser from each terminal onto it
         xs = list(reach) + [self.pin(ref).x for ref in refs]
         for ref in refs:
-            self.path(net, "metal4", ref, (self.pin(ref).x, y), layer, twin=twin)
-        self.path(net, layer, width, (min(xs), y), (max(xs), y), twin=twin)
+            self.path(net, "metal4", ref, (self.pin(ref).x, y), layer, mirror=mirror)
+        self.path(net, layer, width, (min(xs), y), (max(xs), y), mirror=mirror)
 
-    def label(self, net, layer, x, y, twin=None):
+    def label(self, net, layer, x, y, mirror=False):
         self.labels.append((net, layer, snap(x), snap(y)))
-        if twin:
-            self.labels.append((twin, layer, snap(-x), snap(y)))
+        if mirror:
+            self.labels.append((twin(net), layer, snap(-x), snap(y)))
 
     def write(self):
         for layer, region in self.regions.items():
@@ -358,40 +365,33 @@ class Drawing:
 
 # NETS
 # LO and RF wires run on Metal5 and TopMetal1, and the bias nets on Metal3 bars with Metal4
-# risers. A net of the left half given a twin is drawn once and mirrored onto the twin.
+# risers. A mirrored net of the left half is drawn once and mirrored onto its twin.
 
-# Bars at an offset from a row (above its top when positive), with a riser from every terminal.
-# A port is labelled at its first terminal. A tail's bar also reaches the mirror image of every
-# terminal, so that it runs out to the mirror image of its drain and both halves see it alike.
+# Bars at an offset from a row (above its top when positive), with a riser from every terminal of
+# the row's block. A port is labelled at its first terminal. A tail's bar also reaches the mirror
+# image of every terminal, so that it runs out to the mirror image of its drain.
 BARS = [
-    ("xlo.tap", "termination", 1.5, "xlo.xtermn.b xlo.xtermp.b xlo.xtapdecouple.top xlo.xsinktap.d"),
-    ("ib_lo", "termination", -2.8,
-     "xlo.xdiode.g xlo.xsinkp.g xlo.xsinkn.g xlo.xsinktap.g xlo.xdiode.d xlo.xtail.g"),
-    ("xlo.tail", "lopair", 3.8, "xlo.xpairn.e xlo.xpairp.e xlo.xtail.d", "mirrored"),
-    ("xmixer.tail", "degeneration", -2.6, "xmixer.xdegenerationp.b xmixer.xdegenerationn.b xmixer.xtail.d",
-     "mirrored"),
-    ("xmixer.tailshort", "degeneration", -3.8,
-     "xmixer.xdegenerationsp.b xmixer.xdegenerationsn.b xmixer.xtailshort.d", "mirrored"),
-    ("xmixer.quadlevel", "drops", -0.9,
-     "xmixer.xsinkquad.d xmixer.xsinkquadshort.d xmixer.xreplicaquad.e xmixer.xdropquad.b"),
-    ("xmixer.rflevel", "drops", -1.75, "xmixer.xsinkrf.d xmixer.xdroprf.b xmixer.xreplicarf.e"),
-    ("xmixer.feedgate", "drops", -2.6,
-     "xmixer.xfeed.d xmixer.xpdiode.d xmixer.xpdiode.g xmixer.xpquad.g xmixer.xprf.g"),
-    ("xmixer.shiftquad", "drops", -4.3, "xmixer.xtopquad.e xmixer.xdropquad.a"),
-    ("xmixer.shiftrf", "drops", -4.3, "xmixer.xtoprf.e xmixer.xdroprf.a"),
-    ("ib_mix", "bias", -0.95, "xmixer.xpasslong.d xmixer.xdiode.g xmixer.xdiode.d xmixer.xpassshort.d "
-                              "xmixer.xfeed.g xmixer.xsinkrf.g"),
-    ("xmixer.gatelong", "bias", -1.85, "xmixer.xofflong.d xmixer.xpasslong.s xmixer.xtail.g"),
-    ("xmixer.gateshort", "bias", -2.75,
-     "xmixer.xtailshort.g xmixer.xoffshort.d xmixer.xpassshort.s xmixer.xsinkquadshort.g"),
-    ("long_select", "switches", -1.3, "xmixer.xpasslong.g xmixer.xoffshort.g"),
-    ("short_select", "switches", -2.3, "xmixer.xpassshort.g xmixer.xofflong.g"),
+    ("xlo.tap", "termination", 1.5, "xtermn.b xtermp.b xtapdecouple.top xsinktap.d"),
+    ("ib_lo", "termination", -2.8, "xdiode.g xsinkp.g xsinkn.g xsinktap.g xdiode.d xtail.g"),
+    ("xlo.tail", "lopair", 3.8, "xpairn.e xpairp.e xtail.d", "mirrored"),
+    ("xmixer.tail", "degeneration", -2.6, "xdegenerationp.b xdegenerationn.b xtail.d", "mirrored"),
+    ("xmixer.tailshort", "degeneration", -3.8, "xdegenerationsp.b xdegenerationsn.b xtailshort.d", "mirrored"),
+    ("xmixer.quadlevel", "drops", -0.9, "xsinkquad.d xsinkquadshort.d xreplicaquad.e xdropquad.b"),
+    ("xmixer.rflevel", "drops", -1.75, "xsinkrf.d xdroprf.b xreplicarf.e"),
+    ("xmixer.feedgate", "drops", -2.6, "xfeed.d xpdiode.d xpdiode.g xpquad.g xprf.g"),
+    ("xmixer.shiftquad", "drops", -4.3, "xtopquad.e xdropquad.a"),
+    ("xmixer.shiftrf", "drops", -4.3, "xtoprf.e xdroprf.a"),
+    ("ib_mix", "bias", -0.95, "xpasslong.d xdiode.g xdiode.d xpassshort.d xfeed.g xsinkrf.g"),
+    ("xmixer.gatelong", "bias", -1.85, "xofflong.d xpasslong.s xtail.g"),
+    ("xmixer.gateshort", "bias", -2.75, "xtailshort.g xoffshort.d xpassshort.s xsinkquadshort.g"),
+    ("long_select", "switches", -1.3, "xpasslong.g xoffshort.g"),
+    ("short_select", "switches", -2.3, "xpassshort.g xofflong.g"),
 ]
 
 
 def draw_bars(d):
     for net, row, offset, refs, *mirrored in BARS:
-        refs, y = refs.split(), d.at(row, offset)
+        refs, y = [f"{d.rows[row][3]}.{ref}" for ref in refs.split()], d.at(row, offset)
         d.bus(net, y, *refs, reach=[-d.pin(ref).x for ref in refs] if mirrored else ())
         if "." not in net:
             d.label(net, "metal3", d.pin(refs[0]).x, y)
@@ -401,10 +401,9 @@ def draw_lo(d):
     # DC blocks down to the pair bases on Metal5, across the rails that span the cell
     across, block = d.at("termination", -1.3), d.pin("xlo.xblockn.bottom").x
     base, termination = d.pin("xlo.xpairn.b").x, d.pin("xlo.xtermn.a").x
-    d.path("xlo.basen", "metal5", "xlo.xblockn.bottom", (block, across), (base, across), "xlo.xpairn.b",
-           twin="xlo.basep")
-    d.path("xlo.basen", "metal5", (base, across), (termination, across), "xlo.xtermn.a", twin="xlo.basep")
-    d.label("lon", "topmetal1", *d.pin("xlo.xblockn.top")[:2], twin="lop")
+    d.path("xlo.basen", "metal5", "xlo.xblockn.bottom", (block, across), (base, across), "xlo.xpairn.b", mirror=True)
+    d.path("xlo.basen", "metal5", (base, across), (termination, across), "xlo.xtermn.a", mirror=True)
+    d.label("lon", "topmetal1", *d.pin("xlo.xblockn.top")[:2], mirror=True)
 
     # tap drop and follower rail, with its decoupling
     d.path("xlo.tap", "metal3", "xlo.xtapdrop.b", (d.pin("xlo.xtermn.b").x, d.pin("xlo.xtapdrop.b").y), "metal4")
@@ -412,33 +411,32 @@ def draw_lo(d):
     riser = (d.pin("xlo.xfollowern.c").x + d.pin("xlo.xrail.b").x) / 2  # clear of the pair-base wires
     d.bus("xlo.rail", top, "xlo.xraildecouple.top", "xlo.xrail.b", reach=(-riser, riser))
     d.bus("xlo.rail", bottom, "xlo.xfollowerp.c", "xlo.xfollowern.c", width=1.0, reach=(-riser, riser))
-    d.path("xlo.rail", "metal3", (riser, top), "metal4", 1.0, (riser, bottom), "metal3", twin="xlo.rail")
+    d.path("xlo.rail", "metal3", (riser, top), "metal4", 1.0, (riser, bottom), "metal3", mirror=True)
 
     # pair collectors to the loads and followers
     level, collector, base = d.pin("xlo.xloadp.b").y, d.pin("xlo.xpairn.c").x, d.pin("xlo.xfollowerp.b").x
     d.path("xlo.collectorp", "metal3", "xlo.xpairn.c", (collector, level), (base, level), "xlo.xfollowerp.b",
-           twin="xlo.collectorn")
-    d.path("xlo.collectorp", "metal3", "xlo.xloadp.b", (base, level), twin="xlo.collectorn")
+           mirror=True)
+    d.path("xlo.collectorp", "metal3", "xlo.xloadp.b", (base, level), mirror=True)
 
     # followers to their isolation resistors and sinks
     emitter, isolate, head = d.pin("xlo.xfollowerp.e"), d.pin("xlo.xisolatep.a"), d.pin("xlo.xisolatep.b")
-    d.path("xlo.emitterp", "metal4", "xlo.xfollowerp.e", (isolate.x, emitter.y), "xlo.xisolatep.a",
-           twin="xlo.emittern")
+    d.path("xlo.emitterp", "metal4", "xlo.xfollowerp.e", (isolate.x, emitter.y), "xlo.xisolatep.a", mirror=True)
     d.path("xlo.sinkp", "metal4", "xlo.xsinkp.d", (d.pin("xlo.xsinkp.d").x, head.y), "metal3", "xlo.xisolatep.b",
-           twin="xlo.sinkn")
+           mirror=True)
 
     # follower emitters to the coupling capacitors on TopMetal1, and on to the quad bases on Metal5
     cap, turn, bases = d.pin("xlo.xcouplep.top").x, d.at("lopair", -2.0), d.pin("xmixer.xquad1.b").y
     d.path("xlo.emitterp", "topmetal1", "xlo.xfollowerp.e", (emitter.x, turn), (cap, turn), "xlo.xcouplep.top",
-           twin="xlo.emittern")
-    d.path("lobp", "metal5", "xlo.xcouplep.bottom", (cap, bases), twin="lobn")
+           mirror=True)
+    d.path("lobp", "metal5", "xlo.xcouplep.bottom", (cap, bases), mirror=True)
     d.path("lobp", "metal5", "xmixer.xbiasp.b", (d.pin("xmixer.xbiasp.b").x, bases), "xmixer.xquad3.b",
-           "xmixer.xquad1.b", twin="lobn")
-    d.label("lobp", "metal5", cap, bases, twin="lobn")
+           "xmixer.xquad1.b", mirror=True)
+    d.label("lobp", "metal5", cap, bases, mirror=True)
 
 
 def crossover(d, upper, lower, first, second):
-    """first goes from upper left to lower right on Metal3, second from upper right to lower left on Metal4."""
+    # first from upper left to lower right on Metal3, second from upper right to lower left on Metal4
     step = (upper - lower) / 2
     d.path(first, "metal3", (-step, upper), (step, lower))
     d.path(second, "metal3", (step, upper), "metal4", (-step, lower), "metal3")
@@ -449,15 +447,14 @@ def draw_mixer(d):
     # quad emitters: inner quads to the upper track, outer ones to the lower, crossing at the axis
     upper, lower = d.at("quad", -4.2), d.at("quad", -7.2)
     step = crossover(d, upper, lower, "xmixer.quadp", "xmixer.quadn")
-    for net, inner, outer in (("xmixer.quadp", "xmixer.xquad1.e", "xmixer.xquad2.e"),
-                              ("xmixer.quadn", "xmixer.xquad4.e", "xmixer.xquad3.e")):
-        side = 1 if d.pin(inner).x > 0 else -1
-        d.path(net, "metal4", inner, (d.pin(inner).x, upper), "metal3", (side * step, upper))
-        d.path(net, "metal4", outer, (d.pin(outer).x, lower), "metal3", (-side * step, lower))
-    x = d.pin("xmixer.xrfp.c").x
-    d.path("xmixer.quadp", "metal3", (x, upper), "metal4", "xmixer.xrfp.c", twin="xmixer.quadn")
-    d.bus("xmixer.quadp", d.at("rf", 2.5), "xmixer.xrfsp.c", reach=(x,), twin="xmixer.quadn")
-    d.via(x, d.at("rf", 2.5), "metal3", "metal4", twin="xmixer.quadn")
+    d.bus("xmixer.quadp", upper, "xmixer.xquad1.e", reach=(-step,))
+    d.bus("xmixer.quadp", lower, "xmixer.xquad2.e", reach=(step,))
+    d.bus("xmixer.quadn", upper, "xmixer.xquad4.e", reach=(step,))
+    d.bus("xmixer.quadn", lower, "xmixer.xquad3.e", reach=(-step,))
+    x, y = d.pin("xmixer.xrfp.c").x, d.at("rf", 2.5)
+    d.path("xmixer.quadp", "metal3", (x, upper), "metal4", "xmixer.xrfp.c", mirror=True)
+    d.bus("xmixer.quadp", y, "xmixer.xrfsp.c", reach=(x,), mirror=True)
+    d.via(x, y, "metal3", "metal4", mirror=True)
 
     # quad collectors cross the same way, and ifp runs on to the mirror image of ifn's outer quad
     upper, lower = d.at("quad", -1.2), d.at("quad", -2.4)
@@ -466,27 +463,26 @@ def draw_mixer(d):
     d.bus("ifp", lower, "xmixer.xquad4.c", reach=(step, d.pin("xmixer.xquad2.c").x))
     d.bus("ifn", upper, "xmixer.xquad2.c", "xmixer.xloadn.b", "xmixer.xfiltern.top", reach=(step,))
     d.bus("ifn", lower, "xmixer.xquad3.c", reach=(-step,))
-    d.label("ifp", "metal3", d.pin("xmixer.xloadp.b").x, upper, twin="ifn")
+    d.label("ifp", "metal3", d.pin("xmixer.xloadp.b").x, upper, mirror=True)
 
     # RF inputs on Metal5, labelled on the bases
     base, head = d.pin("xmixer.xrfp.b"), d.pin("xmixer.xbasesp.a")
-    d.path("rfp", "metal5", "xmixer.xrfp.b", (head.x, base.y), "metal3", "xmixer.xbasesp.a", twin="rfn")
+    d.path("rfp", "metal5", "xmixer.xrfp.b", (head.x, base.y), "metal3", "xmixer.xbasesp.a", mirror=True)
     d.path("xmixer.basesp", "metal3", "xmixer.xrfsp.b", (d.pin("xmixer.xbasesp.b").x, base.y), "xmixer.xbasesp.b",
-           twin="xmixer.basesn")
-    d.label("rfp", "metal5", base.x, base.y, twin="rfn")
+           mirror=True)
+    d.label("rfp", "metal5", base.x, base.y, mirror=True)
 
     # degeneration
     for net, emitter, resistor in (("xmixer.emitterp", "xmixer.xrfp.e", "xmixer.xdegenerationp.a"),
                                    ("xmixer.emittersp", "xmixer.xrfsp.e", "xmixer.xdegenerationsp.a")):
         end = (d.pin(emitter).x, d.pin(resistor).y)
-        d.path(net, "metal4", emitter, end, "metal3", resistor, twin=net[:-1] + "n")
+        d.path(net, "metal4", emitter, end, "metal3", resistor, mirror=True)
 
     # quad bias: a Metal5 bar between the bias resistors, out to its decoupling capacitor on Metal3
     bar, track, cap = d.pin("xmixer.xquad1.c").y - 4.0, d.at("quad", -5.6), d.pin("xmixer.xdecouplequad.top")
     d.bus("xmixer.quadbias", bar, "xmixer.xbiasp.a", "xmixer.xbiasn.a", layer="metal5", width=1.0)
     x = d.pin("xmixer.xbiasp.a").x
-    d.path("xmixer.quadbias", "metal5", (x, bar), "metal4", (x, track), "metal3", (cap.x, track),
-           twin="xmixer.quadbias")
+    d.path("xmixer.quadbias", "metal5", (x, bar), "metal4", (x, track), "metal3", (cap.x, track), mirror=True)
     d.path("xmixer.quadbias", "metal3", (cap.x, track), "metal4", "xmixer.xdecouplequad.top")
 
     # replica outputs to their decoupling capacitors, and the bias mirror
@@ -520,19 +516,17 @@ def draw_supplies(d, half):
                 if owner == net]
         if offset in (None, "across"):
             for ref in refs:
-                px, py, low = d.pin(ref)[:3]
-                for edge in (-x, x) if offset else (x if px > 0 else -x,):
-                    d.path(net, low, 0.8 if low == "metal3" else PAD, ref, (edge, py), layer)
-                ends[net].append(py)
-            continue
-        y = d.at(row, offset)
-        d.bus(net, y, *refs, width=0.8, reach=(-x, x))
-        for edge in (-x, x):
-            d.via(edge, y, "metal3", layer)
-        ends[net].append(y)
+                terminal = d.pin(ref)
+                for edge in (-x, x) if offset else (x if terminal.x > 0 else -x,):
+                    d.path(net, terminal.low, 0.8 if terminal.low == "metal3" else PAD, ref, (edge, terminal.y), layer)
+                ends[net].append(terminal.y)
+        else:
+            y = d.at(row, offset)
+            d.bus(net, y, *refs, width=0.8, reach=(-x, x))
+            d.via(-x, y, "metal3", layer, mirror=True)
+            ends[net].append(y)
     for net, (layer, x) in spines.items():
-        for edge in (-x, x):
-            d.path(net, layer, 1.6, (edge, max(ends[net])), (edge, min(ends[net])))
+        d.path(net, layer, 1.6, (-x, max(ends[net])), (-x, min(ends[net])), mirror=True)
         d.label(net, layer, -x, max(ends[net]))
 
 
@@ -543,12 +537,11 @@ def main():
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
     placed, rows = place(layout, top, devices)
-    half = max(-top.dbbox().left, top.dbbox().right)
     drawing = Drawing(layout, top, placed, rows)
     draw_bars(drawing)
     draw_lo(drawing)
     draw_mixer(drawing)
-    draw_supplies(drawing, half)
+    draw_supplies(drawing, max(-top.dbbox().left, top.dbbox().right))
 
     # the two nets of each pair that crosses the axis must be of one length
     for first, second in (("xmixer.quadp", "xmixer.quadn"), ("ifp", "ifn")):
