@@ -209,11 +209,11 @@ class Device:
         self.pin("d", drains[0], top + 1.1, "metal2")
         self.pin("g", gates[len(gates) // 2].center().x, bottom - 0.75, "metal2")
         self.pin("s", fingers[::2][-1], bottom - 2.8)
-        if "pmos" not in cell.name:
+        if "pmos" in cell.name:
+            x = self.tap(active.right + 1.8, (top + bottom) / 2, "ntap1", 1.0)
+            self.shape("nwell", box(active.left - 0.62, bottom - 1.4, x + 1.12, top + 0.62))
+        else:
             self.tap(active.left - 1.6, bottom - 2.8)
-            return
-        x = self.tap(active.right + 1.8, (top + bottom) / 2, "ntap1", 1.0)
-        self.shape("nwell", box(active.left - 0.62, bottom - 1.4, x + 1.12, top + 0.62))
 
 
 # PLACEMENT
@@ -326,11 +326,11 @@ class Drawing:
                     item = (terminal.x, terminal.y)
                 if last:
                     self.piece(net, layer, width, last, item, mirror)
-                    for name in (net, twin(net)) if mirror else (net,):
-                        self.lengths[name] = self.lengths.get(name, 0) + math.dist(last, item)
                 last = item
 
     def piece(self, net, layer, width, start, end, mirror):
+        for name in (net, twin(net)) if mirror else (net,):
+            self.lengths[name] = self.lengths.get(name, 0) + math.dist(start, end)
         (x1, y1), (x2, y2) = start, end
         if abs(x1 - x2) < 1e-6 or abs(y1 - y2) < 1e-6:
             self.add(layer, box(x1, y1, x2, y2).enlarged(width / 2, width / 2), mirror)
@@ -364,8 +364,7 @@ class Drawing:
 
 
 # NETS
-# LO and RF wires run on Metal5 and TopMetal1, and the bias nets on Metal3 bars with Metal4
-# risers. A mirrored net of the left half is drawn once and mirrored onto its twin.
+# A mirrored net of the left half is drawn once and mirrored onto its twin.
 
 # Bars at an offset from a row (above its top when positive), with a riser from every terminal of
 # the row's block. A port is labelled at its first terminal. A tail's bar also reaches the mirror
@@ -498,10 +497,9 @@ def draw_mixer(d):
 
 
 # SUPPLIES
-# Every supply terminal of a row drops to that row's 0.8 um Metal3 rail, above the row or below
-# it, or in the rows at the cell edges joins a spine directly. The spines are 1.6 um wide at both
-# edges, vss on Metal4 and vdd on Metal5. The turned LO tail has its source and tie at one end,
-# so their runs go out to both spines, or they would pass over one follower sink only.
+# Every supply terminal of a row drops to that row's rail, or in the rows at the cell edges joins
+# a spine directly. The turned LO tail has its source and tie at one end, so their runs go out to
+# both spines, or they would pass over one follower sink only.
 RAILS = [("vss", "input", 1.5), ("vss", "termination", -0.7), ("vdd", "termination", -1.8), ("vss", "losinks", None),
          ("vss", "lotail", "across"), ("vss", "lopair", -0.8), ("vdd", "lopair", -3.0), ("vss", "quad", 2.1),
          ("vdd", "quad", 1.0), ("vss", "rf", -1.0), ("vss", "decoupling", -1.0), ("vss", "tails", None),
