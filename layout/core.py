@@ -217,6 +217,9 @@ class Device:
 
 
 # PLACEMENT
+Terminal = collections.namedtuple("Terminal", "x y low high net")
+
+
 def place(layout, top, devices):
     built, placed, rows, y = {}, {}, {}, 0.0
 
@@ -266,33 +269,30 @@ def place(layout, top, devices):
 
     if set(devices) - set(placed):
         stop(f"devices in no row: {', '.join(sorted(set(devices) - set(placed)))}")
-    for item, trans in placed.values():
-        top.insert(pya.DCellInstArray(item.cell.cell_index(), trans))
-    return placed, rows
+    terminals = {}
+    for name, (device, trans) in placed.items():
+        top.insert(pya.DCellInstArray(device.cell.cell_index(), trans))
+        for terminal, (x, y, low, high) in device.pins.items():
+            point = trans * pya.DPoint(x, y)
+            terminals[f"{name}.{terminal}"] = Terminal(snap(point.x), snap(point.y), low, high, device.nets[terminal])
+    return terminals, rows
 
 
 # DRAWING
-Terminal = collections.namedtuple("Terminal", "x y low high net")
-
-
 def twin(net):
     # p and n swap at the end of a name, and a net without either is its own twin
     return net[:-1] + {"p": "n", "n": "p"}[net[-1]] if net[-1] in "pn" else net
 
 
 class Drawing:
-    def __init__(self, layout, top, placed, rows):
-        self.layout, self.top, self.placed, self.rows = layout, top, placed, rows
+    def __init__(self, layout, top, terminals, rows):
+        self.layout, self.top, self.terminals, self.rows = layout, top, terminals, rows
         self.regions, self.lengths, self.labels = {layer: pya.Region() for layer in METALS + CUTS}, {}, []
 
     def pin(self, ref):
-        name, terminal = ref.rsplit(".", 1)
-        if name not in self.placed or terminal not in self.placed[name][0].pins:
+        if ref not in self.terminals:
             stop(f"no terminal {ref}")
-        device, trans = self.placed[name]
-        x, y, low, high = device.pins[terminal]
-        point = trans * pya.DPoint(x, y)
-        return Terminal(snap(point.x), snap(point.y), low, high, device.nets[terminal])
+        return self.terminals[ref]
 
     def at(self, row, offset):
         # above the row's top by a positive offset, below its bottom by a negative one
@@ -366,9 +366,9 @@ class Drawing:
 # NETS
 # A mirrored net of the left half is drawn once and mirrored onto its twin.
 
-# Bars at an offset from a row (above its top when positive), with a riser from every terminal of
-# the row's block. A port is labelled at its first terminal. A tail's bar also reaches the mirror
-# image of every terminal, so that it runs out to the mirror image of its drain.
+# Bars at an offset from a row (above its top when positive), with a riser from every terminal, named
+# within the row's block. A port is labelled at its first terminal. A tail's bar also reaches the
+# mirror image of every terminal, so that it runs out to the mirror image of its drain.
 BARS = [
     ("xlo.tap", "termination", 1.5, "xtermn.b xtermp.b xtapdecouple.top xsinktap.d"),
     ("ib_lo", "termination", -2.8, "xdiode.g xsinkp.g xsinkn.g xsinktap.g xdiode.d xtail.g"),
@@ -510,8 +510,8 @@ def draw_supplies(d, half):
     spines, ends = {"vss": ("metal4", half + 1.0), "vdd": ("metal5", half + 3.2)}, {"vss": [], "vdd": []}
     for net, row, offset in RAILS:
         layer, x = spines[net]
-        refs = [f"{name}.{pin}" for name in d.rows[row][2] for pin, owner in d.placed[name][0].nets.items()
-                if owner == net]
+        refs = [ref for ref, terminal in d.terminals.items() if ref.rsplit(".", 1)[0] in d.rows[row][2]
+                and terminal.net == net]
         if offset in (None, "across"):
             for ref in refs:
                 terminal = d.pin(ref)
@@ -534,8 +534,7 @@ def main():
     layout = pya.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(TOP)
-    placed, rows = place(layout, top, devices)
-    drawing = Drawing(layout, top, placed, rows)
+    drawing = Drawing(layout, top, *place(layout, top, devices))
     draw_bars(drawing)
     draw_lo(drawing)
     draw_mixer(drawing)
