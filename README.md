@@ -119,7 +119,7 @@ listed in signoff/pending with its figures:
 - The back end's DSB noise figure against its 16 dB floor: 18.59 dB at ss_hot here.
 - At -24 dBm in short range the LNA's second cascode reached 1.579 V at ff_cold on 3654ab2, and
   `make compression` was not run on this circuit.
-- layout/core.py is 566 lines against about 400 aimed at.
+- layout/core.py is 562 lines against about 400 aimed at.
 
 The cuts, their attempts and the design failures met on the way are in doc/notes/: the drawn
 core against the routed one, the range step with the LO running and its terms, the LNA's

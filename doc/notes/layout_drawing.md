@@ -349,5 +349,22 @@ step `strmxor` against the GDS of the unshortened script found no differences, a
 cell names were compared by a scratch KLayout script. On the shortened script,
 `signoff run signoff/mixer_lo.toml --only drc,lvs,faults` (2388fe7) passed DRC, LVS and the
 crossover fault. The whole `signoff run signoff/mixer_lo.toml` of the .ci/run is in the README.
-The script stays over the 400 lines aimed at, because what is left is geometry listed once: the
-device builders, the row table and the hand-listed wires.
+
+A second pass (commits 81618ce to 1442f05) restructured the script to 562 lines, again with the GDS
+unchanged: after every step `strmxor` against the GDS of bd72259 found no differences, and a
+scratch KLayout script found the same labels, cell names and instances. The two MOS kinds share one
+builder and every model's PCell parameters come from one table. Rows name their block, so that the
+row and bar tables list devices and terminals without it. A mirrored net finds its twin by swapping
+the p or n at the end of its name, the quad emitters are drawn as bars like the quad collectors,
+and the terminals are placed once in a table that the drawing reads. The 15 lines over 120 columns
+were wrapped on the way, so the count fell by 4 lines only. The crossover fault patch was remade on
+the new line numbers, and `signoff run signoff/mixer_lo.toml --only drc,lvs,faults -j 2` on 945dba9
+passed DRC, LVS (65 devices and 15 ports) and the crossover fault (ifp and ifn shorted). The
+extraction and the core bench were not run, because the GDS is the same.
+
+The script stays over the 400 lines aimed at. Without blank and comment lines it holds 424 lines of
+code: 21 for the imports and layers, 22 for the row and column tables, 18 for the shape helpers, 17
+for the netlist reader, 88 for the device builders, 52 for the placement, 71 for the wire
+primitives, 108 for the hand-listed nets and bars, 24 for the supplies and 27 for the top. Points
+that name a terminal for their x or y were tried in the hand-listed nets and made the script two
+lines longer, because the terminal names then fill the 120 columns.
