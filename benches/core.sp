@@ -1,8 +1,7 @@
-BERMIX drawn core, HBT headroom, LO swing at the quad bases and core conversion gain
-* RF at -28 dBm available at RFIN, through the LNA and balun, in short range. The conversion
-* gain is taken from the RF pair's bases (rfp - rfn at the RF tone) to the core's IF outputs
-* (mixp - mixn at 100 MHz), with the IF amplifier as their load.
-
+BERMIX drawn core, HBT headroom and LO swing at the quad bases
+* RF at -28 dBm available at RFIN, through the LNA and balun, in short range, with the IF
+* amplifier as the core's load. Each LO frequency runs 2.5 ns: the largest VCE of the 77 GHz
+* run was the same over its first 2.5 ns as over 13 ns at all four corners (note "Run times").
 .param lo_hz=77g rf_hz=77.1g rf_emf=2.518e-2
 
 * SUPPLY AND REFERENCE
@@ -55,7 +54,7 @@ Xw_ib4 ib_if 0 cparasitic c=30f
 
 .control
 set filetype=binary
-tran 0.5p 13n 0 0.5p
+tran 0.5p 2.5n 0 0.5p
 write run77.raw
 alterparam lo_hz=76g
 alterparam rf_hz=76.1g

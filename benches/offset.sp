@@ -34,11 +34,11 @@ Cloadn outn 0 2p
 
 .control
 * The operating point has the quad balanced, where the offset is about ten times larger. It
-* decays within about 1 ns of the LO starting and has settled to 0.3 mV by 4 ns, so 4 to 7 ns
-* are averaged.
-tran 0.5p 7n 0 0.5p
+* decays within about 1 ns of the LO starting, and 154 LO periods from 3 to 5 ns are averaged.
+* Against 4 to 7 ns that moved eight samples by 0.5 mV at most and their sigma by 0.8%.
+tran 0.5p 5n 0 0.5p
 let difference = v(outp) - v(outn)
-meas tran offset_v avg difference from=4n to=7n
+meas tran offset_v avg difference from=3n to=5n
 let if_offset_mv = 1000*offset_v
 echo "if_offset_mv = $&if_offset_mv"
 .endc

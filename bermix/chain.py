@@ -21,7 +21,7 @@ SUPPLY = "i(vsupply)"
 FIXED_NODES = ["v(ifp)", "v(ifn)", "v(rfsrc)", "i(vsupply)", "v(xchip.lobp)", "v(xchip.lobn)"]
 
 # run parameters, overridden by signoff sim ... --at NAME=VALUE
-DEFAULTS = {"long": 1.0, "long_dbm": -40.0, "short_dbm": -28.0, "short_ns": 5.0, "lo_ghz": 77.0, "edges": None}
+DEFAULTS = {"long": 1.0, "long_dbm": -40.0, "short_dbm": -28.0, "short_ns": 2.5, "lo_ghz": 77.0, "edges": None}
 
 
 def parameters(environment):

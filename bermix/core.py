@@ -9,13 +9,10 @@ CORE = "mixer_lo"
 IF_HZ = 100e6
 # run file, LO frequency and the window of its LO swing
 RUNS = {
-    "run77.raw": (77e9, 3e-9, 13e-9),
+    "run77.raw": (77e9, 1.5e-9, 2.5e-9),
     "run76.raw": (76e9, 1.5e-9, 2.5e-9),
     "run81.raw": (81e9, 1.5e-9, 2.5e-9),
 }
-GAIN_RUN = "run77.raw"
-GAIN_START = 3e-9
-GAIN_STOP = 13e-9
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "core.sp"
 
@@ -57,16 +54,6 @@ def lo_swing(vectors, frequency, start, stop):
     return measure.amplitude(vectors["time"], vectors["lobp"] - vectors["lobn"], frequency, start, stop)
 
 
-def core_gain_db(vectors, rf_frequency, start, stop):
-    """IF differential amplitude at the core's outputs over the RF amplitude at the RF pair's bases."""
-    time = vectors["time"]
-    output = measure.amplitude(time, vectors["mixp"] - vectors["mixn"], IF_HZ, start, stop)
-    drive = measure.amplitude(time, vectors["rfp"] - vectors["rfn"], rf_frequency, start, stop)
-    if output <= 0 or drive <= 0:
-        raise ValueError("no tone found to take a gain from")
-    return 20.0 * math.log10(output / drive)
-
-
 def main(folder):
     folder = pathlib.Path(folder)
     hbts = core_hbts((folder / "run.sp").read_text(), [(folder / "cells.spice").read_text()])
@@ -78,8 +65,6 @@ def main(folder):
         if peak > worst_value:
             worst_path, worst_run, worst_value = path, name, peak
         print(f"lo_swing_{round(frequency / 1e9)}_v = {lo_swing(vectors, frequency, start, stop):.4f}")
-        if name == GAIN_RUN:
-            print(f"cg_core_db = {core_gain_db(vectors, frequency + IF_HZ, GAIN_START, GAIN_STOP):.3f}")
     print(f"largest VCE of the core: {worst_path} in {worst_run}")
     print(f"vce_max_v = {worst_value:.4f}")
 

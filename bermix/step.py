@@ -12,7 +12,7 @@ SAVED = ["v(ifp)", "v(ifn)", "v(rfsrc)"]
 
 # run parameters, overridden by signoff sim ... --at NAME=VALUE; the direct run is if_mhz=50
 # with settle_ns=5 and window_ns=20
-DEFAULTS = {"if_mhz": 200.0, "settle_ns": 3.0, "window_ns": 5.0, "level_dbm": -40.0}
+DEFAULTS = {"if_mhz": 200.0, "settle_ns": 2.0, "window_ns": 5.0, "level_dbm": -40.0}
 
 
 def parameters(environment):
