@@ -187,6 +187,47 @@ signoff's table for bermix equals that of the run below. ngspice's analysis time
 The step bench meets its budget of about 4 CPU minutes a corner, and the chain's 15 ns run
 takes 5.9 CPU minutes at tt against the 4 aimed at.
 
+## Shorter runs
+
+The .ci/run of 7a8e387 on an idle machine spent, in minutes of its run folders summed over the
+four corners (each run alone on a core, so close to CPU minutes): chain 44.8, offset 36.5, core
+31.2, step 29.7, noise 9.9, start-up 2.2, stability 1.1 and sparam 0.2, 155.6 in all. Step control
+and tolerance gave little more, so we shortened the runs where the figure does not need the length.
+
+Two tolerance changes were timed on the decks of that run, side by side at tt, with eight to nine
+simulations on the 8-core machine, and neither was taken:
+
+| Change | Deck | CPU time, as it was | CPU time, changed | Figures moved |
+|---|---|---|---|---|
+| reltol 1e-3 in place of 1e-4 | chain, whole deck | 600 s | 531 s | not compared, too little gain |
+| reltol 1e-3 | core, three LO frequencies | 438 s | 341 s | LO swing 2.0 mV at 76 GHz, core gain 0.033 dB |
+| trtol=70 and a 0.4 ps step | core | 438 s | 431 s | VCE 2.7 mV |
+| reltol 1e-3 | offset, sample 1 | 121 s | 118 s | 0.002 mV |
+
+Newton iterations stay near four a time point with either tolerance (154,442 for the 37,508 points of
+the 15 ns chain run at reltol 1e-4, 137,903 at 1e-3), so the cost is in the device evaluations, not
+in the convergence test.
+
+The runs that were shortened, each checked on the raw files of that CI run or on reruns of its decks:
+
+- **Short-range chain run, 5 ns to 2.5 ns.** Its only figure is vce_max_v. Over the first 2.5 ns the
+  largest VCE equals that of the whole 5 ns at all four corners (tt 1.3394, ss_hot 1.2973, ss_cold
+  1.4073, ff_cold 1.4478 V).
+- **Core bench, 13 ns at 77 GHz to 2.5 ns.** The largest VCE of the 77 GHz run over its first 2.5 ns
+  equals that of 13 ns at all four corners (1.3372, 1.2972, 1.4082, 1.3882 V), and the core's row
+  takes the largest of the three LO frequencies anyway. The LO swing at 77 GHz is now fitted from
+  1.5 to 2.5 ns like the other two, which reads 0.6559, 0.4905, 0.5923 and 0.7578 V against
+  0.6541, 0.4910, 0.5901 and 0.7534 V from 3 to 13 ns. The core's conversion gain needed the 10 ns window and
+  is no longer printed; the chain's cg_long_db carries the core's gain through the whole chain.
+- **Step bench, settling 3 ns to 2 ns.** Fitted from 2 to 7 ns on the same 200 MHz runs, the LO-on
+  step moves by 0.028 dB at most (tt 15.785 against 15.757 dB, ss_hot 14.198 against 14.175,
+  ss_cold 15.284 against 15.268, ff_cold 16.842 against 16.833). The carried step then stays within
+  0.05 dB of the direct 50 MHz runs at tt, ss_hot and ff_cold (note "Range step").
+- **Offset bench, 7 ns to 5 ns, averaged from 3 to 5 ns (154 LO periods).** Eight samples, run once
+  to 7 ns with both windows, moved by 0.47 mV at most, their sigma from 18.94 to 19.09 mV (0.8%) and
+  their mean from -2.99 to -2.91 mV. A window from 4 to 6 ns moved them by 0.09 mV at most, and
+  one from 2 to 5 ns by 1.1 mV, so the offset still drifts slowly after the quad settles.
+
 ## CI, drawn core and the step with the LO running
 
 The .ci/run on a clean clone of commit d9a99d6, with an empty HOME, ran beside `make
