@@ -78,7 +78,7 @@ ITEMS = [
            target=(None, 1.45)) for run, frequency in EDGE_GHZ.items()],
     Item("s11_max_db", "s11_max_db", "dB", ".2f", "s11", target=(None, -9)),
     Item("gain_rel_min_db", "gain_rel_min_db", "dB", ".2f", "band_flatness"),
-    Item("range_step_db", "range_step_db", "dB", ".2f", "range_step", target=(14, 18)),
+    Item("range_step_db", "range_step_db", "dB", ".2f", "range_step", target=(14.5, 17.5)),
     Item("pm_long_deg", "pm_long_deg", "deg", ".2f", "pm_long", target=(58, None)),
     Item("pm_short_deg", "pm_short_deg", "deg", ".2f", "pm_short", target=(58, None)),
     Item("pm_cm_deg", "pm_cm_deg", "deg", ".2f", "pm_cm", target=(58, None)),
@@ -397,7 +397,7 @@ def note(plan, sweeps, outcomes, records, commit, rows, complete):
         "## Figures",
         "",
         "The long-range gain, power, IF DC offset and three VCEs come from the chain's default run "
-        "(15 ns long range at -40 dBm, then 5 ns short range at -28 dBm, then 2.5 ns each in short range "
+        "(15 ns long range at -40 dBm, then 2.5 ns short range at -28 dBm, then 2.5 ns each in short range "
         "at -28 dBm with the LO at 76 and 81 GHz and the RF 100 MHz above it). The DC offset is the mean "
         "of ifp - ifn over the long-range fit window, and no row judges it. The short-range gains come from two more chain "
         f"runs of 15 ns in short range only, at {REFERENCE_DBM} and {COMPRESSION_DBM} dBm, and the "
@@ -407,8 +407,8 @@ def note(plan, sweeps, outcomes, records, commit, rows, complete):
         "Supply power is reported everywhere and judged at the tt process only, as the specification "
         f"sets it. The range step is {step_method()}. The noise figures are the noise bench's Friis "
         "estimate. The targets are the design "
-        "targets of the BERMIX architecture (Budgets, Status of the second cut) and of the design review "
-        "(findings on the second cut).",
+        "targets of the BERMIX architecture (Budgets, Status of the third cut) and of the design review "
+        "(findings on the second and third cuts).",
         "",
         "A value that misses its row is written in bold with \"misses row\", and one that meets the row "
         "but misses the design target with \"misses target\".",

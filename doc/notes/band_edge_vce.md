@@ -94,3 +94,9 @@ of time after the rows above, and ff_passive_wcs alone through a copy of crossed
 under another name (for its own run folder). At ff_cold the largest VCE is now on the LNA's
 second gain device, not on its cascode. The crossings with bcs passives on the ss process and
 every 125 C crossing were not run on this circuit.
+
+`make crossed JOBS=7` on 67866a7 (extraction) then ran the chain at all twenty combinations. The
+largest VCE of every chain run there is 1.449 V, at ff_cold, 3.63 V and -40 C with the LO at 76 GHz,
+within the 1.45 V target, and 1.444 V at ff with wcs passives, 2.97 V and -40 C. Every 125 C
+combination stays at 1.430 V or below (doc/notes/crossed.md). At -24 dBm, outside the row, `make
+compression` on the same commit reached 1.499 V at ff_cold.

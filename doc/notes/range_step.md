@@ -179,20 +179,22 @@ over the last 20 ns) within 0.1 dB at the three corners where the split was to b
 The direct runs are those of `make step-direct JOBS=2` on a5ddd4b, whose circuit is that of
 d9a99d6 (extraction).
 
-At the crossings (`signoff sim crossed/crossed.toml step` at the combinations named, and the two
-passive crossings through copies of crossed/crossed.toml under other names for their own run
-folders, on the circuit of d9a99d6, extraction) the step is:
+At the crossings, `make crossed JOBS=7` on 67866a7 (extraction, the step bench settling 2 ns in
+place of 3) gives the step at all twenty combinations, 14.77 to 17.23 dB, inside the 14.5 to
+17.5 dB target everywhere (doc/notes/crossed.md):
 
 | Corner | 2.97 V, -40 C | 3.63 V, -40 C | 2.97 V, 125 C | 3.63 V, 125 C |
 |---|---|---|---|---|
-| tt | 16.39 | 16.58 | 15.66 | 15.82 |
-| ss_hot (ss, wcs passives) | 15.67 | 15.84 | 14.75 | 14.91 |
-| ff_cold (ff, bcs passives) | 16.84 | 17.22 | 16.29 | not run |
-| ss_passive_bcs | not run | not run | 15.32 | not run |
-| ff_passive_wcs | not run | 16.63 | not run | not run |
+| tt | 16.40 | 16.60 | 15.69 | 15.86 |
+| ss_hot (ss, wcs passives) | 15.69 | 15.85 | 14.77 | 14.95 |
+| ff_cold (ff, bcs passives) | 16.85 | 17.23 | 16.32 | 16.39 |
+| ss_passive_bcs | 16.24 | 16.41 | 15.33 | 15.57 |
+| ff_passive_wcs | 16.36 | 16.65 | 15.82 | 15.78 |
 
-The whole `make crossed` on the final circuit was started and stopped for lack of time, after
-its sparam sweep and these step runs, so the crossings not listed were not run.
+With 2 ns of settling the split reads 16.236 dB at tt (`signoff sim signoff/bermix.toml step
+--corner tt` on 67866a7), 14.771 dB at ss_hot and 17.229 dB at ff_cold (the crossings at their own
+supply and temperature in the sweep above), so it stays within 0.05 dB of the direct runs:
++0.019, +0.027 and +0.047 dB. The direct runs were not repeated, because the circuit is the same.
 
 ## Run times
 
@@ -211,6 +213,9 @@ On the extraction the step bench's 2 x 8 ns took 372 to 519 s of ngspice analysi
 in the .ci/run of d9a99d6, under a load near 14 on 8 cores (doc/notes/run_times.md). That is
 over the budget of about 4 CPU minutes a corner, and it was not timed on an idle machine.
 
-## Not run
+## Compression
 
-- `make compression` and the crossings not listed above, on the final circuit.
+`make compression JOBS=2` on 67866a7 (extraction) gives at most 0.28 dB of short-range compression at
+-28 dBm and 0.73 dB at -24 dBm over the locked corners, so the transistors' P1dB stays above -24 dBm
+at every locked corner with the short pair's base resistors and degeneration. The largest VCE of
+those runs is 1.499 V, at ff_cold and -24 dBm (doc/notes/compression.md).
