@@ -411,7 +411,10 @@ no part in it (N1 to N7). No finding eases a row.
      - serious
      - The chain's step control lets its 0.4 ps maximum step set every step, so no point is
        rejected, and the core's DC sinks have fewer, longer fingers (68 extracted MOS fingers
-       in place of 120). The offset bench runs 7 ns.
+       in place of 120). The runs that need no length were then shortened: the short-range
+       chain run and every core run to 2.5 ns, the step's settling to 2 ns, and the offset
+       bench to 5 ns. CI fell from 158.3 to 116.3 CPU minutes, still over the 90 aimed at
+       before the model (signoff/pending).
      - the CPU time of every bench, recorded from the .ci/run in doc/notes/run_times.md.
    * - N1
      - A split of the step at the quad's emitters cannot carry the LO-on step, and a direct
@@ -438,6 +441,8 @@ no part in it (N1 to N7). No finding eases a row.
      - The CPU targets did not add up with the model and its fault.
      - serious
      - A CPU budget for every bench, measured from ngspice's own statistics before the cut.
+       Chain, offset and step still miss theirs (38.9, 24.9 and 24.9 CPU minutes against 20,
+       20 and 16), and reltol 1e-3 was timed and not taken.
      - the CPU times of the .ci/run in doc/notes/run_times.md.
    * - N5
      - No bench in CI checks the LNA at the band edges.

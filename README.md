@@ -29,9 +29,9 @@ impedance is 50 ohm (Nx=7, 51 ohm at 6.3 mA/um2 in the tt table). The emitter co
 ## Results
 
 The figures below come from the `signoff run` of each configuration that .ci/run made on a
-clean clone of commit d9a99d6 on 2026-12-21, with an empty HOME (green, 44 min 28 s of wall
-time and 186.5 CPU minutes, beside other simulations that kept the load near 14 on 8 cores;
-doc/notes/run_times.md). The drawn core mixer_lo (lo_buffer and mixer) was simulated as its
+clean clone of commit 30e5991 on 2026-12-21, with an empty HOME and nothing else running (green,
+18 min 7 s of wall time and 116.3 CPU minutes; `signoff run signoff/bermix.toml` 811 s and
+`signoff run signoff/mixer_lo.toml` 244 s; doc/notes/run_times.md). The drawn core mixer_lo (lo_buffer and mixer) was simulated as its
 Magic extraction, capacitance only, in every bench, and lna, balun, if_amp and bias as
 schematics. signoff's own table marks every row "schematic", because the blocks around the core
 are. The noise figure is an estimate from .noise (Friis, with the quad held switched and the
@@ -41,7 +41,7 @@ noise analysis.
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist of the core |
 |---|---|---|---|---|---|---|---|
 | Conversion gain, long range (dB) | 28 min | 39.02 | 32.72 | 36.98 | 43.29 | chain | extracted |
-| Range step, whole chain, LO running (dB) | 14 to 18 | 16.21 | 14.75 | 15.67 | 17.22 | step | extracted |
+| Range step, whole chain, LO running (dB) | 14 to 18 | 16.24 | 14.77 | 15.69 | 17.23 | step | extracted |
 | S11, worst over 76 to 81 GHz (dB) | -8 max (-10 stretch) | -12.37 | -13.78 | -12.04 | -11.05 | sparam | extracted (RF pair load) |
 | DSB noise figure at 77 GHz, estimate (dB) | 10 max (8 stretch at tt) | 4.68 | 7.99 | 4.85 | 2.84 | noise | extracted |
 | Input P1dB, short range (dBm) | -28 min | not built | | | | model | |
@@ -54,12 +54,13 @@ noise analysis.
 | IF offset from mismatch, 20 samples at tt (mV) | reported | sigma 25.2, mean -9.6 | | | | offset | extracted |
 
 The range step is taken with the LO running. The step bench runs the whole chain in each range
-at a 200 MHz IF (3 ns of settling, one IF period fitted) and carries that step to 50 MHz by the
+at a 200 MHz IF (2 ns of settling, one IF period fitted) and carries that step to 50 MHz by the
 ratio between the ranges of the held IF part (quad emitters to IF output, AC) at 50 and 200
 MHz. That split matches direct 50 MHz runs of the whole chain (25 ns a range, `make step-
-direct`) within 0.04 dB at tt, ss_hot and ff_cold (16.22, 14.74 and 17.18 dB direct,
-doc/notes/range_step.md). The four chain runs are 15 ns in long range at -40 dBm, then 5 ns in
-short range at -28 dBm with the LO at 77 GHz, and 2.5 ns each at 76 and 81 GHz.
+direct` on a5ddd4b, same circuit) within 0.05 dB at tt, ss_hot and ff_cold (16.22, 14.74 and
+17.18 dB direct, doc/notes/range_step.md). The four chain runs are 15 ns in long range at -40
+dBm, then 2.5 ns in short range at -28 dBm with the LO at 77 GHz, and 2.5 ns each at 76 and 81
+GHz.
 
 Rows of the project's own, from the same run:
 
@@ -80,8 +81,7 @@ equal-length crossover at the axis (doc/notes/layout_drawing.md).
 | Core bench, extraction | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | Largest HBT VCE of the core (V, row core_vce_max, 1.5 max) | 1.339 | 1.300 | 1.410 | 1.389 |
-| LO swing at the quad bases, 76, 77 and 81 GHz (V) | 0.664, 0.654, 0.624 | 0.499, 0.491, 0.457 | 0.601, 0.590, 0.560 | 0.765, 0.753, 0.728 |
-| Core gain, RF pair bases to core outputs at 77 GHz, short-range pair (dB) | -1.13 | -2.64 | -1.72 | -0.29 |
+| LO swing at the quad bases, 76, 77 and 81 GHz, fitted from 1.5 to 2.5 ns (V) | 0.664, 0.656, 0.624 | 0.499, 0.491, 0.457 | 0.601, 0.592, 0.560 | 0.765, 0.758, 0.728 |
 
 Other figures of the bermix run:
 
@@ -92,8 +92,8 @@ Other figures of the bermix run:
 | Back end DSB NF, referred to the LO-on gain (dB) | 16.08 | 18.59 | 15.29 | 14.14 |
 | Switching efficiency, LO-on gain over held gain (2/pi is ideal) | 0.575 | 0.493 | 0.539 | 0.607 |
 | LNA and balun gain at 77 GHz (dB) | 24.7 | 20.9 | 23.3 | 27.1 |
-| Whole chain at 200 MHz IF with the LO running, long and short range (dB) | 38.37, 22.61 | 31.51, 17.34 | 36.32, 21.05 | 43.03, 26.20 |
-| Step parts: LO-on step at 200 MHz, held IF ratio at 50 and 200 MHz (dB) | 15.76, 8.83, 8.38 | 14.18, 8.91, 8.33 | 15.27, 8.80, 8.40 | 16.83, 9.00, 8.61 |
+| Whole chain at 200 MHz IF with the LO running, long and short range (dB) | 38.41, 22.63 | 31.54, 17.34 | 36.33, 21.05 | 43.05, 26.21 |
+| Step parts: LO-on step at 200 MHz, held IF ratio at 50 and 200 MHz (dB) | 15.79, 8.83, 8.38 | 14.20, 8.91, 8.33 | 15.28, 8.80, 8.40 | 16.84, 9.00, 8.61 |
 | IF loop crossover, long and short range (MHz) | 308, 304 | 213, 225 | 366, 347 | 399, 393 |
 | IF output DC offset with no mismatch, LO running (mV) | -3.35 | -1.55 | -2.66 | -4.88 |
 
@@ -106,20 +106,21 @@ Every locked row that has a bench is met at every locked corner on the extractio
 The supply power has 8.3 mW of margin at tt. The drawn core brought the IF output's DC offset
 with no mismatch from -32.5 to -3.3 mV at tt and from -48.1 to -4.9 mV at ff_cold, and more LO
 at the quad at every corner, at a cost of about 0.9 dB of long-range gain. The range step,
-taken with the LO running, spans 14.75 to 17.22 dB.
+taken with the LO running, spans 14.77 to 17.23 dB.
 
-`make crossed` was started on this circuit and stopped for lack of time after its sparam sweep.
-The step and the band-edge runs were then taken at the crossings where they are tightest: the
-step is 14.75 to 17.22 dB at the 12 crossings run (doc/notes/range_step.md), and the largest
-VCE at -40 C is 1.449 V (ff_cold, LO at 76 GHz), and 1.443 V at ff with wcs passives, 3.63 V (doc/notes/band_edge_vce.md). The last whole `make crossed`, on
-270dd58 (doc/notes/crossed.md), is of the previous circuit. What is still missed or not run is
-listed in signoff/pending with its figures:
+`make crossed JOBS=7` ran whole on 67866a7, the circuit and benches of this CI run, at all twenty
+combinations (doc/notes/crossed.md): every row is met wherever it judges, the step spans 14.77 to
+17.23 dB, and the largest VCE is 1.449 V (ff_cold, 3.63 V, -40 C, LO at 76 GHz), within the 1.45 V
+design target. `make compression JOBS=2` on the same commit gives at most 0.28 dB of compression
+at -28 dBm and 0.73 dB at -24 dBm over the locked corners, with 1.499 V as the largest VCE, at
+ff_cold and -24 dBm (doc/notes/compression.md). What is still missed or not built is listed in
+signoff/pending with its figures:
 
-- The band-edge VCE against the 1.45 V design target at the crossings not yet run.
-- The back end's DSB noise figure against its 16 dB floor: 18.59 dB at ss_hot here.
-- At -24 dBm in short range the LNA's second cascode reached 1.579 V at ff_cold on 3654ab2, and
-  `make compression` was not run on this circuit.
+- The model bench, the model's fault and the datasheet.
+- The back end's DSB noise figure against its 16 dB floor: over it at every 125 C combination,
+  18.92 dB at worst.
 - layout/core.py is 562 lines against about 400 aimed at.
+- CI took 116.3 CPU minutes against the 90 aimed at before the model.
 
 The cuts, their attempts and the design failures met on the way are in doc/notes/: the drawn
 core against the routed one, the range step with the LO running and its terms, the LNA's
@@ -145,7 +146,7 @@ into doc/notes/, with `JOBS=N` simulations at once:
 |---|---|---|
 | `make crossed` | the chain (long range, short range and the two band-edge runs), the noise bench, the short-range chain at -40 and -28 dBm (15 ns), sparam, the step with the LO running, stability and start-up at the 20 combinations of tt, ss_hot, ff_cold and the two passive crossings of crossed/crossed.toml with 2.97 and 3.63 V and -40 and 125 C (160 runs); `CROSSED="--corners tt --output build/crossed.md"` runs a part | doc/notes/crossed.md |
 | `make compression` | the short-range chain at -40, -28 and -24 dBm at the four locked corners | doc/notes/compression.md |
-| `make step-direct` | the whole chain's step from direct 50 MHz runs with the LO (25 ns a range) against the step bench's split, at tt, ss_hot and ff_cold | doc/notes/step_direct.md |
+| `make step-direct` | the whole chain's step from direct 50 MHz runs with the LO (25 ns a range) against the step bench's split, at tt, ss_hot and ff_cold | doc/notes/step_direct.md (its last run did not complete in one piece, and its figures are in doc/notes/range_step.md) |
 | `make sensitivity` | the LNA and balun gain at tt with the res, cap or hbt corner set alone at bcs and wcs | doc/notes/sensitivity.md |
 
 ## Sign-off
@@ -174,9 +175,6 @@ failed is listed in signoff/pending, which CI prints.
 
 - The Python model and its bench (P1dB in short range, agreement with the chain), the circuit
   fault that moves a model figure, and the datasheet.
-- `make crossed` on this circuit: it was stopped after its sparam sweep, and only the step and
-  the band-edge chain runs were taken at the crossings named in the notes. `make compression`
-  was not run on this circuit either.
 - The conversion gain at 76 and 81 GHz is not a bench of CI. It was last run on 270dd58's
   circuit (doc/notes/back_end_and_range.md), not on this one.
 - Mismatch was run only by the offset bench, 20 samples at tt. No mismatch sample of the core

@@ -187,6 +187,31 @@ signoff's table for bermix equals that of the run below. ngspice's analysis time
 The step bench meets its budget of about 4 CPU minutes a corner, and the chain's 15 ns run
 takes 5.9 CPU minutes at tt against the 4 aimed at.
 
+## CI after the shorter runs
+
+The .ci/run on a clean clone of commit 30e5991, with an empty HOME and nothing else running, was
+green in 18 min 7 s of wall time and 116.3 CPU minutes (user and sys, `/usr/bin/time -v`):
+`signoff run signoff/bermix.toml` 811 s (SIGNOFF OPEN, only the two model rows open) and `signoff
+run signoff/mixer_lo.toml` 244 s (SIGNOFF PASS). Every figure of signoff's tables equals that of
+the run of 7a8e387 except the step (at most 0.028 dB higher) and the offset (sigma 25.16 to 25.24
+mV, mean -9.59 to -9.62 mV).
+
+| Bench, minutes over the four corners | 7a8e387 | 30e5991 | Budget |
+|---|---|---|---|
+| chain | 44.8 | 38.9 | 20 |
+| offset | 36.5 | 24.9 | 20 |
+| step | 29.7 | 24.9 | 16 |
+| core | 31.2 | 12.1 | 16 |
+| noise | 9.9 | 9.2 | 10 |
+| start-up, stability and sparam | 3.5 | 3.7 | 4 |
+| all benches | 155.6 | 113.7 | 86 |
+
+The minutes are those of each run folder, from its netlist to its last file, summed; each run had
+a core to itself. ngspice's analysis time of the chain's 15 ns long-range run is 324, 356, 387 and
+436 s at tt, ss_hot, ss_cold and ff_cold, so it stays over the 4 CPU minutes aimed at. The chain,
+offset and step benches miss their budgets, and the whole run the 90 minutes aimed at before the
+model.
+
 ## Shorter runs
 
 The .ci/run of 7a8e387 on an idle machine spent, in minutes of its run folders summed over the
