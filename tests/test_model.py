@@ -166,6 +166,12 @@ def test_fit_of_a_curve_that_is_no_rapp_curve_fails():
         model.fit_rapp(inputs, outputs)
 
 
+def test_fit_of_a_hard_clip_fails():
+    inputs = np.array([0.01, 0.02, 0.03, 0.05, 0.1])
+    with pytest.raises(ValueError, match="bound"):
+        model.fit_rapp(inputs, np.minimum(8.0 * inputs, 0.2))
+
+
 def test_fit_of_bad_data_fails():
     with pytest.raises(ValueError, match="points"):
         model.fit_rapp([0.01, 0.1], [0.07, 0.5])
