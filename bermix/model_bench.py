@@ -130,7 +130,7 @@ def pair_emitters(hbts, suffix):
 
 
 # SMALL SIGNAL, QUAD HELD
-def ac_deck(header, cells, vdd):
+def ac_deck(header, cells, vdd, short_if_hz):
     lines = head("BERMIX model bench, LNA, balun and IF amplifier gains with the quad held", header, cells)
     for name, suffix in RANGES.items():
         lines += [f"Vs_{suffix} source_{suffix} 0 dc 0 ac 1",
@@ -143,7 +143,7 @@ def ac_deck(header, cells, vdd):
         control += [f"wrdata lna_{ghz:g}.txt lna_l lna_s"]
     control += [f"alter vs_{s} acmag=0" for s in RANGES.values()]
     control += [f"alter iif_{s} acmag=1" for s in RANGES.values()]
-    for label, hertz in (("low", IF_LOW_HZ), ("step", STEP_HZ), ("if", IF_HZ)):
+    for label, hertz in (("low", IF_LOW_HZ), ("step", STEP_HZ), ("if", IF_HZ), ("short", short_if_hz)):
         control += [f"ac lin 1 {hertz:.6e} {hertz:.6e}"]
         control += [f"let if_{s} = mag(v(outp_{s},outn_{s})/v(mixp_{s},mixn_{s}))" for s in RANGES.values()]
         control += [f"let z_{s} = mag(v(mixp_{s},mixn_{s}))" for s in RANGES.values()]
@@ -368,10 +368,11 @@ def run(folder, header, cells, vdd, values):
     figures = {}
 
     # AC, QUAD HELD
-    noise.run_deck(ac_deck(header, cells, vdd), folder, "held_ac")
+    short_if = values["short_if_mhz"] * 1e6
+    noise.run_deck(ac_deck(header, cells, vdd, short_if), folder, "held_ac")
     lna = {ghz: read_point(folder / f"lna_{ghz:g}.txt", ["lna_l", "lna_s"]) for ghz in RF_GHZ}
     if_points = {label: read_point(folder / f"if_{label}.txt", ["if_l", "if_s", "z_l", "z_s"])
-                 for label in ("low", "step", "if")}
+                 for label in ("low", "step", "if", "short")}
     ranges_if = {}
     for name, suffix in RANGES.items():
         gain = if_points["low"][f"if_{suffix}"]
@@ -414,10 +415,10 @@ def run(folder, header, cells, vdd, values):
     cg_chain = measure.conversion_gain_db(long_run["time"], long_run["ifp"], long_run["ifn"], long_run["rfsrc"],
                                           IF_HZ, rf_long, start, stop)
     mix_long = mixer_gain(long_run, IF_HZ, rf_long, start, stop)
-    short_if = values["short_if_mhz"] * 1e6
     short_start = values["short_settle_ns"] * 1e-9
-    mix_short = mixer_gain(raw.read_raw(folder / "short.raw"), short_if, LO_HZ + short_if, short_start,
+    mix_short_run = mixer_gain(raw.read_raw(folder / "short.raw"), short_if, LO_HZ + short_if, short_start,
                            short_start + values["short_window_ns"] * 1e-9)
+    mix_short = carried_gain(mix_short_run, if_points["if"]["z_s"], if_points["short"]["z_s"])
 
     # MODEL
     long_range = model.Range(mix_long, *ranges_if["long"])
@@ -438,7 +439,7 @@ def run(folder, header, cells, vdd, values):
     figures.update(noise_figure(parts, mix_long * abs(model.if_response(*ranges_if["long"], IF_HZ))))
 
     figures.update({
-        "g_mix_long": mix_long, "g_mix_short": mix_short,
+        "g_mix_long": mix_long, "g_mix_short_run": mix_short_run, "g_mix_short": mix_short,
         "lna_smoothness": lna_fit.smoothness if lna_fit else math.inf,
         "rf_pair_saturation_v": pair_fit.saturation, "rf_pair_smoothness": pair_fit.smoothness,
         "rf_pair_top_compression_db": pair_fit.compression_db,
@@ -455,6 +456,18 @@ def run(folder, header, cells, vdd, values):
         "rolloff_short_db": model.rolloff_db(short_range, IF_HZ),
     })
     return figures
+
+
+def carried_gain(gain, impedance_target, impedance_run):
+    """Mixer gain at the run's IF carried to the target IF by the held mixer output impedance.
+
+    The converted current sees the loads, filter capacitors and the IF amplifier's input at the
+    mixer's output, whose impedance rises with frequency as the amplifier's loop gain falls.
+    """
+    for value in (gain, impedance_target, impedance_run):
+        if not (math.isfinite(value) and value > 0):
+            raise BenchError(f"carry needs positive gains and impedances, got {value}")
+    return gain * impedance_target / impedance_run
 
 
 def cascade_compression_db(stages, amplitude):

@@ -232,3 +232,12 @@ def test_cascade_compression_of_one_stage():
     stage = model.Stage("mixer", 4.0, 0.1, 1.0, (1e-4, 1.0))
     assert bench.cascade_compression_db([stage], 0.1) == pytest.approx(10 * math.log10(2), abs=1e-9)
     assert bench.cascade_compression_db([stage], 1e-5) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_carried_gain_scales_by_the_impedance_ratio():
+    assert bench.carried_gain(1.2, 180.0, 200.0) == pytest.approx(1.08)
+    assert bench.carried_gain(1.2, 200.0, 180.0) == pytest.approx(1.2 * 200 / 180)
+    with pytest.raises(bench.BenchError):
+        bench.carried_gain(1.2, 0.0, 180.0)
+    with pytest.raises(bench.BenchError):
+        bench.carried_gain(float("nan"), 180.0, 180.0)
