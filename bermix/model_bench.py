@@ -25,6 +25,7 @@ LEVEL_PERIODS = 40
 FIT_PERIODS = 16
 SETTLED_DB = 0.15
 FIT_DEEPEST_DB = 2.0
+FIT_LEVELS = 4
 RF_STEP = "0.4p"
 
 # IF AMPLIFIER OVERDRIVE
@@ -256,16 +257,18 @@ def settled(levels, tolerance=SETTLED_DB):
 def block_fit(name, inputs, outputs, referred="input", deepest_db=FIT_DEEPEST_DB):
     """Rapp fit of one block, or a linear stage over the levels when it does not compress.
 
-    Levels compressed more than deepest_db below the lowest level's gain are left out, because the
-    cascade's 1 dB point lies below them and the Rapp curve does not follow a block far into
-    saturation. The covered range shrinks with them.
+    Levels compressed more than deepest_db below the lowest level's gain are left out, but never
+    the four lowest, because the Rapp curve does not follow a block far into saturation. The
+    covered range shrinks with them.
     """
     inputs = np.asarray(inputs, dtype=float)
     outputs = np.asarray(outputs, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != outputs.shape or inputs.size < FIT_LEVELS:
+        raise BenchError(f"{name}: a fit needs {FIT_LEVELS} levels or more")
     gains_db = 20.0 * np.log10(outputs / inputs)
-    keep = gains_db >= gains_db[np.argmin(inputs)] - deepest_db
-    if np.count_nonzero(keep) < 4:
-        raise BenchError(f"{name}: only {np.count_nonzero(keep)} levels within {deepest_db:g} dB of compression")
+    lowest = np.zeros(inputs.size, dtype=bool)
+    lowest[np.argsort(inputs)[:FIT_LEVELS]] = True
+    keep = lowest | (gains_db >= gains_db[np.argmin(inputs)] - deepest_db)
     inputs, outputs, gains_db = inputs[keep], outputs[keep], gains_db[keep]
     covered = (float(inputs.min()), float(inputs.max()))
     if gains_db[np.argmin(inputs)] - gains_db[np.argmax(inputs)] < model.FLAT_DB:

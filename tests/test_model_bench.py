@@ -228,6 +228,14 @@ def test_block_fit_leaves_out_deep_levels():
         bench.block_fit("lna", inputs[[0, 1, 5]], outputs[[0, 1, 5]])
 
 
+def test_block_fit_keeps_the_four_lowest_levels():
+    inputs = np.array([0.01, 0.02, 0.04, 0.08, 0.16])
+    outputs = 10.0 * model.rapp(inputs, 0.03, 1.5)
+    stage, fit = bench.block_fit("rf_pair", inputs[::-1], outputs[::-1])
+    assert stage.covered == (0.01, 0.08)
+    assert fit.saturation == pytest.approx(0.03, rel=1e-3)
+
+
 def test_cascade_compression_of_one_stage():
     stage = model.Stage("mixer", 4.0, 0.1, 1.0, (1e-4, 1.0))
     assert bench.cascade_compression_db([stage], 0.1) == pytest.approx(10 * math.log10(2), abs=1e-9)
