@@ -420,7 +420,7 @@ def run(folder, header, cells, vdd, values):
     mix_long = mixer_gain(long_run, IF_HZ, rf_long, start, stop)
     short_start = values["short_settle_ns"] * 1e-9
     mix_short_run = mixer_gain(raw.read_raw(folder / "short.raw"), short_if, LO_HZ + short_if, short_start,
-                           short_start + values["short_window_ns"] * 1e-9)
+                               short_start + values["short_window_ns"] * 1e-9)
     mix_short = carried_gain(mix_short_run, if_points["if"]["z_s"], if_points["short"]["z_s"])
 
     # MODEL
@@ -443,10 +443,8 @@ def run(folder, header, cells, vdd, values):
 
     figures.update({
         "g_mix_long": mix_long, "g_mix_short_run": mix_short_run, "g_mix_short": mix_short,
-        "lna_smoothness": lna_fit.smoothness if lna_fit else math.inf,
         "rf_pair_saturation_v": pair_fit.saturation, "rf_pair_smoothness": pair_fit.smoothness,
         "rf_pair_top_compression_db": pair_fit.compression_db,
-        "lna_top_compression_db": lna_fit.compression_db if lna_fit else 0.0,
         "if_saturation_v": if_fit.saturation, "if_smoothness": if_fit.smoothness,
         "lna_compression_at_p1db_db": p1db.compression_db["lna"],
         "mixer_compression_at_p1db_db": p1db.compression_db["mixer"],
@@ -458,6 +456,9 @@ def run(folder, header, cells, vdd, values):
         "rolloff_long_db": model.rolloff_db(long_range, IF_HZ),
         "rolloff_short_db": model.rolloff_db(short_range, IF_HZ),
     })
+    # a flat LNA has no curve to print
+    if lna_fit is not None:
+        figures.update({"lna_smoothness": lna_fit.smoothness, "lna_top_compression_db": lna_fit.compression_db})
     return figures
 
 

@@ -53,6 +53,12 @@ noise analysis.
 | Model against transistors (dB) | 1 max | not built | | | | model | |
 | IF offset from mismatch, 20 samples at tt (mV) | reported | sigma 25.2, mean -9.6 | | | | offset | extracted |
 
+The model bench was run at ff_cold alone, with `signoff sim` on 41d7f41 (extraction of the
+core): short-range input P1dB -24.76 dBm, model conversion gain 43.50 dB against 43.29 dB from
+its own 15 ns chain transient (0.22 dB apart), step 17.57 dB, DSB noise estimate 2.76 dB. Its
+block runs, its comparison with the chain's compression with the LO running, and its CPU time
+are in the model notes.
+
 The range step is taken with the LO running. The step bench runs the whole chain in each range
 at a 200 MHz IF (3 ns of settling, one IF period fitted) and carries that step to 50 MHz by the
 ratio between the ranges of the held IF part (quad emitters to IF output, AC) at 50 and 200
@@ -164,7 +170,7 @@ failed is listed in signoff/pending, which CI prints.
 |---|---|
 | cells/ | one block a file, hand-written SPICE; cells/bermix.spice is the top level |
 | benches/ | ngspice decks of the benches, and the circuit of the chain's command bench |
-| bermix/ | device sweep, measurement code (sine fit, noise arithmetic), the chain, step, noise and core command benches and post scripts, the compression, direct-step and crossed-corner sweeps |
+| bermix/ | device sweep, measurement code (sine fit, noise arithmetic), the chain model, the chain, step, noise, core and model command benches and post scripts, the compression, direct-step and crossed-corner sweeps |
 | signoff/ | configuration, the locked limits copy and the pending list |
 | doc/ | design review, notes on design failures and runs, plots |
 | layout/ | the script that draws the core mixer_lo, and its picture |
@@ -172,8 +178,10 @@ failed is listed in signoff/pending, which CI prints.
 
 ## Not built or not run yet
 
-- The Python model and its bench (P1dB in short range, agreement with the chain), the circuit
-  fault that moves a model figure, and the datasheet.
+- The model bench was run at ff_cold only (the model notes), and not yet in a `signoff run` at
+  the four corners, so the two model rows of the table above are still open. Its planted fault
+  (the short-range tail drawn 3 um long) was shown at ff_cold only.
+- The datasheet.
 - `make crossed` on this circuit: it was stopped after its sparam sweep, and only the step and
   the band-edge chain runs were taken at the crossings named in the notes. `make compression`
   was not run on this circuit either.
