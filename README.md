@@ -53,8 +53,8 @@ noise analysis.
 | Model against transistors (dB) | 1 max | not built | | | | model | |
 | IF offset from mismatch, 20 samples at tt (mV) | reported | sigma 25.2, mean -9.6 | | | | offset | extracted |
 
-The model bench was run at ff_cold alone, with `signoff sim` on 41d7f41 (extraction of the
-core): short-range input P1dB -24.76 dBm, model conversion gain 43.50 dB against 43.29 dB from
+The model bench was run at ff_cold and tt alone, with `signoff sim` (extraction of the core).
+At ff_cold on 41d7f41 it gives a short-range input P1dB of -24.76 dBm (-20.77 dBm at tt), model conversion gain 43.50 dB against 43.29 dB from
 its own 15 ns chain transient (0.22 dB apart), step 17.57 dB, DSB noise estimate 2.76 dB. Its
 block runs, its comparison with the chain's compression with the LO running, and its CPU time
 are in the model notes.
@@ -178,7 +178,7 @@ failed is listed in signoff/pending, which CI prints.
 
 ## Not built or not run yet
 
-- The model bench was run at ff_cold only (the model notes), and not yet in a `signoff run` at
+- The model bench was run at ff_cold and tt only (the model notes), and not yet in a `signoff run` at
   the four corners, so the two model rows of the table above are still open. Its planted fault
   (the short-range tail drawn 3 um long) was shown at ff_cold only.
 - The datasheet.

@@ -75,6 +75,22 @@ balun: from the bench's own chain run, the gain from the source to the RF pair's
 within 0.01 dB. The model's step, 17.57 dB, uses the held AC gains of the LNA and balun in each range, and the step bench reads 17.22 dB at ff_cold in the .ci/run of d9a99d6. The noise figure of the noise bench at ff_cold is 2.84 dB in the .ci/run of
 d9a99d6, against the model's 2.76 dB here.
 
+At tt (`signoff sim signoff/bermix.toml model --corner tt -j 1` on 12c7a35, the bench as on
+41d7f41 apart from the order of its printed lines) the bench gives:
+
+| Figure | tt | Source |
+|---|---|---|
+| p1db_short_dbm | -20.77 dBm (LNA 0.62 dB, mixer 0.38 dB) | model |
+| Compression at -28 dBm | 0.14 dB | model |
+| cg_model_db, cg_chain_db, cg_error_db | 39.51, 39.01 and 0.49 dB | model, extraction |
+| step_model_db | 17.01 dB (the step bench reads 16.21 dB in the .ci/run of d9a99d6) | model |
+| nf_model_db | 4.54 dB (the noise bench reads 4.68 dB there) | model |
+| IF roll-off at 100 MHz, long and short range | -1.22 and -0.32 dB | model |
+
+The model's step is 0.8 dB above the step bench at tt and 0.35 dB above it at ff_cold. Its
+split multiplies held AC gains of the LNA in each range with LO-on mixer gains, and has not
+been compared with direct 50 MHz runs.
+
 ## Compression with the LO running
 
 The short-range large-signal runs hold the quad, which leaves the short-range pair 0.11 V
@@ -130,14 +146,15 @@ machine that was running other sweeps at the same time.
 | Design, ff_cold, first complete run | 20ed854 with a 20 ps IF step | 841 | 449 | 177 | 72 | 56 |
 | Fault, ff_cold | 41d7f41 with the patch | 699 | 394 | 150 | 91 | 28 |
 | Design, ff_cold | 41d7f41 | 764 | 420 | 160 | 68 | 22 |
+| Design, tt | 12c7a35 | 560 | 338 | 120 | 52 | 25 |
 
-The bench takes 12 to 14 CPU minutes a corner against the 8 aimed at. The 15 ns chain
+The bench takes 9 to 14 CPU minutes a corner against the 8 aimed at. The 15 ns chain
 transient alone takes 6.5 to 7.5 minutes here, as in the chain bench, and the model needs it
 for cg_chain_db.
 
 ## Not run
 
-- The model bench at tt, ss_hot and ss_cold, and `signoff run` with the fault at every corner.
+- The model bench at ss_hot and ss_cold, and `signoff run` with the fault at every corner.
   The fault was shown at ff_cold only.
 - A short-range G_mix run at 100 MHz inside the bench. The carried 250 MHz figure was checked
   against the chain's 100 MHz split at ff_cold only.
