@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(ENVIRONMENT)/bin:$(PATH)
 RUN_PYTHON = $$([ -x $(ENVIRONMENT)/bin/python ] && echo $(ENVIRONMENT)/bin/python || echo $(PYTHON))
 MISSING = -c 'import importlib.util, sys; print(" ".join(name for name in sys.argv[1:] if importlib.util.find_spec(name) is None))' $$(cat requirements.txt)
 
-.PHONY: setup chain check tables signoff sim gds picture compression step-direct crossed sensitivity clean
+.PHONY: setup chain check tables signoff sim gds picture plots compression step-direct crossed sensitivity clean
 
 # requirements.txt names each package as it is imported
 setup:
@@ -50,6 +50,10 @@ gds:
 # layout picture for the notes
 picture: gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/picture.py
+
+# datasheet plots into doc/, one simulation at a time; a part: make plots PLOTS="s11 if_response"
+plots: setup gds
+	@python=$(RUN_PYTHON); echo "$$python -m bermix.plots $(PLOTS)"; $$python -m bermix.plots $(PLOTS)
 
 # chain in short range at three levels and every locked corner, into doc/notes/compression.md
 compression: setup gds
