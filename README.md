@@ -137,8 +137,9 @@ Two commands do all set-up on a fresh machine with the kit and tools of this pro
 
 Other targets: `make sim BENCH=step CORNER=ss_hot` runs one bench at one corner,
 `make tables` regenerates the device tables, `make gds` draws the core (KLayout with the kit's
-PCells), `make picture` renders doc/mixer_lo.png from it, and `make signoff` runs the sign-off
-on every configuration in signoff/. Four sweeps are too long for CI and write their tables
+PCells), `make picture` renders doc/mixer_lo.png from it, `make plots` draws the datasheet's
+plots into doc/ (it fails while the model bench's tables are missing), and `make signoff` runs
+the sign-off on every configuration in signoff/. Four sweeps are too long for CI and write their tables
 into doc/notes/, with `JOBS=N` simulations at once:
 
 | Target | What it runs | Table |
@@ -172,8 +173,9 @@ failed is listed in signoff/pending, which CI prints.
 
 ## Not built or not run yet
 
-- The Python model and its bench (P1dB in short range, agreement with the chain), the circuit
-  fault that moves a model figure, and the datasheet.
+- The Python model and its bench (P1dB in short range, agreement with the chain), and the circuit
+  fault that moves a model figure. doc/datasheet.md marks the figures that they will give as
+  gaps.
 - `make crossed` on this circuit: it was stopped after its sparam sweep, and only the step and
   the band-edge chain runs were taken at the crossings named in the notes. `make compression`
   was not run on this circuit either.

@@ -1,0 +1,286 @@
+# BERMIX datasheet
+
+BERMIX is one receive channel of a 76 to 81 GHz FMCW radar in IHP SG13G2. A two-stage npn13G2
+cascode LNA takes the antenna signal from a 50 ohm port, a lumped balun turns it differential,
+and a double-balanced Gilbert mixer, driven by an HBT LO buffer, converts it to an IF of 1 to
+100 MHz. A fully differential sg13_hv amplifier with resistive feedback gives the IF gain, and
+the RANGE pin switches the channel between a long-range and a short-range gain. The channel runs
+from one supply of 2.97 to 3.63 V from -40 to 125 C, and every bias current is mirrored from a
+50 uA reference. The LO buffer and the mixer form the drawn core mixer_lo. The LNA, balun, IF
+amplifier and bias are schematics, and every coil is a lumped model with a Q of 15.
+
+```
+             +-----+   +-------+   +--------+   +---------+
+ RFIN  ----->| lna |-->| balun |==>| mixer  |==>| if_amp  |==> IFP, IFN
+  50 ohm     +-----+   +-------+   |  quad  |   |  RANGE  |    10k diff, 2 pF each
+ LOP, LON ===>[ lo_buffer ]=======>|  bases |   +---------+
+  100 ohm                          +--------+
+             drawn core mixer_lo: lo_buffer and mixer
+ IREF ----> bias ----> ib_lna  ib_lo  ib_mix  ib_if
+```
+
+## Pins
+
+The top level is the subcircuit `bermix` (cells/bermix.spice), with its ports in this order.
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | input | RF from a 50 ohm port, 76 to 81 GHz, DC-blocked on chip |
+| LOP, LON | input | LO from a 100 ohm differential source, 76 to 81 GHz, DC-blocked and terminated on chip |
+| IFP, IFN | output | IF, 1 to 100 MHz, DC-coupled, common mode near vdd/2 |
+| RANGE | input | 3.3 V CMOS level with a weak pull-up, high or open for long range, low for short range |
+| IREF | input | 50 uA sourced into a diode-connected sg13_hv NMOS |
+| VDD, VSS | supply | supply and ground |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 2.97 to 3.63 V (3.3 V typical) |
+| Temperature | -40 to 125 C |
+| LO | 0 dBm available, differential from 100 ohm, 76 to 81 GHz |
+| RF source | 50 ohm |
+| Reference current | 50 uA |
+| IF load | 10 kohm differential and 2 pF from each output to ground |
+| HBT collector-emitter voltage | 1.5 V at most on every npn13G2, binding at 3.63 V and -40 C |
+
+The channel is verified at four locked corners.
+
+| Corner | Process | Passives and HBT | Supply | Temperature |
+|---|---|---|---|---|
+| tt | tt | typical | 3.3 V | 27 C |
+| ss_hot | ss | wcs | 2.97 V | 125 C |
+| ss_cold | ss | wcs | 2.97 V | -40 C |
+| ff_cold | ff | bcs | 3.63 V | -40 C |
+
+## Sources of the figures
+
+Unless a row says otherwise, a figure comes from the `signoff run` of each configuration that
+.ci/run made on a clean clone of commit d9a99d6. Its circuit and GDS are those of today. Later
+commits rewrote the layout script with the same GDS and shortened some runs (the short-range and
+core runs to 2.5 ns, the step bench's settling to 2 ns, and the offset bench to 5 ns averaged
+from 3 to 5 ns), and no CI run has been made with the shorter runs yet. There the drawn core
+mixer_lo was simulated as its Magic extraction (capacitance only) and lna, balun, if_amp and bias
+as schematics with estimated wire loads. This mix is written "extracted core" below. signoff's
+own table calls every such row "schematic", because the blocks around the core are.
+
+Every figure will be taken again from the final CI run. A figure that no run has made yet is
+marked **gap** with the run that will fill it.
+
+## Specification rows
+
+Typical is the tt corner, and minimum and maximum are taken over the four locked corners.
+
+| Row | Limit | Minimum | Typical | Maximum | Source | Run |
+|---|---|---|---|---|---|---|
+| Conversion gain, long range, 77.1 GHz RF, 77 GHz LO, 100 MHz IF (dB), chain_typical and cg_long | 28 min | 32.72 (ss_hot) | 39.02 | 43.29 (ff_cold) | extracted core | chain, .ci/run of d9a99d6 |
+| Range step at 50 MHz IF, LO running (dB), range_step | 14 to 18 | 14.75 (ss_hot) | 16.21 | 17.22 (ff_cold) | extracted core | step, .ci/run of d9a99d6 |
+| S11, worst from 76 to 81 GHz (dB), s11 | -8 max | -13.78 (ss_hot) | -12.37 | -11.05 (ff_cold) | extracted core as the RF pair's load | sparam, .ci/run of d9a99d6, and `make plots` on f3300cb |
+| S11, stretch (dB), s11_stretch | -10 max | -13.78 | -12.37 | -11.05 | same | same |
+| DSB noise figure at 77 GHz, estimate (dB), nf_dsb | 10 max | 2.84 (ff_cold) | 4.68 | 7.99 (ss_hot) | extracted core, Friis estimate from .noise | noise, .ci/run of d9a99d6 |
+| DSB noise figure at tt, stretch, estimate (dB), nf_dsb_stretch | 8 max at tt | | 4.68 | | same | same |
+| Input 1 dB compression, short range (dBm), p1db_short | -28 min | **gap** | **gap** | **gap** | model | model bench, final CI run |
+| Phase margin, long range (deg), pm_long | 55 min | 65.7 (ff_cold) | 72.9 | 79.5 (ss_hot) | extracted core | stability, .ci/run of d9a99d6 |
+| Phase margin, short range (deg), pm_short | 55 min | 61.0 (ff_cold) | 68.0 | 73.7 (ss_hot) | extracted core | same |
+| Phase margin, common mode (deg), pm_cm | 55 min | 75.2 (ff_cold) | 78.3 | 81.1 (ss_hot) | extracted core | same |
+| Supply power (mW), power | 175 max at tt | 132.9 (ss_cold) | 166.7 | 187.1 (ff_cold) | extracted core | chain, .ci/run of d9a99d6 |
+| Largest HBT VCE of the chain, four runs (V), vce_max | 1.5 max | 1.301 (ss_hot) | 1.342 | 1.449 (ff_cold) | extracted core | same |
+| Largest HBT VCE of the core (V), core_vce_max | 1.5 max | 1.300 (ss_hot) | 1.339 | 1.410 (ss_cold) | extracted core | core, .ci/run of d9a99d6 |
+| Model against transistors, long-range gain (dB), model_agreement | 1 max | **gap** | **gap** | **gap** | model and extracted core | model bench, final CI run |
+| IF output DC offset from mismatch, sigma of 20 samples at tt (mV), if_offset | reported | | 25.2 | | extracted core | offset, .ci/run of d9a99d6 |
+
+Supply power is judged at tt alone. The figures at the other corners are reported. The VCE of
+the chain is the largest of its four runs: long range at -40 dBm, and short range at -28 dBm with
+the LO at 77, 76 and 81 GHz. The core bench drives the core from RFIN at -28 dBm with the LO at 76,
+77 and 81 GHz.
+
+The project adds rows of its own, from the same run:
+
+| Row | Limit | Minimum | Typical | Maximum | Source |
+|---|---|---|---|---|---|
+| LNA and balun gain from 76 to 81 GHz against 77 GHz (dB), band_flatness | -3 min | -0.56 (ss_hot) | -0.21 | -0.12 (ss_cold) | extracted core as load |
+| Worst long-range gain plus worst band flatness (dB), goal | 28 min | 32.16 over all corners | | | extracted core |
+| IF common mode after a supply ramp, against the operating point (mV), if_startup | 50 max | under 0.001 | under 0.001 | under 0.001 | extracted core |
+| IF output DC offset from mismatch, mean of 20 samples at tt (mV), if_offset_mean | reported | | -9.6 | | extracted core |
+
+## Crossed corners
+
+The rows hold at every corner of process, supply and temperature, so `make crossed` runs every
+bench that a row judges at 20 combinations: tt, ss and ff with wcs, typical or bcs passives as at
+the locked corners, ss with bcs passives, and ff with wcs passives, each at 2.97 and 3.63 V and at
+-40 and 125 C. The only whole run of it (doc/notes/crossed.md) is on commit 270dd58, whose
+circuit is older than today's. On today's circuit only the step and the band-edge VCE were run at
+some crossings. **Gap:** `make crossed` on the final circuit will replace this table.
+
+| Row | Worst over the crossings | Where | Run |
+|---|---|---|---|
+| Conversion gain, long range (dB) | 32.96 | ss with bcs passives, 2.97 V, 125 C | `make crossed` on 270dd58 (ff, 3.63 V, 125 C failed to converge there) |
+| Range step (dB) | 14.75 to 17.22 over the crossings run | ss_hot at 2.97 V and 125 C, ff_cold at 3.63 V and -40 C | step runs on today's circuit, doc/notes/range_step.md |
+| S11 (dB) | -10.44 | ff with wcs passives, 3.63 V, -40 C | `make crossed` on 270dd58 |
+| Band flatness (dB) | -0.65 | ss_hot, 2.97 V, 125 C | `make crossed` on 270dd58 |
+| DSB noise figure, estimate (dB) | 7.92 | ss with bcs passives, 2.97 V, 125 C | `make crossed` on 270dd58 |
+| Phase margin, long, short and common mode (deg) | 65.36, 60.29, 74.99 | ff_cold 2.97 V -40 C, ss with bcs passives 2.97 V -40 C, ff_cold 2.97 V -40 C | `make crossed` on 270dd58 |
+| Largest HBT VCE (V) | 1.449 at -40 C | ff_cold, 3.63 V, -40 C, LO at 76 GHz | chain runs at the -40 C crossings of today's circuit, doc/notes/band_edge_vce.md |
+| Compression at -28 dBm, short range (dB) | 0.20 | ff_cold, 2.97 V, -40 C | `make crossed` on 270dd58 |
+| Supply power, tt process (mW) | 199.9 | tt, 3.63 V, 125 C | `make crossed` on 270dd58 |
+| IF common mode after start-up (mV) | 2.6e-5 | ss_hot, 2.97 V, 125 C | `make crossed` on 270dd58 |
+
+The supply power row is set at the typical corner alone (tt, 3.3 V, 27 C), so the 179.2 and
+199.9 mW that the table of 270dd58 marks as misses at tt, 3.63 V are reported and not judged
+(doc/notes/back_end_and_range.md). The VCE at the 125 C crossings and at ss with bcs passives
+was not run on today's circuit.
+
+## Frequency response
+
+![S11 at the locked corners](s11.png)
+
+S11 of the LNA from 76 to 81 GHz at the four locked corners, from `make plots` on f3300cb. The
+script runs `signoff sim signoff/bermix.toml sparam` at each corner and repeats the bench's
+circuit with 101 points. lna, balun and bias are schematics and mixer_lo is its extraction,
+held switched as the RF pair's load. The worst points equal the bench's s11_max_db (-12.37,
+-13.78, -12.04 and -11.05 dB).
+
+![IF amplifier response at tt](if_response.png)
+
+The IF amplifier at tt in each range, from 1 MHz to 1 GHz, from `make plots` on f3300cb. It is
+an AC run of the step bench's held deck (benches/step.sp: bias, mixer_lo extracted with its quad
+held by 0.6 V, if_amp schematic with its 10 kohm and 2 pF load), with the kit header and netlist
+of `signoff sim signoff/bermix.toml stability --corner tt`. The solid curves are the IF
+amplifier's own gain from the mixer's output, and the dashed ones the held IF part from the
+quad's emitters that the step bench uses. At 50 MHz the held part is 20.71 dB in long range
+and 11.88 dB in short range, 8.83 dB apart, as in the step bench.
+
+Conversion gain from 76 to 81 GHz at each locked corner, and the short-range gain against input
+power with the transistors' points beside the model's curve, will be drawn by `make plots` from
+the model bench's tables. **Gap:** both plots wait for the model bench and for `make
+compression` on the final circuit. The last direct runs at the band edges are on 270dd58, at ss
+with bcs passives, 2.97 V and 125 C: 33.02 dB at 76 GHz and 32.21 dB at 81 GHz, against 32.96
+dB at 77 GHz (doc/notes/back_end_and_range.md).
+
+## Compression
+
+| Corner | Model P1dB (dBm) | Transistors, compression at -28 and -24 dBm (dB) | Transistors' largest VCE, up to -24 dBm (V) |
+|---|---|---|---|
+| tt | **gap** | 0.09, 0.29 | 1.357 |
+| ss_hot | **gap** | 0.04, 0.17 | 1.281 |
+| ss_cold | **gap** | 0.08, 0.30 | 1.387 |
+| ff_cold | **gap** | 0.19, 0.45 | 1.579 |
+
+The model's P1dB comes from the model bench at each corner (**gap**, final CI run). The
+transistor figures come from `make compression` on 3654ab2, an older circuit (short-range
+chain, 15 ns at -40, -28 and -24 dBm, extracted core). They are to be taken again on the final
+circuit (**gap**, `make compression`). No run drove the chain to 1 dB of compression: at -24
+dBm it is 0.45 dB at most, so the transistors' P1dB lies above -24 dBm at every locked corner
+on 3654ab2. At -24 dBm the LNA's second cascode reached 1.579 V at ff_cold, over the 1.5 V
+limit, so the input level is bounded by the HBTs' VCE before compression there. Up to -28 dBm
+every VCE is within the limit.
+
+## Supply current
+
+![Supply current by block](supply.png)
+
+Supply current of each block at the DC operating point in long range, with the LO and RF off,
+from `make plots` on f3300cb (lna, balun and bias schematic, mixer_lo extracted, if_amp
+schematic). The total includes the 50 uA reference.
+
+| Block | tt (mA) | ss_hot (mA) | ss_cold (mA) | ff_cold (mA) |
+|---|---|---|---|---|
+| LNA | 9.72 | 12.87 | 7.79 | 8.53 |
+| LO buffer and mixer | 31.62 | 29.45 | 28.00 | 33.48 |
+| IF amplifier | 8.28 | 8.07 | 8.06 | 8.53 |
+| Bias | 0.68 | 0.67 | 0.67 | 0.70 |
+| Total | 50.35 | 51.11 | 44.57 | 51.29 |
+
+With the LO running, the chain's average supply power is 166.7, 152.1, 132.9 and 187.1 mW
+(50.5, 51.2, 44.7 and 51.5 mA), within 0.5% of these totals.
+
+## IF output DC offset
+
+The mixer is DC-coupled to the IF amplifier and there is no trim, so the IF output carries the
+mismatch of the quad, the RF pair, the loads and the amplifier's input pair.
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Run |
+|---|---|---|---|---|---|
+| Offset from mismatch, sigma of 20 fixed-seed samples (mV) | 25.2 | not run | not run | not run | offset, .ci/run of d9a99d6 |
+| Offset from mismatch, mean of the samples (mV) | -9.6 | not run | not run | not run | same |
+| Offset of the chain with no mismatch, LO running (mV) | -3.35 | -1.55 | -2.66 | -4.88 | chain, .ci/run of d9a99d6 |
+
+All three are on the extracted core. The offset bench runs bias, mixer_lo and if_amp in long
+range with the LO at 77 GHz and the RF port terminated, and averages the differential output
+after the quad settles (from 4 to 7 ns in the run of d9a99d6, from 3 to 5 ns today). The
+chain's value is the mean of IFP minus IFN over its 10 ns fit window.
+
+## Noise figure
+
+The DSB noise figure is an estimate, because ngspice has no periodic noise analysis and its
+devices are silent in transient. It is a Friis sum of a .noise run of the LNA and balun at 77
+GHz and a .noise run of the mixer and IF amplifier with the quad held switched, at 10 MHz, the
+back end referred to the conversion gain measured with the LO on.
+
+| Figure (dB) | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| DSB noise figure, estimate | 4.68 | 7.99 | 4.85 | 2.84 |
+| LNA noise figure | 3.76 | 5.90 | 3.70 | 2.45 |
+| LNA and balun available gain | 18.5 | 14.7 | 16.6 | 21.7 |
+| Back end DSB noise figure, estimate | 16.08 | 18.59 | 15.29 | 14.14 |
+
+Noise bench, .ci/run of d9a99d6, extracted core.
+
+## Area
+
+![mixer_lo, drawn core](mixer_lo.png)
+
+The drawn core mixer_lo is 157.4 by 254.2 um (40,024 um2), from `make gds` and `make picture`
+on f3300cb. It is clean in the kit's KLayout DRC and matches in netgen LVS (`signoff run
+signoff/mixer_lo.toml`, .ci/run of d9a99d6).
+
+The whole channel is an **estimate** of about 92,000 um2 without its coils, from `python3 -m
+bermix.area` after `make gds` on the cells of f3300cb. The script sums w times l of every MOS, resistor and MIM capacitor,
+scales the undrawn blocks by the ratio that the drawn core takes (its area is 4.32 times its
+devices' sum), and adds the drawn core.
+
+| Block | Area (um2) | Basis |
+|---|---|---|
+| mixer_lo | 40,024 | drawn |
+| LNA without its coils | 25,760 | estimate |
+| IF amplifier | 21,842 | estimate |
+| Bias | 4,338 | estimate |
+| Balun | not estimated | coils only |
+| Total without coils | 91,963 | estimate |
+
+The coils are lumped models, so their area is not known. The LNA holds six (57, 36, 19, 178, 36
+and 289 pH) and the balun a 96 pH primary with two 46 pH secondaries. **Gap:** the channel's
+area with its coils needs drawn coils, which are not part of this design.
+
+## Not run
+
+- Periodic noise: ngspice has none, so the noise figure is the estimate above.
+- Wire resistance: the core's extraction is capacitance only. Current density in the wires and
+  vias was not checked.
+- Density and antenna rules were not run on the core.
+- Mismatch beyond the offset bench at tt: no mismatch sample of the chain, the step, the core
+  bench or the noise bench, and none at another corner.
+- The blocks that are not drawn: lna, balun, if_amp and bias are schematics with estimated wire
+  capacitances, and the coils and balun are lumped with a Q of 15. No pads, ESD protection or
+  bond wires are part of the netlists.
+- The Python model and its bench: the P1dB row, the model's agreement with the transistors, the
+  conversion gain from 76 to 81 GHz at each locked corner, and the planted circuit fault that
+  moves a model figure.
+- `make crossed` on today's circuit: only its sparam sweep (whose figures were not recorded), the
+  step at the crossings listed in doc/notes/range_step.md and the chain's VCE at some -40 C
+  crossings were run. The noise, stability, start-up, long-range and
+  short-range chain sweeps are from 270dd58.
+- `make compression` on today's circuit: the transistor figures above are from 3654ab2.
+- The conversion gain at 76 and 81 GHz is not a bench of CI. It was last run on 270dd58.
+
+## Open items
+
+These stand in signoff/pending with their figures:
+
+- The back end's DSB noise figure is over its design floor of 16 dB at ss_hot (18.59 dB) and
+  at tt (16.08 dB). The channel's noise row is met.
+- The band-edge VCE against the 1.45 V design target: 1.449 V at ff_cold with the LO at 76 GHz.
+- At -24 dBm in short range the LNA's second cascode reached 1.579 V at ff_cold on 3654ab2.
+- The layout script is 562 lines, against the 400 or so aimed at.
+- The .ci/run of 7a8e387 took 158.3 CPU minutes on an idle machine, within the 180 allowed and
+  over the 90 aimed at before the model bench.
