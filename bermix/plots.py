@@ -118,17 +118,20 @@ def commit():
     return text.stdout.strip() + (" with local changes to the circuit" if changed else "")
 
 
-def signoff_sim(bench, corners, done={}):
+SIMULATED = {}  # command line, and the command as a caption names it
+
+
+def signoff_sim(bench, corners):
     """Run one bench of signoff/bermix.toml once a call of the script, one simulation at a time."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", "1"]
     key = " ".join(command)
-    if key not in done:
+    if key not in SIMULATED:
         print(key, flush=True)
         result = subprocess.run(command, cwd=ROOT)
         if result.returncode != 0:
             raise SystemExit(f"plots: {key} exited with {result.returncode}")
-        done[key] = " ".join(command[:-2])
-    return done[key]
+        SIMULATED[key] = " ".join(command[:-2])
+    return SIMULATED[key]
 
 
 def run_folder(bench, corner):
