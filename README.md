@@ -144,8 +144,9 @@ Two commands do all set-up on a fresh machine with the kit and tools of this pro
 
 Other targets: `make sim BENCH=step CORNER=ss_hot` runs one bench at one corner,
 `make tables` regenerates the device tables, `make gds` draws the core (KLayout with the kit's
-PCells), `make picture` renders doc/mixer_lo.png from it, and `make signoff` runs the sign-off
-on every configuration in signoff/. Four sweeps are too long for CI and write their tables
+PCells), `make picture` renders doc/mixer_lo.png from it, `make plots` draws the datasheet's
+plots into doc/ (it fails while the model bench's tables are missing), and `make signoff` runs
+the sign-off on every configuration in signoff/. Four sweeps are too long for CI and write their tables
 into doc/notes/, with `JOBS=N` simulations at once:
 
 | Target | What it runs | Table |
@@ -182,7 +183,7 @@ failed is listed in signoff/pending, which CI prints.
 - The model bench was run at ff_cold and tt only (the model notes), and not yet in a `signoff run` at
   the four corners, so the two model rows of the table above are still open. Its planted fault
   (the short-range tail drawn 3 um long) was shown at ff_cold only.
-- The datasheet.
+- The datasheet's figures from the model bench and from the last CI run (doc/datasheet.md marks them as gaps).
 - The conversion gain at 76 and 81 GHz is not a bench of CI. It was last run on 270dd58's
   circuit (doc/notes/back_end_and_range.md), not on this one.
 - Mismatch was run only by the offset bench, 20 samples at tt. No mismatch sample of the core
