@@ -15,7 +15,7 @@ export PATH := $(CURDIR)/$(ENVIRONMENT)/bin:$(PATH)
 RUN_PYTHON = $$([ -x $(ENVIRONMENT)/bin/python ] && echo $(ENVIRONMENT)/bin/python || echo $(PYTHON))
 MISSING = -c 'import importlib.util, sys; print(" ".join(name for name in sys.argv[1:] if importlib.util.find_spec(name) is None))' $$(cat requirements.txt)
 
-.PHONY: setup chain check tables signoff sim gds picture plots compression step-direct crossed sensitivity clean
+.PHONY: setup environment-bin chain check tables signoff sim gds picture plots compression step-direct crossed sensitivity clean
 
 # requirements.txt names each package as it is imported
 setup:
@@ -53,7 +53,8 @@ picture: gds
 
 # datasheet plots into doc/, one simulation at a time; a part: make plots PLOTS="s11 if_response"
 plots: setup gds
-	@python=$(RUN_PYTHON); echo "$$python -m bermix.plots $(PLOTS)"; $$python -m bermix.plots $(PLOTS)
+	@python=$(RUN_PYTHON); echo "$$python -m bermix.plot_tables"; $$python -m bermix.plot_tables; \
+	echo "$$python -m bermix.plots $(PLOTS)"; $$python -m bermix.plots $(PLOTS)
 
 # chain in short range at three levels and every locked corner, into doc/notes/compression.md
 compression: setup gds
@@ -74,6 +75,10 @@ crossed: setup gds
 # LNA and balun gain at tt with res, cap or hbt alone at bcs and wcs, into doc/notes/sensitivity.md
 sensitivity: setup gds
 	@python=$(RUN_PYTHON); echo "$$python -m bermix.sensitivity --jobs $(JOBS)"; $$python -m bermix.sensitivity --jobs $(JOBS)
+
+# folder of the environment's executables, for scripts that run signoff outside make
+environment-bin:
+	@echo $(CURDIR)/$(ENVIRONMENT)/bin
 
 signoff: gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -35,8 +35,9 @@ Cloadn outn 0 2p
 .control
 * The operating point has the quad balanced, where the offset is about ten times larger. It
 * decays within about 1 ns of the LO starting, and 154 LO periods from 3 to 5 ns are averaged.
-* Against 4 to 7 ns that moved eight samples by 0.5 mV at most and their sigma by 0.8%.
-tran 0.5p 5n 0 0.5p
+* Against 4 to 7 ns that moved eight samples by 0.5 mV at most and their sigma by 0.8%, and a 1 ps
+* step in place of 0.5 ps moved them by 0.5 mV at most and their sigma by 0.1%.
+tran 1p 5n 0 1p
 let difference = v(outp) - v(outn)
 meas tran offset_v avg difference from=3n to=5n
 let if_offset_mv = 1000*offset_v

@@ -19,7 +19,7 @@ RANGES = {"long": "l", "short": "s"}
 # Each level holds LEVEL_PERIODS RF periods and is fitted over its last FIT_PERIODS. The
 # FIT_PERIODS before them are fitted too, and a level whose two gains differ by more than
 # SETTLED_DB has not settled.
-RF_LEVELS_DBM = (-40.0, -30.0, -27.0, -24.0, -21.0, -18.0)
+RF_LEVELS_DBM = (-40.0, -30.0, -27.0, -24.0, -21.0, -18.0, -15.0, -12.0)
 FIRST_PERIODS = 24
 LEVEL_PERIODS = 40
 FIT_PERIODS = 16
@@ -435,6 +435,7 @@ def run(folder, header, cells, vdd, values):
     p1db = model.p1db(stages)
     check_flat(stages, p1db)
     figures["compression_28_db"] = cascade_compression_db(stages, model.dbm_to_amplitude(-28.0))
+    write_curve(folder / "compression_curve.txt", stages)
     figures["cg_short_model_db"] = model.conversion_gain_db(lna[77.1]["lna_s"], short_range, IF_HZ)
 
     # NOISE
@@ -477,6 +478,16 @@ def carried_gain(gain, impedance_target, impedance_run):
 def cascade_compression_db(stages, amplitude):
     output, _ = model.cascade(stages, amplitude)
     return 20.0 * math.log10(model.small_signal_gain(stages) * amplitude / output)
+
+
+def write_curve(path, stages, levels_dbm=np.arange(RF_LEVELS_DBM[0], RF_LEVELS_DBM[-1] + 0.25, 0.5)):
+    """Short-range gain of the model against input level, over the levels that the block runs covered."""
+    rows = ["pin_dbm gain_db"]
+    for level in levels_dbm:
+        amplitude = model.dbm_to_amplitude(level)
+        output, _ = model.cascade(stages, amplitude)
+        rows.append(f"{level:.2f} {20.0 * math.log10(output / amplitude):.4f}")
+    path.write_text("\n".join(rows) + "\n")
 
 
 def renamed(stage, name, gain):

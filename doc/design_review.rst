@@ -326,9 +326,11 @@ had no part in it (M1 to M8). No finding eases a row.
      - The model bench would take 10 to 18 CPU minutes a corner with converted transients on
        the extracted core, and CI would reach about 33 minutes.
      - serious
-     - Large-signal figures from short 77 GHz transients with the quad held, one converted
-       small-signal transient a range, timed at ff_cold first. Not built yet.
-     - signoff/pending (model_bench).
+     - Large-signal figures from one stepped 77 GHz transient with the quad held (six levels of
+       40 RF periods), G_mix from the bench's own 15 ns long-range chain run and one 6 ns
+       short-range run at 250 MHz IF, timed at ff_cold first: 12.7 CPU minutes there and 9.3
+       at tt with other runs on the machine, over the 8 aimed at (note "Model bench").
+     - the model bench's CPU time in the CI record (doc/notes/run_times.md).
    * - M5
      - A mirrored drawing cannot wire the quad, because two of its three pairs of nets must
        cross the axis.
@@ -348,8 +350,9 @@ had no part in it (M1 to M8). No finding eases a row.
        be extrapolated.
      - minor
      - The solved P1dB must lie inside the levels that each compressing block's runs
-       covered, or the model bench fails. Not built yet.
-     - signoff/pending (model_bench).
+       covered, or the model bench fails. bermix/model.py raises for such a level, naming the
+       block, and tests/test_model.py holds a case above and below a block's range.
+     - tests/test_model.py, and p1db_short at every corner.
    * - M8
      - A fixed position table would overlap a resized device.
      - minor
@@ -458,5 +461,7 @@ no part in it (N1 to N7). No finding eases a row.
    * - N7
      - The model would take the short-range pair's large-signal parameters with the quad held.
      - minor
-     - They come from runs with the LO on, or are shown to match one at ff_cold. Not built yet.
-     - signoff/pending (model_bench).
+     - The held-quad curves are shown against the LO-on chain at ff_cold: 0.41 dB of model
+       compression at -28 dBm against 0.28 dB from the short-range chain with the LO running,
+       so the held runs are 0.13 dB pessimistic (note "Model bench").
+     - the comparison in doc/notes/model.md, run outside CI.

@@ -252,6 +252,16 @@ The runs that were shortened, each checked on the raw files of that CI run or on
   to 7 ns with both windows, moved by 0.47 mV at most, their sigma from 18.94 to 19.09 mV (0.8%) and
   their mean from -2.99 to -2.91 mV. A window from 4 to 6 ns moved them by 0.09 mV at most, and
   one from 2 to 5 ns by 1.1 mV, so the offset still drifts slowly after the quad settles.
+- **Offset bench, 0.5 ps step to 1 ps.** On the same eight samples, 5 ns averaged from 3 to 5 ns,
+  the 1 ps step moved each offset by 0.48 mV at most, the sigma from 19.09 to 19.12 mV and the mean
+  from -2.91 to -2.86 mV, and took 54 to 71 CPU seconds a sample with eight runs at once (7 ns at
+  0.5 ps took 121 s with eight to nine). This came after the CI run below.
+- **Step bench at 500 MHz IF, tried and not taken.** Two 4 ns runs (2 ns of settling, one 2 ns
+  window that holds whole periods of both tones) in place of two 7 ns runs at 200 MHz. Carried
+  to 50 MHz it read 15.964, 14.650 and 16.676 dB at tt, ss_hot and ff_cold (`signoff sim
+  signoff/bermix.toml step --at if_mhz=500 --at window_ns=2` on 69e7e18), 0.25, 0.09 and 0.51 dB
+  under the direct runs, outside the 0.1 dB that the split must hold. A 400 MHz IF needs a 5 ns
+  window to hold whole RF periods, and saves nothing.
 
 ## CI, drawn core and the step with the LO running
 
