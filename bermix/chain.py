@@ -15,13 +15,13 @@ IF_HZ = 100e6
 LONG_NS = 15.0
 FIT_NS = 10.0
 EDGE_GHZ = (76.0, 81.0)
-EDGE_NS = 2.5
+EDGE_NS = 1.5
 STEP = "0.4p"
 SUPPLY = "i(vsupply)"
 FIXED_NODES = ["v(ifp)", "v(ifn)", "v(rfsrc)", "i(vsupply)", "v(xchip.lobp)", "v(xchip.lobn)"]
 
 # run parameters, overridden by signoff sim ... --at NAME=VALUE
-DEFAULTS = {"long": 1.0, "long_dbm": -40.0, "short_dbm": -28.0, "short_ns": 2.5, "lo_ghz": 77.0, "edges": None}
+DEFAULTS = {"long": 1.0, "long_dbm": -40.0, "short_dbm": -28.0, "short_ns": 1.5, "lo_ghz": 77.0, "edges": None}
 
 
 def parameters(environment):

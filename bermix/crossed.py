@@ -7,7 +7,7 @@ import sys
 import time
 import tomllib
 
-from bermix import kit, runs
+from bermix import chain, kit, runs
 
 CONFIG = "crossed/crossed.toml"
 LIMITS = ["signoff/bermix.limits.toml", "signoff/bermix.toml"]
@@ -397,7 +397,8 @@ def note(plan, sweeps, outcomes, records, commit, rows, complete):
         "## Figures",
         "",
         "The long-range gain, power, IF DC offset and three VCEs come from the chain's default run "
-        "(15 ns long range at -40 dBm, then 2.5 ns short range at -28 dBm, then 2.5 ns each in short range "
+        f"({chain.LONG_NS:g} ns long range at -40 dBm, then {chain.DEFAULTS['short_ns']:g} ns short range at -28 dBm, "
+        f"then {chain.EDGE_NS:g} ns each in short range "
         "at -28 dBm with the LO at 76 and 81 GHz and the RF 100 MHz above it). The DC offset is the mean "
         "of ifp - ifn over the long-range fit window, and no row judges it. The short-range gains come from two more chain "
         f"runs of 15 ns in short range only, at {REFERENCE_DBM} and {COMPRESSION_DBM} dBm, and the "

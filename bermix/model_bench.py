@@ -239,19 +239,28 @@ def tone_gains(run, nodes, windows, frequency):
     return levels
 
 
-def settled(levels, tolerance=SETTLED_DB):
-    """Fit-window amplitudes of every level and the largest drift; a level still moving by more raises."""
-    points = []
+def settled(levels, tolerance=SETTLED_DB, deepest_db=FIT_DEEPEST_DB):
+    """Fit-window amplitudes of every level and the largest drift; a level still moving by more raises.
+
+    A stage's level that block_fit leaves out (compressed more than deepest_db, and not one of the
+    lowest FIT_LEVELS) is not judged, because the LNA's bias is still recovering there at ff_cold.
+    """
+    points = np.array([fit for fit, _ in levels])
     largest = 0.0
-    for index, (fit, check) in enumerate(levels):
-        for stage, (now, before) in enumerate(((fit[1] / fit[0], check[1] / check[0]),
-                                               (fit[2] / fit[1], check[2] / check[1]))):
-            drift = abs(20.0 * math.log10(now / before))
+    for stage in range(2):
+        gains_db = 20.0 * np.log10(points[:, stage + 1] / points[:, stage])
+        order = np.argsort(points[:, stage])
+        judged = np.zeros(len(levels), dtype=bool)
+        judged[order[:FIT_LEVELS]] = True
+        judged |= gains_db >= gains_db[order[0]] - deepest_db
+        for index, (fit, check) in enumerate(levels):
+            if not judged[index]:
+                continue
+            drift = abs(20.0 * math.log10((fit[stage + 1] / fit[stage]) / (check[stage + 1] / check[stage])))
             if not drift <= tolerance:
                 raise BenchError(f"level {index} stage {stage} moves {drift:.3f} dB between its windows")
             largest = max(largest, drift)
-        points.append(fit)
-    return np.array(points), largest
+    return points, largest
 
 
 def block_fit(name, inputs, outputs, referred="input", deepest_db=FIT_DEEPEST_DB):

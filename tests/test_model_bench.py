@@ -153,6 +153,28 @@ def test_drifting_level_fails():
         bench.settled(bench.tone_gains(run, NODES, windows, 10e9))
 
 
+def settled_levels(gains_db, drifting):
+    """(fit, check) amplitudes of source, bases and pair for levels of known LNA gain; one level drifts."""
+    levels = []
+    for index, gain_db in enumerate(gains_db):
+        source = 0.01 * 2 ** index
+        base = source * 10 ** (gain_db / 20)
+        fit = (source, base, base * 0.5)
+        moved = 1.05 if index == drifting else 1.0
+        levels.append((fit, (source, base * moved, base * moved * 0.5)))
+    return levels
+
+
+def test_drift_judged_on_fitted_levels_only():
+    # the last level is 3 dB compressed, past the fit's 2 dB, so its drift is not judged
+    points, _ = bench.settled(settled_levels([20.0, 19.9, 19.8, 19.6, 17.0], drifting=4))
+    assert len(points) == 5
+    with pytest.raises(bench.BenchError):
+        bench.settled(settled_levels([20.0, 19.9, 19.8, 19.6, 19.0], drifting=4))
+    with pytest.raises(bench.BenchError):
+        bench.settled(settled_levels([20.0, 19.9, 19.8, 19.6, 17.0], drifting=1))
+
+
 def test_truncated_run_fails():
     run, windows = stepped_run([0.01, 0.05], [20.0, 18.0], [0.5, 0.5])
     keep = run["time"] < windows[-1][1][1] * 0.98

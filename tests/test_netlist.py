@@ -148,11 +148,11 @@ def test_chain_deck_runs_both_band_edges(tmp_path):
     assert writes == ["write op.raw", "write long.raw", "write short.raw", "write edge76.raw", "write edge81.raw"]
     edge = lines.index("write edge81.raw")
     assert lines[edge - 4:edge] == ["alterparam lo_hz=8.100000e+10", "alterparam rf_hz=8.110000e+10", "reset",
-                                    "tran 0.4p 2.5n 0 0.4p"]
+                                    "tran 0.4p 1.5n 0 0.4p"]
     edge = lines.index("write edge76.raw")
     assert lines[edge - 4:edge - 2] == ["alterparam lo_hz=7.600000e+10", "alterparam rf_hz=7.610000e+10"]
     assert lines.index("alterparam range_level=0") < lines.index("alterparam lo_hz=7.600000e+10")
-    assert lines.count("tran 0.4p 2.5n 0 0.4p") == 3  # short range at 77 GHz and both edges
+    assert lines.count("tran 0.4p 1.5n 0 0.4p") == 3  # short range at 77 GHz and both edges
     short = control_lines(tmp_path, chain.parameters({"SIGNOFF_LONG": "0", "SIGNOFF_SHORT_NS": "15"}))
     assert [line for line in short if line.startswith("write ")] == ["write op.raw", "write short.raw"]
 

@@ -106,29 +106,26 @@ The project adds rows of its own, from the same run:
 ## Crossed corners
 
 The rows hold at every corner of process, supply and temperature, so `make crossed` runs every
-bench that a row judges at 20 combinations: tt, ss and ff with wcs, typical or bcs passives as at
+bench that a row judges at 20 combinations: tt, ss and ff with typical, wcs or bcs passives as at
 the locked corners, ss with bcs passives, and ff with wcs passives, each at 2.97 and 3.63 V and at
--40 and 125 C. The only whole run of it (doc/notes/crossed.md) is on commit 270dd58, whose
-circuit is older than today's. On today's circuit only the step and the band-edge VCE were run at
-some crossings. **Gap:** `make crossed` on the final circuit will replace this table.
+-40 and 125 C. Its whole run on 67866a7 (extracted core, doc/notes/crossed.md) has the circuit of
+the final CI run, and every row is met at every combination that it judges.
 
-| Row | Worst over the crossings | Where | Run |
-|---|---|---|---|
-| Conversion gain, long range (dB) | 32.96 | ss with bcs passives, 2.97 V, 125 C | `make crossed` on 270dd58 (ff, 3.63 V, 125 C failed to converge there) |
-| Range step (dB) | 14.75 to 17.22 over the crossings run | ss_hot at 2.97 V and 125 C, ff_cold at 3.63 V and -40 C | step runs on today's circuit, doc/notes/range_step.md |
-| S11 (dB) | -10.44 | ff with wcs passives, 3.63 V, -40 C | `make crossed` on 270dd58 |
-| Band flatness (dB) | -0.65 | ss_hot, 2.97 V, 125 C | `make crossed` on 270dd58 |
-| DSB noise figure, estimate (dB) | 7.92 | ss with bcs passives, 2.97 V, 125 C | `make crossed` on 270dd58 |
-| Phase margin, long, short and common mode (deg) | 65.36, 60.29, 74.99 | ff_cold 2.97 V -40 C, ss with bcs passives 2.97 V -40 C, ff_cold 2.97 V -40 C | `make crossed` on 270dd58 |
-| Largest HBT VCE (V) | 1.449 at -40 C | ff_cold, 3.63 V, -40 C, LO at 76 GHz | chain runs at the -40 C crossings of today's circuit, doc/notes/band_edge_vce.md |
-| Compression at -28 dBm, short range (dB) | 0.20 | ff_cold, 2.97 V, -40 C | `make crossed` on 270dd58 |
-| Supply power, tt process (mW) | 199.9 | tt, 3.63 V, 125 C | `make crossed` on 270dd58 |
-| IF common mode after start-up (mV) | 2.6e-5 | ss_hot, 2.97 V, 125 C | `make crossed` on 270dd58 |
+| Row | Worst over the crossings | Where |
+|---|---|---|
+| Conversion gain, long range (dB) | 32.15 | ss with bcs passives, 2.97 V, 125 C |
+| Range step (dB) | 14.77 to 17.23 | ss_hot at 2.97 V and 125 C, ff_cold at 3.63 V and -40 C |
+| S11 (dB) | -10.43 | ff with wcs passives, 2.97 V, -40 C |
+| Band flatness (dB) | -0.56 | ss_hot, 2.97 V, 125 C |
+| DSB noise figure, estimate (dB) | 8.05 | ss with bcs passives, 2.97 V, 125 C |
+| Phase margin, long, short and common mode (deg) | 65.36, 59.59, 75.00 | ff_cold 2.97 V -40 C, ss with bcs passives 2.97 V -40 C, ff_cold 2.97 V -40 C |
+| Largest HBT VCE of the chain (V) | 1.449 | ff_cold, 3.63 V, -40 C, LO at 76 GHz |
+| Compression at -28 dBm, short range (dB) | 0.38 | ff with wcs passives, 2.97 V, -40 C |
+| IF common mode after start-up (mV) | 2.7e-5 | ss_hot, 2.97 V, 125 C |
 
-The supply power row is set at the typical corner alone (tt, 3.3 V, 27 C), so the 179.2 and
-199.9 mW that the table of 270dd58 marks as misses at tt, 3.63 V are reported and not judged
-(doc/notes/back_end_and_range.md). The VCE at the 125 C crossings and at ss with bcs passives
-was not run on today's circuit.
+Supply power is set at the typical corner alone (tt, 3.3 V, 27 C), which no crossing is, so the
+crossings report it and do not judge it: 131.5 to 214.0 mW, the most at ss with bcs passives,
+3.63 V and 125 C. The model bench was not run at the crossings.
 
 ## Frequency response
 
@@ -259,28 +256,22 @@ area with its coils needs drawn coils, which are not part of this design.
   vias was not checked.
 - Density and antenna rules were not run on the core.
 - Mismatch beyond the offset bench at tt: no mismatch sample of the chain, the step, the core
-  bench or the noise bench, and none at another corner.
+  bench, the model or the noise bench, and none at another corner.
 - The blocks that are not drawn: lna, balun, if_amp and bias are schematics with estimated wire
   capacitances, and the coils and balun are lumped with a Q of 15. No pads, ESD protection or
   bond wires are part of the netlists.
-- The Python model and its bench: the P1dB row, the model's agreement with the transistors, the
-  conversion gain from 76 to 81 GHz at each locked corner, and the planted circuit fault that
-  moves a model figure.
-- `make crossed` on today's circuit: only its sparam sweep (whose figures were not recorded), the
-  step at the crossings listed in doc/notes/range_step.md and the chain's VCE at some -40 C
-  crossings were run. The noise, stability, start-up, long-range and
-  short-range chain sweeps are from 270dd58.
-- `make compression` on today's circuit: the transistor figures above are from 3654ab2.
-- The conversion gain at 76 and 81 GHz is not a bench of CI. It was last run on 270dd58.
+- The model bench at the crossings, and the model's fault at the crossings.
+- The conversion gain at 76 and 81 GHz on transistors: the band plot above is the model's, which
+  varies only the LNA and balun gain across the band. The last chain runs at the band edges are
+  on 270dd58, an older circuit.
+- Direct 50 MHz step runs after the step bench's settling was shortened: the circuit is the
+  same, and the split is compared with the runs of a5ddd4b.
 
 ## Open items
 
 These stand in signoff/pending with their figures:
 
-- The back end's DSB noise figure is over its design floor of 16 dB at ss_hot (18.59 dB) and
-  at tt (16.08 dB). The channel's noise row is met.
-- The band-edge VCE against the 1.45 V design target: 1.449 V at ff_cold with the LO at 76 GHz.
-- At -24 dBm in short range the LNA's second cascode reached 1.579 V at ff_cold on 3654ab2.
+- The back end's DSB noise figure is over its design floor of 16 dB at every 125 C crossing
+  (18.92 dB at worst). The channel's noise row is met everywhere.
 - The layout script is 562 lines, against the 400 or so aimed at.
-- The .ci/run of 7a8e387 took 158.3 CPU minutes on an idle machine, within the 180 allowed and
-  over the 90 aimed at before the model bench.
+- The CPU time of CI against the budgets of the benches (doc/notes/run_times.md).

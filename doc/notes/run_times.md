@@ -256,6 +256,10 @@ The runs that were shortened, each checked on the raw files of that CI run or on
   the 1 ps step moved each offset by 0.48 mV at most, the sigma from 19.09 to 19.12 mV and the mean
   from -2.91 to -2.86 mV, and took 54 to 71 CPU seconds a sample with eight runs at once (7 ns at
   0.5 ps took 121 s with eight to nine). This came after the CI run below.
+- **Short-range and band-edge chain runs, 2.5 ns to 1.5 ns.** On the raw files of the CI run
+  below, the largest VCE of each of the three runs over its first 1.0, 1.5 and 2.0 ns equals that
+  of its 2.5 ns at all four corners, to 0.1 mV, because the peak comes with the RF onset (note
+  "VCE across the band").
 - **Step bench at 500 MHz IF, tried and not taken.** Two 4 ns runs (2 ns of settling, one 2 ns
   window that holds whole periods of both tones) in place of two 7 ns runs at 200 MHz. Carried
   to 50 MHz it read 15.964, 14.650 and 16.676 dB at tt, ss_hot and ff_cold (`signoff sim
