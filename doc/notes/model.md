@@ -152,10 +152,40 @@ The bench takes 9 to 14 CPU minutes a corner against the 8 aimed at. The 15 ns c
 transient alone takes 6.5 to 7.5 minutes here, as in the chain bench, and the model needs it
 for cg_chain_db.
 
+## Levels at the slow corners
+
+The first runs at ss_hot and ss_cold (`signoff sim signoff/bermix.toml model --corner
+ss_hot,ss_cold -j 2` on 0409444's parent, extraction) met two failures:
+
+- At ss_hot the bench stopped: the solved P1dB lay at 0.052 V of source amplitude (about -15.7
+  dBm), where the LNA compresses 0.40 dB, above the -18 dBm top level of its runs. The slow, hot
+  LNA has less gain and compresses later, so the covered-range test refused the figure, as it
+  must. The levels now go on to -15 and -12 dBm.
+- With the two new levels, ff_cold stopped on the settling test: at -12 dBm the LNA's gain still
+  moved 0.200 dB between the last two windows of its level. That level is compressed far more
+  than 2 dB and the fit leaves it out, so the settling test now judges a stage's levels only
+  where the fit may use them (the four lowest, and every level within 2 dB of the lowest
+  level's gain). tests/test_model_bench.py has a case on each side.
+
+With both, on 08cfa88's bench (the same bench as the final CI run):
+
+| Figure | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|
+| p1db_short_dbm (dBm) | -15.79 | -20.24 | -24.76 |
+| LNA and mixer compression at P1dB (dB) | 0.39, 0.61 | 0.73, 0.27 | 0.79, 0.21 |
+| cg_model_db, cg_chain_db (dB) | 32.93, 32.72 | 37.60, 36.98 | 43.50, 43.29 |
+| cg_error_db (dB) | 0.22 | 0.62 | 0.22 |
+| step_model_db (dB) | 15.64 | 16.55 | 17.57 |
+
+ss_cold is from the run with levels to -18 dBm, whose P1dB lay inside them. ss_hot and
+ff_cold are from `signoff sim` runs with the levels to -12 dBm (ff_cold through a scratch copy
+of the configuration, for its own run folder). The ff_cold run took 865 CPU seconds and ss_hot
+about 500.
+
 ## Not run
 
-- The model bench at ss_hot and ss_cold, and `signoff run` with the fault at every corner.
-  The fault was shown at ff_cold only.
+- The model bench at the crossings. The fault was shown at ff_cold in a copy, and in CI at every
+  corner.
 - A short-range G_mix run at 100 MHz inside the bench. The carried 250 MHz figure was checked
   against the chain's 100 MHz split at ff_cold only.
 - The LO-on compression comparison at corners other than ff_cold.
