@@ -29,9 +29,12 @@ impedance is 50 ohm (Nx=7, 51 ohm at 6.3 mA/um2 in the tt table). The emitter co
 ## Results
 
 The figures below come from the `signoff run` of each configuration that .ci/run made on a
-clean clone of commit 30e5991 on 2026-12-21, with an empty HOME and nothing else running (green,
-18 min 7 s of wall time and 116.3 CPU minutes; `signoff run signoff/bermix.toml` 811 s and
-`signoff run signoff/mixer_lo.toml` 244 s; doc/notes/run_times.md). The drawn core mixer_lo (lo_buffer and mixer) was simulated as its
+clean clone of commit 08cfa88 on 2026-12-22, with an empty HOME and nothing else running, the
+two configurations side by side: 43 min 35 s of wall time and 212.8 CPU minutes, `signoff run
+signoff/bermix.toml` 2561 s (its spec check 1679 s, its faults 881 s) and `signoff run
+signoff/mixer_lo.toml` 512 s (doc/notes/run_times.md). Every row of both configurations was met
+there. bermix ended in SIGNOFF FAIL on its model fault (below), which now stands in
+signoff/pending. The datasheet (doc/datasheet.md) gives every figure with its source and run. The drawn core mixer_lo (lo_buffer and mixer) was simulated as its
 Magic extraction, capacitance only, in every bench, and lna, balun, if_amp and bias as
 schematics. signoff's own table marks every row "schematic", because the blocks around the core
 are. The noise figure is an estimate from .noise (Friis, with the quad held switched and the
@@ -44,20 +47,22 @@ noise analysis.
 | Range step, whole chain, LO running (dB) | 14 to 18 | 16.24 | 14.77 | 15.69 | 17.23 | step | extracted |
 | S11, worst over 76 to 81 GHz (dB) | -8 max (-10 stretch) | -12.37 | -13.78 | -12.04 | -11.05 | sparam | extracted (RF pair load) |
 | DSB noise figure at 77 GHz, estimate (dB) | 10 max (8 stretch at tt) | 4.68 | 7.99 | 4.85 | 2.84 | noise | extracted |
-| Input P1dB, short range (dBm) | -28 min | not built | | | | model | |
+| Input P1dB, short range (dBm) | -28 min | -20.60 | -15.79 | -19.98 | -24.76 | model | extracted |
 | Phase margin, long range (deg) | 55 min | 72.9 | 79.5 | 71.0 | 65.7 | stability | extracted |
 | Phase margin, short range (deg) | 55 min | 68.0 | 73.7 | 67.3 | 61.0 | stability | extracted |
 | Phase margin, common mode (deg) | 55 min | 78.3 | 81.1 | 80.5 | 75.2 | stability | extracted |
 | Supply power (mW) | 175 max at tt | 166.7 | 152.1 (not judged) | 132.9 (not judged) | 187.1 (not judged) | chain | extracted |
 | Largest HBT VCE, four runs (V) | 1.5 max | 1.342 | 1.301 | 1.410 | 1.449 | chain | extracted |
-| Model against transistors (dB) | 1 max | not built | | | | model | |
-| IF offset from mismatch, 20 samples at tt (mV) | reported | sigma 25.2, mean -9.6 | | | | offset | extracted |
+| Model against transistors (dB) | 1 max | 0.49 | 0.22 | 0.62 | 0.22 | model | extracted |
+| IF offset from mismatch, 20 samples at tt (mV) | reported | sigma 25.3, mean -9.6 | | | | offset | extracted |
 
-The model bench was run at ff_cold and tt alone, with `signoff sim` (extraction of the core).
-At ff_cold on 41d7f41 it gives a short-range input P1dB of -24.76 dBm (-20.77 dBm at tt), model conversion gain 43.50 dB against 43.29 dB from
-its own 15 ns chain transient (0.22 dB apart), step 17.57 dB, DSB noise estimate 2.76 dB. Its
-block runs, its comparison with the chain's compression with the LO running, and its CPU time
-are in the model notes.
+The model bench (bermix/model_bench.py) fits Rapp curves to held-quad block runs of the LNA and
+the short-range RF pair, takes the mixer gain in each range from LO-on runs and the IF amplifier
+from AC, and solves the short-range P1dB with bermix/model.py. Its long-range gain meets its own
+15 ns chain transient within 0.62 dB at every corner (the model note). Its planted fault, the
+short-range tail drawn 3 um long, moves the P1dB to -29.18 dBm at ff_cold, but at ss_hot and
+ss_cold the faulted curves miss a Rapp curve by more than the fit's 0.1 dB, so the bench stops
+there and signoff counts the row as an error, not a catch.
 
 The range step is taken with the LO running. The step bench runs the whole chain in each range
 at a 200 MHz IF (2 ns of settling, one IF period fitted) and carries that step to 50 MHz by the
@@ -65,7 +70,7 @@ ratio between the ranges of the held IF part (quad emitters to IF output, AC) at
 MHz. That split matches direct 50 MHz runs of the whole chain (25 ns a range, `make step-
 direct` on a5ddd4b, same circuit) within 0.05 dB at tt, ss_hot and ff_cold (16.22, 14.74 and
 17.18 dB direct, doc/notes/range_step.md). The four chain runs are 15 ns in long range at -40
-dBm, then 2.5 ns in short range at -28 dBm with the LO at 77 GHz, and 2.5 ns each at 76 and 81
+dBm, then 1.5 ns in short range at -28 dBm with the LO at 77 GHz, and 1.5 ns each at 76 and 81
 GHz.
 
 Rows of the project's own, from the same run:
@@ -114,7 +119,7 @@ with no mismatch from -32.5 to -3.3 mV at tt and from -48.1 to -4.9 mV at ff_col
 at the quad at every corner, at a cost of about 0.9 dB of long-range gain. The range step,
 taken with the LO running, spans 14.77 to 17.23 dB.
 
-`make crossed JOBS=7` ran whole on 67866a7, the circuit and benches of this CI run, at all twenty
+`make crossed JOBS=7` ran whole on 67866a7, the circuit of this CI run, at all twenty
 combinations (doc/notes/crossed.md): every row is met wherever it judges, the step spans 14.77 to
 17.23 dB, and the largest VCE is 1.449 V (ff_cold, 3.63 V, -40 C, LO at 76 GHz), within the 1.45 V
 design target. `make compression JOBS=2` on the same commit gives at most 0.28 dB of compression
@@ -122,11 +127,12 @@ at -28 dBm and 0.73 dB at -24 dBm over the locked corners, with 1.499 V as the l
 ff_cold and -24 dBm (doc/notes/compression.md). What is still missed or not built is listed in
 signoff/pending with its figures:
 
-- The model bench, the model's fault and the datasheet.
+- The model's fault is caught at ff_cold only.
 - The back end's DSB noise figure against its 16 dB floor: over it at every 125 C combination,
   18.92 dB at worst.
 - layout/core.py is 562 lines against about 400 aimed at.
-- CI took 116.3 CPU minutes against the 90 aimed at before the model.
+- CI took 212.8 CPU minutes with the model, over the 180 allowed (116.3 before the model, on
+  30e5991).
 
 The cuts, their attempts and the design failures met on the way are in doc/notes/: the drawn
 core against the routed one, the range step with the LO running and its terms, the LNA's
@@ -145,7 +151,8 @@ Two commands do all set-up on a fresh machine with the kit and tools of this pro
 Other targets: `make sim BENCH=step CORNER=ss_hot` runs one bench at one corner,
 `make tables` regenerates the device tables, `make gds` draws the core (KLayout with the kit's
 PCells), `make picture` renders doc/mixer_lo.png from it, `make plots` draws the datasheet's
-plots into doc/ (it fails while the model bench's tables are missing), and `make signoff` runs
+plots into doc/ (its model plots read the model bench's run folders of the last `signoff run`,
+and it fails without them), and `make signoff` runs
 the sign-off on every configuration in signoff/. Four sweeps are too long for CI and write their tables
 into doc/notes/, with `JOBS=N` simulations at once:
 
@@ -180,12 +187,12 @@ failed is listed in signoff/pending, which CI prints.
 
 ## Not built or not run yet
 
-- The model bench was run at ff_cold and tt only (the model notes), and not yet in a `signoff run` at
-  the four corners, so the two model rows of the table above are still open. Its planted fault
-  (the short-range tail drawn 3 um long) was shown at ff_cold only.
-- The datasheet's figures from the model bench and from the last CI run (doc/datasheet.md marks them as gaps).
-- The conversion gain at 76 and 81 GHz is not a bench of CI. It was last run on 270dd58's
-  circuit (doc/notes/back_end_and_range.md), not on this one.
+- The model's planted fault is caught at ff_cold only; at ss_hot and ss_cold the bench stops on
+  its fit (signoff/pending).
+- CI with the model and its fault took 212.8 CPU minutes and 43.6 minutes on 8 cores, over the
+  180 CPU minutes allowed and the 35 minutes aimed at.
+- The conversion gain at 76 and 81 GHz on transistors is not a bench of CI. The datasheet's band
+  plot is the model's, and the last chain runs at the band edges are on 270dd58's circuit.
 - Mismatch was run only by the offset bench, 20 samples at tt. No mismatch sample of the core
   bench or of the chain.
 - Wire resistance of the core, antenna and density rules were not run (capacitance-only

@@ -56,16 +56,13 @@ The channel is verified at four locked corners.
 ## Sources of the figures
 
 Unless a row says otherwise, a figure comes from the `signoff run` of each configuration that
-.ci/run made on a clean clone of commit d9a99d6. Its circuit and GDS are those of today. Later
-commits rewrote the layout script with the same GDS and shortened some runs (the short-range and
-core runs to 2.5 ns, the step bench's settling to 2 ns, and the offset bench to 5 ns averaged
-from 3 to 5 ns), and no CI run has been made with the shorter runs yet. There the drawn core
-mixer_lo was simulated as its Magic extraction (capacitance only) and lna, balun, if_amp and bias
-as schematics with estimated wire loads. This mix is written "extracted core" below. signoff's
-own table calls every such row "schematic", because the blocks around the core are.
-
-Every figure will be taken again from the final CI run. A figure that no run has made yet is
-marked **gap** with the run that will fill it.
+.ci/run made on a clean clone of commit 08cfa88 (43 min 35 s of wall time and 212.8 CPU minutes
+on 8 cores, both configurations side by side). There the drawn core mixer_lo was simulated as
+its Magic extraction (capacitance only) and lna, balun, if_amp and bias as schematics with
+estimated wire loads. This mix is written "extracted core" below. signoff's own table calls every
+such row "schematic", because the blocks around the core are. That run met every row of both
+configurations (mixer_lo SIGNOFF PASS) and ended in SIGNOFF FAIL for bermix only because the
+model's planted fault was not caught at every corner (Open items).
 
 ## Specification rows
 
@@ -73,26 +70,38 @@ Typical is the tt corner, and minimum and maximum are taken over the four locked
 
 | Row | Limit | Minimum | Typical | Maximum | Source | Run |
 |---|---|---|---|---|---|---|
-| Conversion gain, long range, 77.1 GHz RF, 77 GHz LO, 100 MHz IF (dB), chain_typical and cg_long | 28 min | 32.72 (ss_hot) | 39.02 | 43.29 (ff_cold) | extracted core | chain, .ci/run of d9a99d6 |
-| Range step at 50 MHz IF, LO running (dB), range_step | 14 to 18 | 14.75 (ss_hot) | 16.21 | 17.22 (ff_cold) | extracted core | step, .ci/run of d9a99d6 |
-| S11, worst from 76 to 81 GHz (dB), s11 | -8 max | -13.78 (ss_hot) | -12.37 | -11.05 (ff_cold) | extracted core as the RF pair's load | sparam, .ci/run of d9a99d6, and `make plots` on f3300cb |
-| S11, stretch (dB), s11_stretch | -10 max | -13.78 | -12.37 | -11.05 | same | same |
-| DSB noise figure at 77 GHz, estimate (dB), nf_dsb | 10 max | 2.84 (ff_cold) | 4.68 | 7.99 (ss_hot) | extracted core, Friis estimate from .noise | noise, .ci/run of d9a99d6 |
-| DSB noise figure at tt, stretch, estimate (dB), nf_dsb_stretch | 8 max at tt | | 4.68 | | same | same |
-| Input 1 dB compression, short range (dBm), p1db_short | -28 min | **gap** | **gap** | **gap** | model | model bench, final CI run |
-| Phase margin, long range (deg), pm_long | 55 min | 65.7 (ff_cold) | 72.9 | 79.5 (ss_hot) | extracted core | stability, .ci/run of d9a99d6 |
-| Phase margin, short range (deg), pm_short | 55 min | 61.0 (ff_cold) | 68.0 | 73.7 (ss_hot) | extracted core | same |
-| Phase margin, common mode (deg), pm_cm | 55 min | 75.2 (ff_cold) | 78.3 | 81.1 (ss_hot) | extracted core | same |
-| Supply power (mW), power | 175 max at tt | 132.9 (ss_cold) | 166.7 | 187.1 (ff_cold) | extracted core | chain, .ci/run of d9a99d6 |
-| Largest HBT VCE of the chain, four runs (V), vce_max | 1.5 max | 1.301 (ss_hot) | 1.342 | 1.449 (ff_cold) | extracted core | same |
-| Largest HBT VCE of the core (V), core_vce_max | 1.5 max | 1.300 (ss_hot) | 1.339 | 1.410 (ss_cold) | extracted core | core, .ci/run of d9a99d6 |
-| Model against transistors, long-range gain (dB), model_agreement | 1 max | **gap** | **gap** | **gap** | model and extracted core | model bench, final CI run |
-| IF output DC offset from mismatch, sigma of 20 samples at tt (mV), if_offset | reported | | 25.2 | | extracted core | offset, .ci/run of d9a99d6 |
+| Conversion gain, long range, 77.1 GHz RF, 77 GHz LO, 100 MHz IF (dB), chain_typical and cg_long | 28 min | 32.72 (ss_hot) | 39.02 | 43.29 (ff_cold) | extracted core | chain |
+| Range step at 50 MHz IF, LO running (dB), range_step | 14 to 18 | 14.77 (ss_hot) | 16.24 | 17.23 (ff_cold) | extracted core | step |
+| S11, worst from 76 to 81 GHz (dB), s11 | -8 max | -13.78 (ss_hot) | -12.37 | -11.05 (ff_cold) | extracted core as the RF pair's load | sparam |
+| S11, stretch (dB), s11_stretch | -10 max | -13.78 | -12.37 | -11.05 | same | sparam |
+| DSB noise figure at 77 GHz, estimate (dB), nf_dsb | 10 max | 2.84 (ff_cold) | 4.68 | 7.99 (ss_hot) | extracted core, Friis estimate from .noise | noise |
+| DSB noise figure at tt, stretch, estimate (dB), nf_dsb_stretch | 8 max at tt | | 4.68 | | same | noise |
+| Input 1 dB compression, short range (dBm), p1db_short | -28 min | -24.76 (ff_cold) | -20.60 | -15.79 (ss_hot) | model, parameters from block runs of the extracted core | model |
+| Phase margin, long range (deg), pm_long | 55 min | 65.7 (ff_cold) | 72.9 | 79.5 (ss_hot) | extracted core | stability |
+| Phase margin, short range (deg), pm_short | 55 min | 61.0 (ff_cold) | 68.0 | 73.7 (ss_hot) | extracted core | stability |
+| Phase margin, common mode (deg), pm_cm | 55 min | 75.2 (ff_cold) | 78.3 | 81.1 (ss_hot) | extracted core | stability |
+| Supply power (mW), power | 175 max at tt | 132.9 (ss_cold) | 166.7 | 187.1 (ff_cold) | extracted core | chain |
+| Largest HBT VCE of the chain, four runs (V), vce_max | 1.5 max | 1.301 (ss_hot) | 1.342 | 1.449 (ff_cold) | extracted core | chain |
+| Largest HBT VCE of the core (V), core_vce_max | 1.5 max | 1.300 (ss_hot) | 1.339 | 1.410 (ss_cold) | extracted core | core |
+| Model against transistors, long-range gain (dB), model_agreement | 1 max | 0.22 (ss_hot) | 0.49 | 0.62 (ss_cold) | model against the extracted core | model |
+| IF output DC offset from mismatch, sigma of 20 samples at tt (mV), if_offset | reported | | 25.3 | | extracted core | offset |
 
 Supply power is judged at tt alone. The figures at the other corners are reported. The VCE of
 the chain is the largest of its four runs: long range at -40 dBm, and short range at -28 dBm with
 the LO at 77, 76 and 81 GHz. The core bench drives the core from RFIN at -28 dBm with the LO at 76,
 77 and 81 GHz.
+
+| Model figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| Short-range input P1dB (dBm) | -20.60 | -15.79 | -19.98 | -24.76 |
+| Long-range conversion gain, model and chain transient (dB) | 39.51, 39.01 | 32.93, 32.72 | 37.60, 36.98 | 43.50, 43.29 |
+| Range step at 50 MHz, model (dB) | 17.01 | 15.64 | 16.55 | 17.57 |
+| DSB noise figure, model (dB) | 4.54 | 7.71 | 4.67 | 2.76 |
+| IF roll-off at 100 MHz, long and short range (dB) | -1.22, -0.32 | -2.19, -0.86 | -1.29, -0.41 | -0.67, -0.10 |
+
+The model's step sits 0.35 to 0.87 dB above the step bench's LO-on step, because it multiplies
+held AC gains of the LNA and balun in each range with the LO-on mixer gains; the row is judged on
+the step bench. The model is described in the model note.
 
 The project adds rows of its own, from the same run:
 
@@ -147,30 +156,33 @@ amplifier's own gain from the mixer's output, and the dashed ones the held IF pa
 quad's emitters that the step bench uses. At 50 MHz the held part is 20.71 dB in long range
 and 11.88 dB in short range, 8.83 dB apart, as in the step bench.
 
-Conversion gain from 76 to 81 GHz at each locked corner, and the short-range gain against input
-power with the transistors' points beside the model's curve, will be drawn by `make plots` from
-the model bench's tables. **Gap:** both plots wait for the model bench and for `make
-compression` on the final circuit. The last direct runs at the band edges are on 270dd58, at ss
-with bcs passives, 2.97 V and 125 C: 33.02 dB at 76 GHz and 32.21 dB at 81 GHz, against 32.96
-dB at 77 GHz (doc/notes/back_end_and_range.md).
+![Long-range conversion gain across the band](gain_band.png)
+
+Long-range conversion gain from 76 to 81 GHz at the four locked corners, from the model (lines)
+with the chain's 15 ns transient at 77.1 GHz (points), drawn by `make plots` from the model
+bench's run folders of the .ci/run of 08cfa88. The model varies only the LNA and balun gain
+across the band (held AC at 76, 77, 77.1 and 81 GHz), so the band edges are a model figure. The
+last chain runs at the band edges are on 270dd58, an older circuit.
 
 ## Compression
 
-| Corner | Model P1dB (dBm) | Transistors, compression at -28 and -24 dBm (dB) | Transistors' largest VCE, up to -24 dBm (V) |
-|---|---|---|---|
-| tt | **gap** | 0.09, 0.29 | 1.357 |
-| ss_hot | **gap** | 0.04, 0.17 | 1.281 |
-| ss_cold | **gap** | 0.08, 0.30 | 1.387 |
-| ff_cold | **gap** | 0.19, 0.45 | 1.579 |
+![Short-range gain against input power](compression.png)
 
-The model's P1dB comes from the model bench at each corner (**gap**, final CI run). The
-transistor figures come from `make compression` on 3654ab2, an older circuit (short-range
-chain, 15 ns at -40, -28 and -24 dBm, extracted core). They are to be taken again on the final
-circuit (**gap**, `make compression`). No run drove the chain to 1 dB of compression: at -24
-dBm it is 0.45 dB at most, so the transistors' P1dB lies above -24 dBm at every locked corner
-on 3654ab2. At -24 dBm the LNA's second cascode reached 1.579 V at ff_cold, over the 1.5 V
-limit, so the input level is bounded by the HBTs' VCE before compression there. Up to -28 dBm
-every VCE is within the limit.
+| Corner | Model P1dB (dBm) | Model compression at -28 dBm (dB) | Transistors, compression at -28 and -24 dBm (dB) | Transistors' largest VCE, up to -24 dBm (V) |
+|---|---|---|---|---|
+| tt | -20.60 | 0.12 | 0.16, 0.42 | 1.339 |
+| ss_hot | -15.79 | 0.03 | 0.08, 0.20 | 1.297 |
+| ss_cold | -19.98 | 0.10 | 0.15, 0.39 | 1.407 |
+| ff_cold | -24.76 | 0.41 | 0.28, 0.73 | 1.499 |
+
+The model's figures come from the model bench in the .ci/run of 08cfa88, and its curve (lines
+in the plot) from the same runs. The transistor figures and points come from `make compression`
+on 67866a7 (short-range chain with the LO running, 15 ns at -40, -28 and -24 dBm, extracted
+core), whose circuit is that of the CI run. No transistor run reached 1 dB of compression, so
+the transistors' P1dB lies above -24 dBm at every locked corner. At ff_cold the model compresses
+0.13 dB more than the transistors at -28 dBm, so its P1dB is on the low side. At -24 dBm the
+LNA's second cascode reaches 1.499 V at ff_cold, just under the 1.5 V limit, so the input level
+is bounded by the HBTs' VCE near the model's P1dB there.
 
 ## Supply current
 
@@ -198,13 +210,13 @@ mismatch of the quad, the RF pair, the loads and the amplifier's input pair.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|
-| Offset from mismatch, sigma of 20 fixed-seed samples (mV) | 25.2 | not run | not run | not run | offset, .ci/run of d9a99d6 |
+| Offset from mismatch, sigma of 20 fixed-seed samples (mV) | 25.3 | not run | not run | not run | offset, .ci/run of 08cfa88 |
 | Offset from mismatch, mean of the samples (mV) | -9.6 | not run | not run | not run | same |
-| Offset of the chain with no mismatch, LO running (mV) | -3.35 | -1.55 | -2.66 | -4.88 | chain, .ci/run of d9a99d6 |
+| Offset of the chain with no mismatch, LO running (mV) | -3.35 | -1.55 | -2.66 | -4.88 | chain, .ci/run of 30e5991 |
 
 All three are on the extracted core. The offset bench runs bias, mixer_lo and if_amp in long
 range with the LO at 77 GHz and the RF port terminated, and averages the differential output
-after the quad settles (from 4 to 7 ns in the run of d9a99d6, from 3 to 5 ns today). The
+after the quad settles (from 3 to 5 ns, at a 1 ps step). The
 chain's value is the mean of IFP minus IFN over its 10 ns fit window.
 
 ## Noise figure
@@ -221,7 +233,7 @@ back end referred to the conversion gain measured with the LO on.
 | LNA and balun available gain | 18.5 | 14.7 | 16.6 | 21.7 |
 | Back end DSB noise figure, estimate | 16.08 | 18.59 | 15.29 | 14.14 |
 
-Noise bench, .ci/run of d9a99d6, extracted core.
+Noise bench, .ci/run of 08cfa88, extracted core.
 
 ## Area
 
@@ -229,7 +241,7 @@ Noise bench, .ci/run of d9a99d6, extracted core.
 
 The drawn core mixer_lo is 157.4 by 254.2 um (40,024 um2), from `make gds` and `make picture`
 on f3300cb. It is clean in the kit's KLayout DRC and matches in netgen LVS (`signoff run
-signoff/mixer_lo.toml`, .ci/run of d9a99d6).
+signoff/mixer_lo.toml`, .ci/run of 08cfa88).
 
 The whole channel is an **estimate** of about 92,000 um2 without its coils, from `python3 -m
 bermix.area` after `make gds` on the cells of f3300cb. The script sums w times l of every MOS, resistor and MIM capacitor,
@@ -274,4 +286,8 @@ These stand in signoff/pending with their figures:
 - The back end's DSB noise figure is over its design floor of 16 dB at every 125 C crossing
   (18.92 dB at worst). The channel's noise row is met everywhere.
 - The layout script is 562 lines, against the 400 or so aimed at.
-- The CPU time of CI against the budgets of the benches (doc/notes/run_times.md).
+- The model's planted fault (the short-range tail drawn 3 um long) moves the P1dB to -29.18 dBm
+  at ff_cold, but at ss_hot and ss_cold the faulted curves are no longer Rapp curves within the
+  fit's 0.1 dB, so the model bench stops there and the row errors instead of failing.
+- CI with the model bench and its fault took 212.8 CPU minutes, over the 180 allowed
+  (doc/notes/run_times.md).

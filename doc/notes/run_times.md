@@ -187,6 +187,24 @@ signoff's table for bermix equals that of the run below. ngspice's analysis time
 The step bench meets its budget of about 4 CPU minutes a corner, and the chain's 15 ns run
 takes 5.9 CPU minutes at tt against the 4 aimed at.
 
+## CI with the model bench
+
+The .ci/run on a clean clone of commit 08cfa88 (the model bench and its fault, the offset bench at
+a 1 ps step, the chain's short-range and band-edge runs of 1.5 ns), with an empty HOME and nothing
+else running, took 43 min 35 s of wall time and 212.8 CPU minutes. Its two configurations ran side
+by side: `signoff run signoff/bermix.toml` 2561 s (spec 1679 s, faults 881 s) and `signoff run
+signoff/mixer_lo.toml` 512 s. It ended with exit 1, because the model's fault was not caught at
+ss_hot and ss_cold (the model note), and every row of both configurations was met.
+
+Side by side, with up to sixteen simulations on the 8 cores, every run took longer than in the
+run of 30e5991: ngspice's analysis time of the chain's 15 ns long-range run was 568, 557, 634 and
+690 s at tt, ss_hot, ss_cold and ff_cold, against 324 to 436 s there, and the model bench's own 15
+ns run 353 to 463 s. The run-folder minutes, summed over the four corners, were chain 53.7, model
+48.6, step 42.6, core 28.2, offset 20.5, noise 12.5 and 4.5 for the rest, and the fault's reruns
+of the model bench came on top. The CPU time is over the 180 minutes allowed and the wall time
+over the 35 minutes aimed at. Running the configurations one after the other, as before, would
+lower the CPU time but lengthen the wall time, and was not run with the model.
+
 ## CI after the shorter runs
 
 The .ci/run on a clean clone of commit 30e5991, with an empty HOME and nothing else running, was
