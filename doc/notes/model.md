@@ -152,6 +152,17 @@ The bench takes 9 to 14 CPU minutes a corner against the 8 aimed at. The 15 ns c
 transient alone takes 6.5 to 7.5 minutes here, as in the chain bench, and the model needs it
 for cg_chain_db.
 
+## In CI
+
+The .ci/run of 08cfa88 ran the bench at the four corners and met both rows: p1db_short -20.60,
+-15.79, -19.98 and -24.76 dBm and cg_error_db 0.49, 0.22, 0.62 and 0.22 dB at tt, ss_hot, ss_cold
+and ff_cold. Its fault, rerun at the four corners on the faulted copy, gave -25.09 dBm at tt and
+-29.18 dBm at ff_cold, where the row is missed, but at ss_hot and ss_cold the faulted circuit's
+curves missed a Rapp curve by 0.118 and 0.100 dB, over the fit's 0.1 dB, so the bench stopped
+there. signoff counts a row that two runs could not give as an error, not as a catch, so the
+fault is not caught and stands in signoff/pending. The fit's limit was not eased for it. With
+the configurations side by side, the bench's own 15 ns chain run took 353 to 463 s of analysis.
+
 ## Levels at the slow corners
 
 The first runs at ss_hot and ss_cold (`signoff sim signoff/bermix.toml model --corner
