@@ -34,7 +34,9 @@ two configurations side by side: 43 min 35 s of wall time and 212.8 CPU minutes,
 signoff/bermix.toml` 2561 s (its spec check 1679 s, its faults 881 s) and `signoff run
 signoff/mixer_lo.toml` 512 s (doc/notes/run_times.md). Every row of both configurations was met
 there. bermix ended in SIGNOFF FAIL on its model fault (below), which now stands in
-signoff/pending. The datasheet (doc/datasheet.md) gives every figure with its source and run. The drawn core mixer_lo (lo_buffer and mixer) was simulated as its
+signoff/pending. The .ci/run of ff71802, the same code with that pending row, was green on a
+clean clone: 42 min 12 s and 203.3 CPU minutes, bermix SIGNOFF OPEN (only the fault open, 2488 s)
+and mixer_lo SIGNOFF PASS (465 s), with the same figures. The datasheet (doc/datasheet.md) gives every figure with its source and run. The drawn core mixer_lo (lo_buffer and mixer) was simulated as its
 Magic extraction, capacitance only, in every bench, and lna, balun, if_amp and bias as
 schematics. signoff's own table marks every row "schematic", because the blocks around the core
 are. The noise figure is an estimate from .noise (Friis, with the quad held switched and the

@@ -205,6 +205,10 @@ of the model bench came on top. The CPU time is over the 180 minutes allowed and
 over the 35 minutes aimed at. Running the configurations one after the other, as before, would
 lower the CPU time but lengthen the wall time, and was not run with the model.
 
+The .ci/run of ff71802, the same code with the fault in signoff/pending, was green (exit 0) in 42
+min 12 s and 203.3 CPU minutes: bermix SIGNOFF OPEN in 2488 s (spec 1701 s, faults 786 s) and
+mixer_lo SIGNOFF PASS in 465 s, side by side.
+
 ## CI after the shorter runs
 
 The .ci/run on a clean clone of commit 30e5991, with an empty HOME and nothing else running, was
