@@ -24,12 +24,18 @@ FIXED_NODES = ["v(ifp)", "v(ifn)", "v(rfsrc)", "i(vsupply)", "v(xchip.lobp)", "v
 DEFAULTS = {"long": 1.0, "long_dbm": -40.0, "short_dbm": -28.0, "short_ns": 1.5, "lo_ghz": 77.0, "edges": None}
 
 
-def parameters(environment):
-    values = dict(DEFAULTS)
-    for name in DEFAULTS:
+def overridden(defaults, environment):
+    """A bench's run parameters, each taken from SIGNOFF_NAME where signoff sim --at sets it."""
+    values = dict(defaults)
+    for name in defaults:
         text = environment.get(f"SIGNOFF_{name.upper()}", environment.get(f"SIGNOFF_{name}"))
         if text is not None:
             values[name] = float(text)
+    return values
+
+
+def parameters(environment):
+    values = overridden(DEFAULTS, environment)
     # The band-edge runs go with the long-range run unless asked for, so that the short-range
     # sweeps (long=0) keep one VCE a run.
     if values["edges"] is None:

@@ -81,11 +81,7 @@ class BenchError(RuntimeError):
 
 
 def parameters(environment):
-    values = dict(DEFAULTS)
-    for name in DEFAULTS:
-        text = environment.get(f"SIGNOFF_{name.upper()}", environment.get(f"SIGNOFF_{name}"))
-        if text is not None:
-            values[name] = float(text)
+    values = chain.overridden(DEFAULTS, environment)
     periods = values["short_window_ns"] * values["short_if_mhz"] * 1e-3
     if values["short_if_mhz"] <= 0 or values["short_settle_ns"] < 0 or periods < 0.999 \
             or abs(periods - round(periods)) > 1e-6:

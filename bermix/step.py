@@ -16,11 +16,7 @@ DEFAULTS = {"if_mhz": 200.0, "settle_ns": 2.0, "window_ns": 5.0, "level_dbm": -4
 
 
 def parameters(environment):
-    values = dict(DEFAULTS)
-    for name in DEFAULTS:
-        text = environment.get(f"SIGNOFF_{name.upper()}", environment.get(f"SIGNOFF_{name}"))
-        if text is not None:
-            values[name] = float(text)
+    values = chain.overridden(DEFAULTS, environment)
     periods = values["window_ns"] * 1e-9 * values["if_mhz"] * 1e6
     if values["if_mhz"] <= 0 or values["settle_ns"] < 0 or periods < 0.999 or abs(periods - round(periods)) > 1e-6:
         raise SystemExit(f"step: the window must hold whole IF periods, got {values}")
