@@ -367,7 +367,8 @@ Review of the third cut and of the fourth plan
 The third cut was read as a design review, with the whole chain run outside CI at a 50 MHz IF
 with the LO running, with the core as its schematic, and with the LO at 76 and 81 GHz at the
 high-gain crossing (F1 to F4). The plan for the fourth cut was then read by one reviewer who had
-no part in it (N1 to N7). No finding eases a row.
+no part in it (N1 to N7). A reading of the datasheet against the specification added P1. No
+finding eases a row.
 
 .. list-table::
    :header-rows: 1
@@ -465,3 +466,9 @@ no part in it (N1 to N7). No finding eases a row.
        compression at -28 dBm against 0.28 dB from the short-range chain with the LO running,
        so the held runs are 0.13 dB pessimistic (note "Model bench").
      - the comparison in doc/notes/model.md, run outside CI.
+   * - P1
+     - The datasheet gave no short-range input limit, though -24 dBm takes an HBT to 1.5 V at
+       ff_cold, and left conversion gain undefined.
+     - minor
+     - Input specified to -28 dBm, gain stated as a voltage gain.
+     - vce_max, ``make compression``.

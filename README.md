@@ -45,7 +45,7 @@ noise analysis.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Bench | Netlist of the core |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, long range (dB) | 28 min | 39.02 | 32.72 | 36.98 | 43.29 | chain | extracted |
+| Conversion gain (voltage), long range (dB) | 28 min | 39.02 | 32.72 | 36.98 | 43.29 | chain | extracted |
 | Range step, whole chain, LO running (dB) | 14 to 18 | 16.24 | 14.77 | 15.69 | 17.23 | step | extracted |
 | S11, worst over 76 to 81 GHz (dB) | -8 max (-10 stretch) | -12.37 | -13.78 | -12.04 | -11.05 | sparam | extracted (RF pair load) |
 | DSB noise figure at 77 GHz, estimate (dB) | 10 max (8 stretch at tt) | 4.68 | 7.99 | 4.85 | 2.84 | noise | extracted |

@@ -40,6 +40,7 @@ The top level is the subcircuit `bermix` (cells/bermix.spice), with its ports in
 | Temperature | -40 to 125 C |
 | LO | 0 dBm available, differential from 100 ohm, 76 to 81 GHz |
 | RF source | 50 ohm |
+| RF input, short range | -28 dBm at most (largest VCE 1.449 V at ff_cold). At -24 dBm the largest VCE reaches the 1.5 V limit at ff_cold |
 | Reference current | 50 uA |
 | IF load | 10 kohm differential and 2 pF from each output to ground |
 | HBT collector-emitter voltage | 1.5 V at most on every npn13G2, binding at 3.63 V and -40 C |
@@ -85,6 +86,9 @@ Typical is the tt corner, and minimum and maximum are taken over the four locked
 | Largest HBT VCE of the core (V), core_vce_max | 1.5 max | 1.300 (ss_hot) | 1.339 | 1.410 (ss_cold) | extracted core | core |
 | Model against transistors, long-range gain (dB), model_agreement | 1 max | 0.22 (ss_hot) | 0.49 | 0.62 (ss_cold) | model against the extracted core | model |
 | IF output DC offset from mismatch, sigma of 20 samples at tt (mV), if_offset | reported | | 25.3 | | extracted core | offset |
+
+Conversion gain and the range step are voltage gains, from the RF amplitude that the 50 ohm
+source delivers into a matched load to the differential IF amplitude.
 
 Supply power is judged at tt alone. The figures at the other corners are reported. The VCE of
 the chain is the largest of its four runs: long range at -40 dBm, and short range at -28 dBm with
@@ -181,8 +185,8 @@ on 67866a7 (short-range chain with the LO running, 15 ns at -40, -28 and -24 dBm
 core), whose circuit is that of the CI run. No transistor run reached 1 dB of compression, so
 the transistors' P1dB lies above -24 dBm at every locked corner. At ff_cold the model compresses
 0.13 dB more than the transistors at -28 dBm, so its P1dB is on the low side. At -24 dBm the
-LNA's second cascode reaches 1.499 V at ff_cold, just under the 1.5 V limit, so the input level
-is bounded by the HBTs' VCE near the model's P1dB there.
+LNA's second cascode reaches the 1.5 V limit at ff_cold (1.499 V), so the short range's input
+is specified to -28 dBm.
 
 ## Supply current
 
