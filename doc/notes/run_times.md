@@ -209,6 +209,16 @@ The .ci/run of ff71802, the same code with the fault in signoff/pending, was gre
 min 12 s and 203.3 CPU minutes: bermix SIGNOFF OPEN in 2488 s (spec 1701 s, faults 786 s) and
 mixer_lo SIGNOFF PASS in 465 s, side by side.
 
+The .ci/run of 2644111 (documents changed since ff71802, and the two bench commits 42b7b33 and
+97bac1b), on a clean clone with an empty HOME and nothing else running, was green in 28 min 35 s
+of wall time and 146.6 CPU minutes (user and sys, `/usr/bin/time -v`): bermix SIGNOFF OPEN in
+1689 s (spec 1154 s, faults 534 s, only the model fault open) and mixer_lo SIGNOFF PASS in 325 s,
+side by side. Every row's figure equals that of the run of 08cfa88. The clone sat outside the
+project's folder, so signoff's lock item read N/A there, and `signoff lock` passed in the
+checkout instead. The same benches took 203.3 and 212.8 CPU minutes in the two runs before, and
+the cause of the spread was not traced, so one run under 180 minutes does not yet close the CPU
+item.
+
 ## CI after the shorter runs
 
 The .ci/run on a clean clone of commit 30e5991, with an empty HOME and nothing else running, was
