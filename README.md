@@ -133,8 +133,8 @@ signoff/pending with its figures:
 - The back end's DSB noise figure against its 16 dB floor: over it at every 125 C combination,
   18.92 dB at worst.
 - layout/core.py is 562 lines against about 400 aimed at.
-- CI took 212.8 CPU minutes with the model, over the 180 allowed (116.3 before the model, on
-  30e5991).
+- CI took 212.8 and 203.3 CPU minutes with the model on 08cfa88 and ff71802, over the 180
+  allowed, and 146.6 on 2644111 with the same benches (116.3 before the model, on 30e5991).
 
 The cuts, their attempts and the design failures met on the way are in doc/notes/: the drawn
 core against the routed one, the range step with the LO running and its terms, the LNA's
@@ -191,8 +191,9 @@ failed is listed in signoff/pending, which CI prints.
 
 - The model's planted fault is caught at ff_cold only; at ss_hot and ss_cold the bench stops on
   its fit (signoff/pending).
-- CI with the model and its fault took 212.8 CPU minutes and 43.6 minutes on 8 cores, over the
-  180 CPU minutes allowed and the 35 minutes aimed at.
+- CI with the model and its fault took 212.8 CPU minutes and 43.6 minutes on 8 cores on 08cfa88,
+  over the 180 CPU minutes allowed and the 35 minutes aimed at, and 146.6 CPU minutes and 28.6
+  minutes on 2644111. The item stays open until the spread between runs is understood.
 - The conversion gain at 76 and 81 GHz on transistors is not a bench of CI. The datasheet's band
   plot is the model's, and the last chain runs at the band edges are on 270dd58's circuit.
 - Mismatch was run only by the offset bench, 20 samples at tt. No mismatch sample of the core

@@ -293,5 +293,5 @@ These stand in signoff/pending with their figures:
 - The model's planted fault (the short-range tail drawn 3 um long) moves the P1dB to -29.18 dBm
   at ff_cold, but at ss_hot and ss_cold the faulted curves are no longer Rapp curves within the
   fit's 0.1 dB, so the model bench stops there and the row errors instead of failing.
-- CI with the model bench and its fault took 212.8 CPU minutes, over the 180 allowed
-  (doc/notes/run_times.md).
+- CI with the model bench and its fault took 212.8 CPU minutes on 08cfa88, over the 180
+  allowed, and 146.6 on 2644111 with the same benches (doc/notes/run_times.md).

@@ -215,9 +215,11 @@ of wall time and 146.6 CPU minutes (user and sys, `/usr/bin/time -v`): bermix SI
 1689 s (spec 1154 s, faults 534 s, only the model fault open) and mixer_lo SIGNOFF PASS in 325 s,
 side by side. Every row's figure equals that of the run of 08cfa88. The clone sat outside the
 project's folder, so signoff's lock item read N/A there, and `signoff lock` passed in the
-checkout instead. The same benches took 203.3 and 212.8 CPU minutes in the two runs before, and
-the cause of the spread was not traced, so one run under 180 minutes does not yet close the CPU
-item.
+checkout instead. The same benches took 203.3 and 212.8 CPU minutes in the two runs before. Every
+part took 0.68 to 0.70 of its time in the run of ff71802 (spec 1154 against 1701 s, faults 534
+against 786 s, mixer_lo 325 against 465 s), mixer_lo too, whose benches the two bench commits do
+not touch, which points at the machine rather than the code. That was not confirmed, so one run
+under 180 minutes does not yet close the CPU item.
 
 ## CI after the shorter runs
 
