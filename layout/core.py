@@ -213,7 +213,16 @@ class Device:
             x = self.tap(active.right + 1.8, (top + bottom) / 2, "ntap1", 1.0)
             self.shape("nwell", box(active.left - 0.62, bottom - 1.4, x + 1.12, top + 0.62))
         else:
-            self.tap(active.left - 1.6, bottom - 2.8)
+            # Latch-up rule LU.b allows no N+ Activ farther than 20 um from a tie, so the tie runs along
+            # the whole active. A wide device is ringed under its source bar and up its right side too.
+            wide, left, right = active.width() > 10.0, snap(active.left - 1.99, 0.01), snap(active.right + 1.21, 0.01)
+            low = snap(bottom - (4.2 if wide else 3.19), 0.01)
+            for x1, y1, x2, y2 in [(left, low, left + 0.78, top)] + wide * [(left + 0.78, low, right, low + 0.78),
+                                                                            (right, low, right + 0.78, top)]:
+                self.pcell("ptap1", {"w": f"{x2 - x1:.2f}u", "l": f"{y2 - y1:.2f}u"}, pya.DTrans(pya.DVector(x1, y1)))
+            if wide:  # Metal1 across the joints of the ring
+                self.shape("metal1", box(left + 0.14, low + 0.14, right + 0.64, low + 0.64))
+            self.pin("tie", left + 0.39, bottom - 2.8)
 
 
 # PLACEMENT
