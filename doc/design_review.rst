@@ -367,8 +367,8 @@ Review of the third cut and of the fourth plan
 The third cut was read as a design review, with the whole chain run outside CI at a 50 MHz IF
 with the LO running, with the core as its schematic, and with the LO at 76 and 81 GHz at the
 high-gain crossing (F1 to F4). The plan for the fourth cut was then read by one reviewer who had
-no part in it (N1 to N7). A reading of the datasheet against the specification added P1. No
-finding eases a row.
+no part in it (N1 to N7). A reading of the datasheet against the specification added P1, and a
+reading of the drawn core against the kit's latch-up rule added P2. No finding eases a row.
 
 .. list-table::
    :header-rows: 1
@@ -472,3 +472,11 @@ finding eases a row.
      - minor
      - Input specified to -28 dBm, gain stated as a voltage gain.
      - vce_max, ``make compression``.
+   * - P2
+     - Each NMOS of the core had one substrate tie at a corner, so parts of the long sinks and
+       tails lay over 20 um from any tie, against latch-up rule LU.b.
+     - serious
+     - A tie strip along the whole active of every NMOS, and a ring on the three widest. No
+       part of the N+ Activ is more than about 9.8 um from a tie.
+     - none in CI, because the kit's deck judges LU.b on whole Activ shapes. The distance was
+       measured once outside the repository (doc/notes/layout_drawing.md).

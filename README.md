@@ -85,8 +85,8 @@ Rows of the project's own, from the same run:
 
 The drawn core has its own configuration, signoff/mixer_lo.toml, whose run in the same
 .ci/run ended in SIGNOFF PASS: zero DRC errors, an LVS match, the layout fault caught, and
-core_vce_max met at every corner on the extraction. The cell is 157.4 by 254.2 um
-(40,024 um2), drawn by layout/core.py with hand-listed wires, a mirrored half and one
+core_vce_max met at every corner on the extraction. The cell is 160.2 by 255.6 um
+(40,961 um2), drawn by layout/core.py with hand-listed wires, a mirrored half and one
 equal-length crossover at the axis (doc/notes/layout_drawing.md).
 
 ![mixer_lo, drawn core](doc/mixer_lo.png)
@@ -132,7 +132,7 @@ signoff/pending with its figures:
 - The model's fault is caught at ff_cold only.
 - The back end's DSB noise figure against its 16 dB floor: over it at every 125 C combination,
   18.92 dB at worst.
-- layout/core.py is 562 lines against about 400 aimed at.
+- layout/core.py is 571 lines against about 400 aimed at.
 - CI took 212.8 and 203.3 CPU minutes with the model on 08cfa88 and ff71802, over the 180
   allowed, and 146.6 on 2644111 with the same benches (116.3 before the model, on 30e5991).
 
@@ -198,6 +198,9 @@ failed is listed in signoff/pending, which CI prints.
   plot is the model's, and the last chain runs at the band edges are on 270dd58's circuit.
 - Mismatch was run only by the offset bench, 20 samples at tt. No mismatch sample of the core
   bench or of the chain.
+- No check in CI measures the distance from each part of the core's N+ Activ to a substrate tie
+  (latch-up rule LU.b), which the kit's deck judges on whole Activ shapes only. It was measured
+  once outside the repository, 9.8 um at most (doc/notes/layout_drawing.md).
 - Wire resistance of the core, antenna and density rules were not run (capacitance-only
   extraction).
 

@@ -243,23 +243,25 @@ Noise bench, .ci/run of 08cfa88, extracted core.
 
 ![mixer_lo, drawn core](mixer_lo.png)
 
-The drawn core mixer_lo is 157.4 by 254.2 um (40,024 um2), from `make gds` and `make picture`
-on f3300cb. It is clean in the kit's KLayout DRC and matches in netgen LVS (`signoff run
-signoff/mixer_lo.toml`, .ci/run of 08cfa88).
+The drawn core mixer_lo is 160.2 by 255.6 um (40,961 um2), from `make gds` and `make picture`
+on 966ff97. Every NMOS is tied to the substrate along its whole active, so no part of its N+
+Activ lies more than about 9.8 um from a tie (doc/notes/layout_drawing.md). It is clean in the
+kit's KLayout DRC and matches in netgen LVS (`signoff run signoff/mixer_lo.toml`, .ci/run of
+08cfa88).
 
-The whole channel is an **estimate** of about 92,000 um2 without its coils, from `python3 -m
-bermix.area` after `make gds` on the cells of f3300cb. The script sums w times l of every MOS, resistor and MIM capacitor,
-scales the undrawn blocks by the ratio that the drawn core takes (its area is 4.32 times its
+The whole channel is an **estimate** of about 94,000 um2 without its coils, from `python3 -m
+bermix.area` after `make gds` on 966ff97. The script sums w times l of every MOS, resistor and MIM capacitor,
+scales the undrawn blocks by the ratio that the drawn core takes (its area is 4.42 times its
 devices' sum), and adds the drawn core.
 
 | Block | Area (um2) | Basis |
 |---|---|---|
-| mixer_lo | 40,024 | drawn |
-| LNA without its coils | 25,760 | estimate |
-| IF amplifier | 21,842 | estimate |
-| Bias | 4,338 | estimate |
+| mixer_lo | 40,961 | drawn |
+| LNA without its coils | 26,362 | estimate |
+| IF amplifier | 22,352 | estimate |
+| Bias | 4,439 | estimate |
 | Balun | not estimated | coils only |
-| Total without coils | 91,963 | estimate |
+| Total without coils | 94,114 | estimate |
 
 The coils are lumped models, so their area is not known. The LNA holds six (57, 36, 19, 178, 36
 and 289 pH) and the balun a 96 pH primary with two 46 pH secondaries. **Gap:** the channel's
@@ -271,6 +273,9 @@ area with its coils needs drawn coils, which are not part of this design.
 - Wire resistance: the core's extraction is capacitance only. Current density in the wires and
   vias was not checked.
 - Density and antenna rules were not run on the core.
+- No check in CI measures the distance from each part of the core's N+ Activ to a substrate
+  tie, because the kit's deck judges latch-up rule LU.b on whole Activ shapes. The 9.8 um above
+  was measured once, by a KLayout script outside the repository.
 - Mismatch beyond the offset bench at tt: no mismatch sample of the chain, the step, the core
   bench, the model or the noise bench, and none at another corner.
 - The blocks that are not drawn: lna, balun, if_amp and bias are schematics with estimated wire
@@ -289,7 +294,7 @@ These stand in signoff/pending with their figures:
 
 - The back end's DSB noise figure is over its design floor of 16 dB at every 125 C crossing
   (18.92 dB at worst). The channel's noise row is met everywhere.
-- The layout script is 562 lines, against the 400 or so aimed at.
+- The layout script is 571 lines, against the 400 or so aimed at.
 - The model's planted fault (the short-range tail drawn 3 um long) moves the P1dB to -29.18 dBm
   at ff_cold, but at ss_hot and ss_cold the faulted curves are no longer Rapp curves within the
   fit's 0.1 dB, so the model bench stops there and the row errors instead of failing.

@@ -41,6 +41,14 @@ rows, and the RF tails below them, beside the quad, the RF pairs and the bias ro
 COLUMNS gives each pair and the row at whose top its column starts. A column is placed just
 outside every row beside it.
 
+Every HBT has a substrate tie beside its emitter, and every PMOS a well tie. Every NMOS has a
+0.78 um substrate-tie strip (ptap1) along the whole length of its active, on the side of its
+first source finger, so the 107 and 118 um fingers of the sinks and tails are tied along their
+length. The three NMOS whose active is wider than 10 um (the LO tail and the two RF tails) are
+ringed on three sides, with a strip under the source bar and one up the far side, joined on
+Metal1. The drain side stays open for the drain bars. This keeps every part of the N+ Activ
+within the 20 um of the kit's latch-up rule LU.b.
+
 ## Wires
 
 | Nets | Layer and width |
@@ -362,9 +370,28 @@ the new line numbers, and `signoff run signoff/mixer_lo.toml --only drc,lvs,faul
 passed DRC, LVS (65 devices and 15 ports) and the crossover fault (ifp and ifn shorted). The
 extraction and the core bench were not run, because the GDS is the same.
 
-The script stays over the 400 lines aimed at. Without blank and comment lines it holds 424 lines of
-code: 21 for the imports and layers, 22 for the row and column tables, 18 for the shape helpers, 17
-for the netlist reader, 88 for the device builders, 52 for the placement, 71 for the wire
+The script stays over the 400 lines aimed at. With the substrate ties below it is 571 lines long,
+and without blank and comment lines it holds 431 lines of code: 21 for the imports and layers, 22
+for the row and column tables, 18 for the shape helpers, 17 for the netlist reader, 95 for the
+device builders, 52 for the placement, 71 for the wire
 primitives, 108 for the hand-listed nets and bars, 24 for the supplies and 27 for the top. Points
 that name a terminal for their x or y were tried in the hand-listed nets and made the script two
 lines longer, because the terminal names then fill the 120 columns.
+
+## Substrate ties
+
+With the tie strips and rings of the floorplan above (commit 966ff97), the cell is 160.2 by
+255.6 um (40,961 um2, mixer_lo.area_um2). `signoff run signoff/mixer_lo.toml --only lock,drc,lvs,pex,faults` on 7c3cb10 (the same
+GDS, with the crossover fault patch remade on the new line numbers) gave zero DRC errors, an LVS
+match of 65 devices and 15 ports, 1717 fF of wiring capacitance (mixer_lo.wiring_fF, as before)
+and the crossover fault caught (ifp and ifn shorted). The core bench on the extraction at ss_cold
+(`signoff sim signoff/mixer_lo.toml core --corner ss_cold`, on the GDS of 966ff97) gives 0.6006, 0.5923 and 0.5596 V of LO swing at 76, 77 and 81 GHz and a largest core
+VCE of 1.4104 V, within 1 mV of the drawing before.
+
+The kit's KLayout deck judges LU.b on whole Activ shapes, so it passes a long active that has one
+tie near one end, and the sign-off's DRC cannot show whether each part of an active is within
+20 um. The largest distance from any part of the N+ Activ outside NWell to a substrate tie is
+about 9.8 um. It was measured on the GDS of 966ff97 by sizing the ties (Activ with pSD outside
+NWell) in KLayout and subtracting them from the N+ Activ, with a script outside the repository.
+No check in CI covers this distance.
+
