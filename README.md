@@ -29,14 +29,14 @@ impedance is 50 ohm (Nx=7, 51 ohm at 6.3 mA/um2 in the tt table). The emitter co
 ## Results
 
 The figures below come from the `signoff run` of each configuration that .ci/run made on a
-clean clone of commit 08cfa88 on 2026-12-22, with an empty HOME and nothing else running, the
-two configurations side by side: 43 min 35 s of wall time and 212.8 CPU minutes, `signoff run
-signoff/bermix.toml` 2561 s (its spec check 1679 s, its faults 881 s) and `signoff run
-signoff/mixer_lo.toml` 512 s (doc/notes/run_times.md). Every row of both configurations was met
-there. bermix ended in SIGNOFF FAIL on its model fault (below), which now stands in
-signoff/pending. The .ci/run of ff71802, the same code with that pending row, was green on a
-clean clone: 42 min 12 s and 203.3 CPU minutes, bermix SIGNOFF OPEN (only the fault open, 2488 s)
-and mixer_lo SIGNOFF PASS (465 s), with the same figures. The datasheet (doc/datasheet.md) gives every figure with its source and run. The drawn core mixer_lo (lo_buffer and mixer) was simulated as its
+clean clone of commit 0ab8d22 on 2026-12-24, with an empty HOME and nothing else running, the
+two configurations side by side: 19 min 59 s of wall time and 99.5 CPU minutes, `signoff run
+signoff/bermix.toml` 1175 s (its spec check 767 s, its faults 407 s) and `signoff run
+signoff/mixer_lo.toml` 222 s (doc/notes/run_times.md). Every row of both configurations was met
+there. bermix ended in SIGNOFF OPEN, with only its model fault (below) open, and mixer_lo in
+SIGNOFF PASS. Every figure equals that of the .ci/run of 08cfa88, on the drawing before the
+core's substrate ties, except the mismatch offset, whose fixed-seed samples follow the order of
+the extracted devices (doc/notes/offset.md). The datasheet (doc/datasheet.md) gives every figure with its source and run. The drawn core mixer_lo (lo_buffer and mixer) was simulated as its
 Magic extraction, capacitance only, in every bench, and lna, balun, if_amp and bias as
 schematics. signoff's own table marks every row "schematic", because the blocks around the core
 are. The noise figure is an estimate from .noise (Friis, with the quad held switched and the
@@ -56,7 +56,7 @@ noise analysis.
 | Supply power (mW) | 175 max at tt | 166.7 | 152.1 (not judged) | 132.9 (not judged) | 187.1 (not judged) | chain | extracted |
 | Largest HBT VCE, four runs (V) | 1.5 max | 1.342 | 1.301 | 1.410 | 1.449 | chain | extracted |
 | Model against transistors (dB) | 1 max | 0.49 | 0.22 | 0.62 | 0.22 | model | extracted |
-| IF offset from mismatch, 20 samples at tt (mV) | reported | sigma 25.3, mean -9.6 | | | | offset | extracted |
+| IF offset from mismatch, 20 samples at tt (mV) | reported | sigma 22.1, mean -7.8 | | | | offset | extracted |
 
 The model bench (bermix/model_bench.py) fits Rapp curves to held-quad block runs of the LNA and
 the short-range RF pair, takes the mixer gain in each range from LO-on runs and the IF amplifier
@@ -134,7 +134,8 @@ signoff/pending with its figures:
   18.92 dB at worst.
 - layout/core.py is 571 lines against about 400 aimed at.
 - CI took 212.8 and 203.3 CPU minutes with the model on 08cfa88 and ff71802, over the 180
-  allowed, and 146.6 on 2644111 with the same benches (116.3 before the model, on 30e5991).
+  allowed, and 146.6 and 99.5 on 2644111 and 0ab8d22 with the same benches (116.3 before the
+  model, on 30e5991).
 
 The cuts, their attempts and the design failures met on the way are in doc/notes/: the drawn
 core against the routed one, the range step with the LO running and its terms, the LNA's
@@ -192,8 +193,9 @@ failed is listed in signoff/pending, which CI prints.
 - The model's planted fault is caught at ff_cold only; at ss_hot and ss_cold the bench stops on
   its fit (signoff/pending).
 - CI with the model and its fault took 212.8 CPU minutes and 43.6 minutes on 8 cores on 08cfa88,
-  over the 180 CPU minutes allowed and the 35 minutes aimed at, and 146.6 CPU minutes and 28.6
-  minutes on 2644111. The item stays open until the spread between runs is understood.
+  over the 180 CPU minutes allowed and the 35 minutes aimed at, 146.6 CPU minutes and 28.6
+  minutes on 2644111, and 99.5 CPU minutes and 20.0 minutes on 0ab8d22. The item stays open
+  until the spread between runs is understood.
 - The conversion gain at 76 and 81 GHz on transistors is not a bench of CI. The datasheet's band
   plot is the model's, and the last chain runs at the band edges are on 270dd58's circuit.
 - Mismatch was run only by the offset bench, 20 samples at tt. No mismatch sample of the core

@@ -57,12 +57,13 @@ The channel is verified at four locked corners.
 ## Sources of the figures
 
 Unless a row says otherwise, a figure comes from the `signoff run` of each configuration that
-.ci/run made on a clean clone of commit 08cfa88 (43 min 35 s of wall time and 212.8 CPU minutes
-on 8 cores, both configurations side by side). There the drawn core mixer_lo was simulated as
+.ci/run made on a clean clone of commit 0ab8d22 (19 min 59 s of wall time and 99.5 CPU minutes
+on 8 cores, both configurations side by side). Its figures equal those of the .ci/run of 08cfa88,
+whose model bench folders the model plots read, except the mismatch offset. There the drawn core mixer_lo was simulated as
 its Magic extraction (capacitance only) and lna, balun, if_amp and bias as schematics with
 estimated wire loads. This mix is written "extracted core" below. signoff's own table calls every
 such row "schematic", because the blocks around the core are. That run met every row of both
-configurations (mixer_lo SIGNOFF PASS) and ended in SIGNOFF FAIL for bermix only because the
+configurations (mixer_lo SIGNOFF PASS) and ended in SIGNOFF OPEN for bermix only because the
 model's planted fault was not caught at every corner (Open items).
 
 ## Specification rows
@@ -85,7 +86,7 @@ Typical is the tt corner, and minimum and maximum are taken over the four locked
 | Largest HBT VCE of the chain, four runs (V), vce_max | 1.5 max | 1.301 (ss_hot) | 1.342 | 1.449 (ff_cold) | extracted core | chain |
 | Largest HBT VCE of the core (V), core_vce_max | 1.5 max | 1.300 (ss_hot) | 1.339 | 1.410 (ss_cold) | extracted core | core |
 | Model against transistors, long-range gain (dB), model_agreement | 1 max | 0.22 (ss_hot) | 0.49 | 0.62 (ss_cold) | model against the extracted core | model |
-| IF output DC offset from mismatch, sigma of 20 samples at tt (mV), if_offset | reported | | 25.3 | | extracted core | offset |
+| IF output DC offset from mismatch, sigma of 20 samples at tt (mV), if_offset | reported | | 22.1 | | extracted core | offset |
 
 Conversion gain and the range step are voltage gains, from the RF amplitude that the 50 ohm
 source delivers into a matched load to the differential IF amplitude.
@@ -114,7 +115,7 @@ The project adds rows of its own, from the same run:
 | LNA and balun gain from 76 to 81 GHz against 77 GHz (dB), band_flatness | -3 min | -0.56 (ss_hot) | -0.21 | -0.12 (ss_cold) | extracted core as load |
 | Worst long-range gain plus worst band flatness (dB), goal | 28 min | 32.16 over all corners | | | extracted core |
 | IF common mode after a supply ramp, against the operating point (mV), if_startup | 50 max | under 0.001 | under 0.001 | under 0.001 | extracted core |
-| IF output DC offset from mismatch, mean of 20 samples at tt (mV), if_offset_mean | reported | | -9.6 | | extracted core |
+| IF output DC offset from mismatch, mean of 20 samples at tt (mV), if_offset_mean | reported | | -7.8 | | extracted core |
 
 ## Crossed corners
 
@@ -214,8 +215,8 @@ mismatch of the quad, the RF pair, the loads and the amplifier's input pair.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Run |
 |---|---|---|---|---|---|
-| Offset from mismatch, sigma of 20 fixed-seed samples (mV) | 25.3 | not run | not run | not run | offset, .ci/run of 08cfa88 |
-| Offset from mismatch, mean of the samples (mV) | -9.6 | not run | not run | not run | same |
+| Offset from mismatch, sigma of 20 fixed-seed samples (mV) | 22.1 | not run | not run | not run | offset, .ci/run of 0ab8d22 |
+| Offset from mismatch, mean of the samples (mV) | -7.8 | not run | not run | not run | same |
 | Offset of the chain with no mismatch, LO running (mV) | -3.35 | -1.55 | -2.66 | -4.88 | chain, .ci/run of 30e5991 |
 
 All three are on the extracted core. The offset bench runs bias, mixer_lo and if_amp in long
@@ -237,7 +238,7 @@ back end referred to the conversion gain measured with the LO on.
 | LNA and balun available gain | 18.5 | 14.7 | 16.6 | 21.7 |
 | Back end DSB noise figure, estimate | 16.08 | 18.59 | 15.29 | 14.14 |
 
-Noise bench, .ci/run of 08cfa88, extracted core.
+Noise bench, .ci/run of 0ab8d22, extracted core.
 
 ## Area
 
@@ -247,7 +248,7 @@ The drawn core mixer_lo is 160.2 by 255.6 um (40,961 um2), from `make gds` and `
 on 966ff97. Every NMOS is tied to the substrate along its whole active, so no part of its N+
 Activ lies more than about 9.8 um from a tie (doc/notes/layout_drawing.md). It is clean in the
 kit's KLayout DRC and matches in netgen LVS (`signoff run signoff/mixer_lo.toml`, .ci/run of
-08cfa88).
+0ab8d22).
 
 The whole channel is an **estimate** of about 94,000 um2 without its coils, from `python3 -m
 bermix.area` after `make gds` on 966ff97. The script sums w times l of every MOS, resistor and MIM capacitor,
@@ -299,4 +300,5 @@ These stand in signoff/pending with their figures:
   at ff_cold, but at ss_hot and ss_cold the faulted curves are no longer Rapp curves within the
   fit's 0.1 dB, so the model bench stops there and the row errors instead of failing.
 - CI with the model bench and its fault took 212.8 CPU minutes on 08cfa88, over the 180
-  allowed, and 146.6 on 2644111 with the same benches (doc/notes/run_times.md).
+  allowed, and 146.6 and 99.5 on 2644111 and 0ab8d22 with the same benches
+  (doc/notes/run_times.md).

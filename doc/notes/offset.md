@@ -50,6 +50,13 @@ architecture budgets.
 The .ci/run on a clean clone of commit 3e92e19 then ran all 20 samples on the extraction of the
 next cut's core, as row if_offset: a sigma of 35.2 mV.
 
+A sample's draws follow the order of the devices in the netlist, and Magic orders the extracted
+devices by their place in the drawing. A layout change that leaves every device and wire load
+as it was can still hand the draws to other devices. The .ci/run of 0ab8d22, whose core has a
+substrate tie along every NMOS, gave a sigma of 22.1 mV and a mean of -7.8 mV, against 25.3 and
+-9.6 mV on the drawing of 08cfa88, with every other figure of the run unchanged. Both are 20
+samples of the same spread, and a sigma from 20 samples carries about 16% of scatter.
+
 ## Design failure
 
 The first run of 20 samples (commit aad5897) lost sample 10. Its operating point stopped with

@@ -221,6 +221,14 @@ against 786 s, mixer_lo 325 against 465 s), mixer_lo too, whose benches the two 
 not touch, which points at the machine rather than the code. That was not confirmed, so one run
 under 180 minutes does not yet close the CPU item.
 
+The .ci/run of 0ab8d22 (the core with a substrate tie along every NMOS, same benches), on a
+clean clone next to the project's folder with an empty HOME and nothing else running, was green
+in 19 min 59 s of wall time and 99.5 CPU minutes (user and sys, `/usr/bin/time -v`): bermix
+SIGNOFF OPEN in 1175 s (spec 767 s, faults 407 s, only the model fault open) and mixer_lo
+SIGNOFF PASS in 222 s, side by side, with the lock item passed in both. Each part took 0.66 to
+0.76 of its time in the run of 2644111 (spec 0.66, faults 0.76, mixer_lo 0.68). The spread over the four runs with the model, 99.5 to 212.8 CPU minutes on
+unchanged benches, is still not traced, so the CPU item stays open.
+
 ## CI after the shorter runs
 
 The .ci/run on a clean clone of commit 30e5991, with an empty HOME and nothing else running, was
