@@ -145,9 +145,12 @@ class Device:
         stack(self.shape, x, y, bottom, "metal3")
         self.pins[name] = (snap(x), snap(y), "metal3", "metal3")
 
+    def strip(self, x1, y1, x2, y2, name="ptap1"):
+        self.pcell(name, {"w": f"{x2 - x1:g}u", "l": f"{y2 - y1:g}u"}, pya.DTrans(pya.DVector(x1, y1)))
+
     def tap(self, x, y, name="ptap1", size=0.78):
         x, y = snap(x, 0.01), snap(y, 0.01)
-        self.pcell(name, {"w": f"{size:g}u", "l": f"{size:g}u"}, pya.DTrans(pya.DVector(x - size / 2, y - size / 2)))
+        self.strip(x - size / 2, y - size / 2, x + size / 2, y + size / 2, name)
         self.pin("tie", x, y)
         return x
 
@@ -217,11 +220,11 @@ class Device:
             # the whole active. A wide device is ringed under its source bar and up its right side too.
             wide, left, right = active.width() > 10.0, snap(active.left - 1.99, 0.01), snap(active.right + 1.21, 0.01)
             low = snap(bottom - (4.2 if wide else 3.19), 0.01)
-            for x1, y1, x2, y2 in [(left, low, left + 0.78, top)] + wide * [(left + 0.78, low, right, low + 0.78),
-                                                                            (right, low, right + 0.78, top)]:
-                self.pcell("ptap1", {"w": f"{x2 - x1:.2f}u", "l": f"{y2 - y1:.2f}u"}, pya.DTrans(pya.DVector(x1, y1)))
-            if wide:  # Metal1 across the joints of the ring
-                self.shape("metal1", box(left + 0.14, low + 0.14, right + 0.64, low + 0.64))
+            self.strip(left, low, left + 0.78, top)
+            if wide:
+                self.strip(left + 0.78, low, right, low + 0.78)
+                self.strip(right, low, right + 0.78, top)
+                self.shape("metal1", box(left + 0.14, low + 0.14, right + 0.64, low + 0.64))  # across the joints
             self.pin("tie", left + 0.39, bottom - 2.8)
 
 
