@@ -132,7 +132,7 @@ signoff/pending with its figures:
 - The model's fault is caught at ff_cold only.
 - The back end's DSB noise figure against its 16 dB floor: over it at every 125 C combination,
   18.92 dB at worst.
-- layout/core.py is 571 lines against about 400 aimed at.
+- layout/core.py is 574 lines against about 400 aimed at.
 - CI took 212.8 and 203.3 CPU minutes with the model on 08cfa88 and ff71802, over the 180
   allowed, and 146.6 and 99.5 on 2644111 and 0ab8d22 with the same benches (116.3 before the
   model, on 30e5991).

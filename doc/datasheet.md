@@ -295,7 +295,7 @@ These stand in signoff/pending with their figures:
 
 - The back end's DSB noise figure is over its design floor of 16 dB at every 125 C crossing
   (18.92 dB at worst). The channel's noise row is met everywhere.
-- The layout script is 571 lines, against the 400 or so aimed at.
+- The layout script is 574 lines, against the 400 or so aimed at.
 - The model's planted fault (the short-range tail drawn 3 um long) moves the P1dB to -29.18 dBm
   at ff_cold, but at ss_hot and ss_cold the faulted curves are no longer Rapp curves within the
   fit's 0.1 dB, so the model bench stops there and the row errors instead of failing.

@@ -370,9 +370,9 @@ the new line numbers, and `signoff run signoff/mixer_lo.toml --only drc,lvs,faul
 passed DRC, LVS (65 devices and 15 ports) and the crossover fault (ifp and ifn shorted). The
 extraction and the core bench were not run, because the GDS is the same.
 
-The script stays over the 400 lines aimed at. With the substrate ties below it is 571 lines long,
-and without blank and comment lines it holds 431 lines of code: 21 for the imports and layers, 22
-for the row and column tables, 18 for the shape helpers, 17 for the netlist reader, 95 for the
+The script stays over the 400 lines aimed at. With the substrate ties below it is 574 lines long,
+and without blank and comment lines it holds 433 lines of code: 21 for the imports and layers, 22
+for the row and column tables, 18 for the shape helpers, 17 for the netlist reader, 97 for the
 device builders, 52 for the placement, 71 for the wire
 primitives, 108 for the hand-listed nets and bars, 24 for the supplies and 27 for the top. Points
 that name a terminal for their x or y were tried in the hand-listed nets and made the script two
@@ -394,4 +394,8 @@ tie near one end, and the sign-off's DRC cannot show whether each part of an act
 about 9.8 um. It was measured on the GDS of 966ff97 by sizing the ties (Activ with pSD outside
 NWell) in KLayout and subtracting them from the N+ Activ, with a script outside the repository.
 No check in CI covers this distance.
+
+The strips were then placed by the helper that also places the single ties (commit 6c8c7bf and
+later). `strmxor` against the GDS of 966ff97 found no differences, and the cell names are the
+same.
 
