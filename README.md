@@ -134,8 +134,8 @@ signoff/pending with its figures:
   18.92 dB at worst.
 - layout/core.py is 574 lines against about 400 aimed at.
 - CI took 212.8 and 203.3 CPU minutes with the model on 08cfa88 and ff71802, over the 180
-  allowed, and 146.6 and 99.5 on 2644111 and 0ab8d22 with the same benches (116.3 before the
-  model, on 30e5991).
+  allowed, and 146.6, 99.5 and 103.0 on 2644111, 0ab8d22 and ddb6979 with the same benches
+  (116.3 before the model, on 30e5991).
 
 The cuts, their attempts and the design failures met on the way are in doc/notes/: the drawn
 core against the routed one, the range step with the LO running and its terms, the LNA's
@@ -194,7 +194,8 @@ failed is listed in signoff/pending, which CI prints.
   its fit (signoff/pending).
 - CI with the model and its fault took 212.8 CPU minutes and 43.6 minutes on 8 cores on 08cfa88,
   over the 180 CPU minutes allowed and the 35 minutes aimed at, 146.6 CPU minutes and 28.6
-  minutes on 2644111, and 99.5 CPU minutes and 20.0 minutes on 0ab8d22. The item stays open
+  minutes on 2644111, and 99.5 and 103.0 CPU minutes and about 20 minutes on 0ab8d22 and
+  ddb6979. The item stays open
   until the spread between runs is understood.
 - The conversion gain at 76 and 81 GHz on transistors is not a bench of CI. The datasheet's band
   plot is the model's, and the last chain runs at the band edges are on 270dd58's circuit.

@@ -300,5 +300,5 @@ These stand in signoff/pending with their figures:
   at ff_cold, but at ss_hot and ss_cold the faulted curves are no longer Rapp curves within the
   fit's 0.1 dB, so the model bench stops there and the row errors instead of failing.
 - CI with the model bench and its fault took 212.8 CPU minutes on 08cfa88, over the 180
-  allowed, and 146.6 and 99.5 on 2644111 and 0ab8d22 with the same benches
+  allowed, and 146.6, 99.5 and 103.0 on 2644111, 0ab8d22 and ddb6979 with the same benches
   (doc/notes/run_times.md).

@@ -226,8 +226,11 @@ clean clone next to the project's folder with an empty HOME and nothing else run
 in 19 min 59 s of wall time and 99.5 CPU minutes (user and sys, `/usr/bin/time -v`): bermix
 SIGNOFF OPEN in 1175 s (spec 767 s, faults 407 s, only the model fault open) and mixer_lo
 SIGNOFF PASS in 222 s, side by side, with the lock item passed in both. Each part took 0.66 to
-0.76 of its time in the run of 2644111 (spec 0.66, faults 0.76, mixer_lo 0.68). The spread over the four runs with the model, 99.5 to 212.8 CPU minutes on
-unchanged benches, is still not traced, so the CPU item stays open.
+0.76 of its time in the run of 2644111 (spec 0.66, faults 0.76, mixer_lo 0.68). The .ci/run of
+ddb6979 (the same GDS, the tie strips placed by one helper), run the same way, was green in 20 min
+41 s and 103.0 CPU minutes (bermix 1211 s, mixer_lo 229 s), with every figure equal to that of
+0ab8d22. The spread over the runs with the model, 99.5 to 212.8 CPU minutes on unchanged benches,
+is still not traced, so the CPU item stays open.
 
 ## CI after the shorter runs
 
