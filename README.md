@@ -195,8 +195,7 @@ failed is listed in signoff/pending, which CI prints.
 - CI with the model and its fault took 212.8 CPU minutes and 43.6 minutes on 8 cores on 08cfa88,
   over the 180 CPU minutes allowed and the 35 minutes aimed at, 146.6 CPU minutes and 28.6
   minutes on 2644111, and 99.5 and 103.0 CPU minutes and about 20 minutes on 0ab8d22 and
-  ddb6979. The item stays open
-  until the spread between runs is understood.
+  ddb6979. The item stays open until the spread between runs is understood.
 - The conversion gain at 76 and 81 GHz on transistors is not a bench of CI. The datasheet's band
   plot is the model's, and the last chain runs at the band edges are on 270dd58's circuit.
 - Mismatch was run only by the offset bench, 20 samples at tt. No mismatch sample of the core
